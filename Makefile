@@ -1,0 +1,87 @@
+# ------------------------------------------------------------------------------
+# Makefile -- builds, tests and signs off the kerpa macro
+# ------------------------------------------------------------------------------
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+STDCELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES     := kerpa_driver kerpa_pa kerpa_bias kerpa_pdn
+NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+.PHONY: all netlists seq tables test logic calc-check typ signoff clean
+
+all: netlists seq
+
+# ------------------------------------------------------------------------------
+# Leaf netlists
+# ------------------------------------------------------------------------------
+netlists: $(NETLISTS) build/netlist/kerpa_core.spice
+
+# the core as one file, for its own configuration
+build/netlist/kerpa_core.spice: netlist/kerpa_core.spice build/xschem/kerpa_driver.spice build/xschem/kerpa_pa.spice
+	@mkdir -p build/netlist
+	cat $^ > $@
+
+# xschem needs its user folder, and runs started in the same second need the
+# in-memory undo to avoid a cut-off netlist.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "xschem gave no .subckt $* in $@"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Sequencer
+# ------------------------------------------------------------------------------
+seq: build/seq/kerpa_seq.vvp build/seq/kerpa_seq_gates.spice
+
+build/seq/kerpa_seq.vvp: rtl/kerpa_seq.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -o $@ $<
+
+build/seq/kerpa_seq_gates.json: rtl/kerpa_seq.sv flow/synth_seq.tcl
+	@mkdir -p build/seq
+	TMPDIR=/tmp yosys -q -l build/seq/synth.log -c flow/synth_seq.tcl
+
+build/seq/kerpa_seq_gates.spice: build/seq/kerpa_seq_gates.json tcl/gates_to_spice.tcl
+	tclsh tcl/gates_to_spice.tcl $< kerpa_seq $(STDCELLS) $@
+
+# ------------------------------------------------------------------------------
+# Sizing tables and the calculator check
+# ------------------------------------------------------------------------------
+tables: build/tables/.done
+
+build/tables/.done: tcl/characterize.tcl signoff/kerpa.limits.toml
+	tclsh tcl/characterize.tcl
+	@touch $@
+
+calc-check: tables
+	tclsh tcl/calc_check.tcl
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+test: tables
+	tclsh tests/all.tcl
+
+logic: build/seq/kerpa_seq_tb.vvp
+	vvp -n $<
+
+build/seq/kerpa_seq_tb.vvp: rtl/kerpa_seq.sv bench/kerpa_seq_tb.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Whole circuit at typical, and sign-off
+# ------------------------------------------------------------------------------
+typ: all
+	signoff sim signoff/kerpa.toml top --corner typ
+
+signoff: all
+	signoff run signoff/kerpa.toml
+	signoff run signoff/kerpa_core.toml
+
+clean:
+	rm -rf build

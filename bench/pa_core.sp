@@ -1,0 +1,9 @@
+* pa_core.sp -- output stage with the core as its own cell
+* ------------------------------------------------------------------------------
+.include build/xschem/kerpa_bias.spice
+.include build/xschem/kerpa_pdn.spice
+.include netlist/kerpa.spice
+.include bench/inc/sources.inc
+.include bench/inc/network.inc
+.include bench/inc/pa_body.inc
+.end

@@ -1,0 +1,32 @@
+* wakeup.sp -- whole macro from EN rising, no RF drive
+* ------------------------------------------------------------------------------
+.include netlist/kerpa_core.spice
+.include netlist/kerpa.spice
+.include bench/inc/sources.inc
+.include bench/inc/network.inc
+.include bench/inc/seq_rtl.inc
+.option method=gear reltol=1e-4 rshunt=1e12
+
+* supplies, EN at 100 ns, IREF with EN
+vdd   VDD 0 {vdd}
+vpa   VPA 0 {vpa}
+xen   EN  0 kerpa_step at=100n level={vdd}
+xclk  CLK 0 kerpa_clock level={vdd}
+iref  VDD IREF pwl(0 0 100n 0 120n 10u)
+
+* macro with its network, RF source idle
+xrf   RFIN 0 kerpa_rf_source pin_dbm=-200
+xdut  RFIN RFOUT EN CLK IREF READY VDD VPA 0 kerpa
+xnet  VPA RFOUT LOAD 0 kerpa_network
+rload LOAD 0 50
+
+.control
+set num_threads=1
+save v(EN) v(READY) v(VDD) v(xdut.fast) v(xdut.xanalog.vbf) v(xdut.xanalog.xcore.xdriver.in)
+tran 1n 10u 0 2n
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata wakeup.txt v(EN) v(READY) v(VDD) v(xdut.fast) v(xdut.xanalog.vbf) v(xdut.xanalog.xcore.xdriver.in)
+.endc
+.end

@@ -1,0 +1,35 @@
+* ------------------------------------------------------------------------------
+* kerpa.spice -- the kerpa macro and its analog part
+* ------------------------------------------------------------------------------
+* kerpa_seq comes from the bench: the RTL through d_cosim, or the synthesised
+* kit-cell netlist.
+
+* ------------------------------------------------------------------------------
+* Analog part: core, bias and power-down network
+* ------------------------------------------------------------------------------
+.subckt kerpa_analog RFIN RFOUT IREF BIAS_ON FAST REL VDD VPA VSS
+xcore RFIN RFOUT VG VBF VCAS IBD BIAS_ON VDD VSS           kerpa_core
+xbias IREF IBD VB VBF VCASR BIAS_ON FAST VDD VPA VSS       kerpa_bias
+xpdn  VG VB VBF VCASR VCAS BIAS_ON FAST REL VDD VPA VSS    kerpa_pdn
+.ends kerpa_analog
+
+* ------------------------------------------------------------------------------
+* Macro
+* ------------------------------------------------------------------------------
+.subckt kerpa RFIN RFOUT EN CLK IREF READY VDD VPA VSS
+
+* input cells
+xen_in    en_core    EN    VDD VSS  sg13g2_buf_1
+xclk_in   clk_core   CLK   VDD VSS  sg13g2_buf_1
+
+* sequencer
+xseq clk_core en_core bias_seq fast_seq release_seq ready_seq VDD VSS  kerpa_seq
+
+* output cells: each drives a switch bank, READY drives the pin
+xbias_out    bias_on   bias_seq     VDD VSS  sg13g2_buf_2
+xfast_out    fast      fast_seq     VDD VSS  sg13g2_buf_2
+xrelease_out release   release_seq  VDD VSS  sg13g2_buf_2
+xready_out   READY     ready_seq    VDD VSS  sg13g2_buf_2
+
+xanalog RFIN RFOUT IREF bias_on fast release VDD VPA VSS  kerpa_analog
+.ends kerpa

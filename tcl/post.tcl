@@ -1,0 +1,178 @@
+# ------------------------------------------------------------------------------
+# post.tcl -- figures of each kerpa bench from its waveforms
+# ------------------------------------------------------------------------------
+# usage: tclsh tcl/post.tcl BENCH  (reads $SIGNOFF_DIR/BENCH.txt)
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here measure.tcl]
+namespace import kerpa::measure::*
+
+set f0          2.44e9
+set load_ohm    50.0
+
+proc waves_of {bench} {
+    if {![info exists ::env(SIGNOFF_DIR)]} { error "SIGNOFF_DIR is not set" }
+    return [read_waves [file join $::env(SIGNOFF_DIR) $bench.txt]]
+}
+
+proc window_mean_product {times a b start stop} {
+    set product {}
+    foreach x $a y $b { lappend product [expr {$x * $y}] }
+    return [mean $times $product $start $stop]
+}
+
+# ------------------------------------------------------------------------------
+# pa: 30 ns to settle, then 20 periods read
+# ------------------------------------------------------------------------------
+proc post_pa {} {
+    set waves [waves_of pa]
+    set t [column $waves time]
+    set start 30e-9
+    set periods 20
+    set stop [expr {$start + $periods / $::f0}]
+
+    set load [column $waves v(load)]
+    lassign [harmonic $t $load $::f0 $start $periods 1] first
+    lassign [harmonic $t $load $::f0 $start $periods 2] second
+    set pout [sine_power $first $::load_ohm]
+
+    # DC power per rail; supply currents are negative when sourcing
+    set pdc_vdd [expr {-[window_mean_product $t [column $waves v(vdd)] [column $waves i(vdd)] $start $stop]}]
+    set pdc_vpa [expr {-[window_mean_product $t [column $waves v(vpa)] [column $waves i(vpa)] $start $stop]}]
+    set pdc [expr {$pdc_vdd + $pdc_vpa}]
+
+    # power delivered into RFIN by the 50 ohm source
+    set pin [expr {-[window_mean_product $t [column $waves v(rfin)] [column $waves i(v.xrf.vsig)] $start $stop]}]
+
+    set x [column $waves v(xdut.xcore.xpa.x)]
+    set rfout [column $waves v(rfout)]
+    set vds_hv {}
+    foreach drain $rfout source $x { lappend vds_hv [expr {$drain - $source}] }
+
+    set vg_mean [mean $t [column $waves v(xdut.vg)] $start $stop]
+    set vbf_mean [mean $t [column $waves v(xdut.vbf)] $start $stop]
+    set vbf_start [value_at $t [column $waves v(xdut.vbf)] 0.0]
+
+    print_figure pout_dbm      [dbm $pout]
+    print_figure pae_pct       [pae_percent $pout $pin $pdc]
+    print_figure h2_dbc        [ratio_db $second $first]
+    print_figure pdc_mw        [expr {1e3 * $pdc}]
+    print_figure pdc_vdd_mw    [expr {1e3 * $pdc_vdd}]
+    print_figure pdc_vpa_mw    [expr {1e3 * $pdc_vpa}]
+    print_figure pin_dbm       [dbm $pin]
+    print_figure drain_eff_pct [expr {100.0 * $pout / $pdc_vpa}]
+    print_figure vds_lv_max_v  [maximum $t $x $start $stop]
+    print_figure vds_hv_max_v  [maximum $t $vds_hv $start $stop]
+    print_figure vg_drop_mv    [expr {1e3 * ($vbf_mean - $vg_mean)}]
+    print_figure vbf_move_mv   [expr {1e3 * ($vbf_mean - $vbf_start)}]
+}
+
+# ------------------------------------------------------------------------------
+# sparam: Rollett K and |Delta|, 0.1 to 10 GHz
+# ------------------------------------------------------------------------------
+proc post_sparam {} {
+    set waves [waves_of sparam]
+    set frequencies [column $waves frequency]
+    foreach name {11 12 21 22} {
+        set list {}
+        foreach re [column $waves s${name}_re] im [column $waves s${name}_im] { lappend list [list $re $im] }
+        set s($name) $list
+    }
+    set result [stability $frequencies $s(11) $s(12) $s(21) $s(22)]
+    print_figure k_min      [dict get $result k_min]
+    print_figure delta_max  [dict get $result delta_max]
+    print_figure k_min_ghz  [expr {[dict get $result k_at] / 1e9}]
+}
+
+# ------------------------------------------------------------------------------
+# loop: gain from the 50 ohm source to the driver output
+# ------------------------------------------------------------------------------
+proc post_loop {} {
+    set waves [waves_of loop]
+    set frequencies [column $waves frequency]
+    set gain [column $waves gain]
+    print_figure peaking_db [peaking_db $frequencies $gain $::f0 1e8 1e10]
+    print_figure gain_f0_db [expr {20.0 * log10([value_at $frequencies $gain $::f0])}]
+}
+
+# ------------------------------------------------------------------------------
+# wakeup: EN step at 100 ns, no RF
+# ------------------------------------------------------------------------------
+proc post_wakeup {} {
+    set waves [waves_of wakeup]
+    set t [column $waves time]
+    set vdd [lindex [column $waves v(vdd)] end]
+    set half [expr {0.5 * $vdd}]
+
+    set en_rise [crossing $t [column $waves v(en)] $half rise]
+    set ready_rise [crossing $t [column $waves v(ready)] $half rise $en_rise]
+    set charge_end [crossing $t [column $waves v(xdut.fast)] $half fall $en_rise]
+
+    set vbf [column $waves v(xdut.xanalog.vbf)]
+    set vbf_final [lindex $vbf end]
+    set vbf_ready [value_at $t $vbf $ready_rise]
+    set vbf_charge [value_at $t $vbf $charge_end]
+
+    set driver [column $waves v(xdut.xanalog.xcore.xdriver.in)]
+    set driver_final [lindex $driver end]
+    set driver_settled [settle_time $t $driver $driver_final 0.02 $en_rise [lindex $t end]]
+
+    print_figure ready_us          [expr {1e6 * ($ready_rise - $en_rise)}]
+    print_figure bias_error_pct    [expr {100.0 * abs($vbf_ready - $vbf_final) / abs($vbf_final)}]
+    print_figure charge_error_pct  [expr {100.0 * abs($vbf_charge - $vbf_final) / abs($vbf_final)}]
+    print_figure vbf_charge_v      $vbf_charge
+    print_figure vbf_final_v       $vbf_final
+    print_figure driver_settle_us  [expr {1e6 * ($driver_settled - $en_rise)}]
+}
+
+# ------------------------------------------------------------------------------
+# top: EN step, RF from SETTLE to 0.2 us after READY
+# ------------------------------------------------------------------------------
+proc post_top {} {
+    set waves [waves_of top]
+    set t [column $waves time]
+    set vdd [lindex [column $waves v(vdd)] end]
+    set half [expr {0.5 * $vdd}]
+    set en_rise [crossing $t [column $waves v(en)] $half rise]
+    set ready_rise [crossing $t [column $waves v(ready)] $half rise $en_rise]
+
+    set load [column $waves v(load)]
+    set final_periods 20
+    set final_start [expr {[lindex $t end] - $final_periods / $::f0}]
+    lassign [harmonic $t $load $::f0 $final_start $final_periods 1] final_amplitude
+    set final_dbm [dbm [sine_power $final_amplitude $::load_ohm]]
+
+    set from [expr {$ready_rise + 20e-9}]
+    if {$from >= $final_start} { error "top: the run ends too soon after READY" }
+    set levels [power_envelope $t $load $::f0 $from [lindex $t end] $::load_ohm]
+
+    print_figure pout_dbm   $final_dbm
+    print_figure settle_db  [deviation_db $levels $final_dbm]
+    print_figure ready_us   [expr {1e6 * ($ready_rise - $en_rise)}]
+}
+
+# ------------------------------------------------------------------------------
+# pdn: EN low, CLK running, reference off
+# ------------------------------------------------------------------------------
+proc post_pdn {} {
+    set waves [waves_of pdn]
+    set t [column $waves time]
+    set stop [lindex $t end]
+    # five whole clock periods at the end, after the state is set
+    set start [expr {$stop - 5 * 31.25e-9}]
+    set idd [expr {-[mean $t [column $waves i(vdd)] $start $stop]}]
+    set ipa [expr {-[mean $t [column $waves i(vpa)] $start $stop]}]
+    print_figure idd_ua      [expr {1e6 * ($idd + $ipa)}]
+    print_figure idd_vdd_ua  [expr {1e6 * $idd}]
+    print_figure idd_vpa_ua  [expr {1e6 * $ipa}]
+}
+
+set bench [lindex $argv 0]
+if {[info commands post_$bench] eq ""} {
+    puts stderr "post: no bench '$bench'"
+    exit 1
+}
+if {[catch {post_$bench} message]} {
+    puts stderr "post $bench: $message"
+    exit 1
+}

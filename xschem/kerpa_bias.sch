@@ -1,0 +1,147 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+kerpa_bias.sch -- replica bias, bias filter and VCAS replica
+------------------------------------------------------------} -40 -260 0 0 0.4 0.4 {}
+C {ipin.sym} 0 -120 0 0 {name=p_IREF lab=IREF}
+C {iopin.sym} 0 -90 0 0 {name=p_IBD lab=IBD}
+C {opin.sym} 0 -60 0 0 {name=p_VB lab=VB}
+C {opin.sym} 0 -30 0 0 {name=p_VBF lab=VBF}
+C {opin.sym} 0 0 0 0 {name=p_VCASR lab=VCASR}
+C {ipin.sym} 0 30 0 0 {name=p_EN lab=EN}
+C {ipin.sym} 0 60 0 0 {name=p_FAST lab=FAST}
+C {iopin.sym} 0 90 0 0 {name=p_VDD lab=VDD}
+C {iopin.sym} 0 120 0 0 {name=p_VPA lab=VPA}
+C {iopin.sym} 0 150 0 0 {name=p_VSS lab=VSS}
+T {Enable inverter} 260 -110 0 0 0.35 0.35 {}
+L 4 260 -80 2360 -80 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MENP model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 30 0 0 {name=l_MENP_D sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 280 0 2 0 {name=l_MENP_G sig_type=std_logic lab=EN}
+C {lab_pin.sym} 320 -30 0 0 {name=l_MENP_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 0 0 0 {name=l_MENP_B sig_type=std_logic lab=VDD}
+T {min size: logic inverter} 360 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MENN model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 -30 0 0 {name=l_MENN_D sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 700 0 2 0 {name=l_MENN_G sig_type=std_logic lab=EN}
+C {lab_pin.sym} 740 30 0 0 {name=l_MENN_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 0 0 0 {name=l_MENN_B sig_type=std_logic lab=VSS}
+T {min size: logic inverter} 780 -40 0 0 0.2 0.2 {}
+T {Reference and mirrors} 260 330 0 0 0.35 0.35 {}
+L 4 260 360 2360 360 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 440 0 0 {name=MREF model=sg13_lv_nmos spiceprefix=X w=2u l=2u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 410 0 0 {name=l_MREF_D sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 280 440 2 0 {name=l_MREF_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 320 470 0 0 {name=l_MREF_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 440 0 0 {name=l_MREF_B sig_type=std_logic lab=VSS}
+T {L 2u: mirror matching at 10 uA} 360 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 440 0 0 {name=MREFOFF model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 410 0 0 {name=l_MREFOFF_D sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 700 440 2 0 {name=l_MREFOFF_G sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 740 470 0 0 {name=l_MREFOFF_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 440 0 0 {name=l_MREFOFF_B sig_type=std_logic lab=VSS}
+T {min size: holds mirror gate low} 780 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 440 0 0 {name=MIBD model=sg13_lv_nmos spiceprefix=X w=2u l=2u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1160 410 0 0 {name=l_MIBD_D sig_type=std_logic lab=IBD}
+C {lab_pin.sym} 1120 440 2 0 {name=l_MIBD_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 1160 470 0 0 {name=l_MIBD_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 440 0 0 {name=l_MIBD_B sig_type=std_logic lab=VSS}
+T {same as MREF: 10 uA to driver} 1200 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 440 0 0 {name=MFEED model=sg13_lv_nmos spiceprefix=X w=2u l=2u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 410 0 0 {name=l_MFEED_D sig_type=std_logic lab=PGATE}
+C {lab_pin.sym} 1540 440 2 0 {name=l_MFEED_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 1580 470 0 0 {name=l_MFEED_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 440 0 0 {name=l_MFEED_B sig_type=std_logic lab=VSS}
+T {same as MREF: 10 uA feed} 1620 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 440 0 0 {name=MPDIODE model=sg13_lv_pmos spiceprefix=X w=4u l=1u ng=1 m=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2000 470 0 0 {name=l_MPDIODE_D sig_type=std_logic lab=PGATE}
+C {lab_pin.sym} 1960 440 2 0 {name=l_MPDIODE_G sig_type=std_logic lab=PGATE}
+C {lab_pin.sym} 2000 410 0 0 {name=l_MPDIODE_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2000 440 0 0 {name=l_MPDIODE_B sig_type=std_logic lab=VDD}
+T {W 4u: twice MPREP, 10 uA} 2040 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 660 0 0 {name=MPOFF model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 690 0 0 {name=l_MPOFF_D sig_type=std_logic lab=PGATE}
+C {lab_pin.sym} 280 660 2 0 {name=l_MPOFF_G sig_type=std_logic lab=EN}
+C {lab_pin.sym} 320 630 0 0 {name=l_MPOFF_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 660 0 0 {name=l_MPOFF_B sig_type=std_logic lab=VDD}
+T {min size: holds pMOS gate high} 360 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 660 0 0 {name=MPREP model=sg13_lv_pmos spiceprefix=X w=2u l=1u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 690 0 0 {name=l_MPREP_D sig_type=std_logic lab=VB}
+C {lab_pin.sym} 700 660 2 0 {name=l_MPREP_G sig_type=std_logic lab=PGATE}
+C {lab_pin.sym} 740 630 0 0 {name=l_MPREP_S sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 740 660 0 0 {name=l_MPREP_B sig_type=std_logic lab=VDD}
+T {W sets replica current, 5 uA} 780 620 0 0 0.2 0.2 {}
+T {M1 replica and filter} 260 990 0 0 0.35 0.35 {}
+L 4 260 1020 2360 1020 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1100 0 0 {name=MREP model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 1070 0 0 {name=l_MREP_D sig_type=std_logic lab=VB}
+C {lab_pin.sym} 280 1100 2 0 {name=l_MREP_G sig_type=std_logic lab=VB}
+C {lab_pin.sym} 320 1130 0 0 {name=l_MREP_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 1100 0 0 {name=l_MREP_B sig_type=std_logic lab=VSS}
+T {M1 unit finger at 5 uA} 360 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 720 1100 0 0 {name=RF w=0.5u l=100u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 1070 0 0 {name=l_RF_P sig_type=std_logic lab=VB}
+C {lab_pin.sym} 720 1130 0 0 {name=l_RF_M sig_type=std_logic lab=VBF}
+T {Rf 300 kohm: Rf Cf 1.8 us} 780 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1140 1100 0 0 {name=CF model=cap_cmim w=62u l=62u m=1 spiceprefix=X}
+C {lab_pin.sym} 1140 1070 0 0 {name=l_CF_P sig_type=std_logic lab=VBF}
+C {lab_pin.sym} 1140 1130 0 0 {name=l_CF_M sig_type=std_logic lab=VSS}
+T {Cf 6 pF: settles in 0.9 us, slow_cold} 1200 1060 0 0 0.2 0.2 {}
+T {VCAS replica} 260 1430 0 0 0.35 0.35 {}
+L 4 260 1460 2360 1460 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1540 0 0 {name=MVREF model=sg13_lv_nmos spiceprefix=X w=1u l=2u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 1510 0 0 {name=l_MVREF_D sig_type=std_logic lab=HVCAS}
+C {lab_pin.sym} 280 1540 2 0 {name=l_MVREF_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 320 1570 0 0 {name=l_MVREF_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 1540 0 0 {name=l_MVREF_B sig_type=std_logic lab=VSS}
+T {half of MREF W: 5 uA} 360 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1540 0 0 {name=MVCAS model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 1510 0 0 {name=l_MVCAS_D sig_type=std_logic lab=HVGATE}
+C {lab_pin.sym} 700 1540 2 0 {name=l_MVCAS_G sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 740 1570 0 0 {name=l_MVCAS_S sig_type=std_logic lab=HVCAS}
+C {lab_pin.sym} 740 1540 0 0 {name=l_MVCAS_B sig_type=std_logic lab=VSS}
+T {hv cascode: lv drain below 1.2 V} 780 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 1540 0 0 {name=MHDIODE model=sg13_hv_pmos spiceprefix=X w=4u l=1u ng=1 m=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1160 1570 0 0 {name=l_MHDIODE_D sig_type=std_logic lab=HVGATE}
+C {lab_pin.sym} 1120 1540 2 0 {name=l_MHDIODE_G sig_type=std_logic lab=HVGATE}
+C {lab_pin.sym} 1160 1510 0 0 {name=l_MHDIODE_S sig_type=std_logic lab=VPA}
+C {lab_pin.sym} 1160 1540 0 0 {name=l_MHDIODE_B sig_type=std_logic lab=VPA}
+T {W 4u: 5 uA, low VSG} 1200 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1540 0 0 {name=MHSRC model=sg13_hv_pmos spiceprefix=X w=28u l=1u ng=1 m=1 as=11.2p ad=11.2p ps=56.8u pd=56.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 1570 0 0 {name=l_MHSRC_D sig_type=std_logic lab=VCASR}
+C {lab_pin.sym} 1540 1540 2 0 {name=l_MHSRC_G sig_type=std_logic lab=HVGATE}
+C {lab_pin.sym} 1580 1510 0 0 {name=l_MHSRC_S sig_type=std_logic lab=VPA}
+C {lab_pin.sym} 1580 1540 0 0 {name=l_MHSRC_B sig_type=std_logic lab=VPA}
+T {7x MHDIODE: 35 uA slews VCAS} 1620 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1540 0 0 {name=MREPLV model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2000 1510 0 0 {name=l_MREPLV_D sig_type=std_logic lab=XR}
+C {lab_pin.sym} 1960 1540 2 0 {name=l_MREPLV_G sig_type=std_logic lab=VB}
+C {lab_pin.sym} 2000 1570 0 0 {name=l_MREPLV_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2000 1540 0 0 {name=l_MREPLV_B sig_type=std_logic lab=VSS}
+T {M1 unit finger at VB density} 2040 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1760 0 0 {name=MREPHV model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 1730 0 0 {name=l_MREPHV_D sig_type=std_logic lab=VPA}
+C {lab_pin.sym} 280 1760 2 0 {name=l_MREPHV_G sig_type=std_logic lab=VCASR}
+C {lab_pin.sym} 320 1790 0 0 {name=l_MREPHV_S sig_type=std_logic lab=XR}
+C {lab_pin.sym} 320 1760 0 0 {name=l_MREPHV_B sig_type=std_logic lab=VSS}
+T {M2 unit finger, VCASR follower} 360 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1760 0 0 {name=MFB model=sg13_lv_nmos spiceprefix=X w=2.8u l=1u ng=1 m=1 as=0.812p ad=0.812p ps=6.18u pd=6.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 1730 0 0 {name=l_MFB_D sig_type=std_logic lab=FBCAS}
+C {lab_pin.sym} 700 1760 2 0 {name=l_MFB_G sig_type=std_logic lab=XR}
+C {lab_pin.sym} 740 1790 0 0 {name=l_MFB_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 1760 0 0 {name=l_MFB_B sig_type=std_logic lab=VSS}
+T {W/L 2.8: VGS puts XR near 0.55 V} 780 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 1760 0 0 {name=MFBCAS model=sg13_hv_nmos spiceprefix=X w=12u l=0.45u ng=1 m=1 as=4.8p ad=4.8p ps=24.8u pd=24.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1160 1730 0 0 {name=l_MFBCAS_D sig_type=std_logic lab=VCASR}
+C {lab_pin.sym} 1120 1760 2 0 {name=l_MFBCAS_G sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1160 1790 0 0 {name=l_MFBCAS_S sig_type=std_logic lab=FBCAS}
+C {lab_pin.sym} 1160 1760 0 0 {name=l_MFBCAS_B sig_type=std_logic lab=VSS}
+T {W: keeps MFB saturated at 1.08 V} 1200 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 1760 0 0 {name=CC model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 1730 0 0 {name=l_CC_P sig_type=std_logic lab=VCASR}
+C {lab_pin.sym} 1560 1790 0 0 {name=l_CC_M sig_type=std_logic lab=VSS}
+T {1 pF: dominant pole, VCAS charge} 1620 1720 0 0 0.2 0.2 {}
