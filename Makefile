@@ -4,6 +4,8 @@
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 STDCELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v \
+               $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES     := kerpa_driver kerpa_pa kerpa_bias kerpa_pdn
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
@@ -66,12 +68,21 @@ calc-check: tables
 test: tables
 	tclsh tests/all.tcl
 
-logic: build/seq/kerpa_seq_tb.vvp
-	vvp -n $<
+# the same bench on the RTL and on the synthesised netlist; each prints its
+# failures, and both are judged
+logic: build/seq/kerpa_seq_tb.vvp build/seq/kerpa_seq_gates_tb.vvp
+	vvp -n build/seq/kerpa_seq_tb.vvp
+	vvp -n build/seq/kerpa_seq_gates_tb.vvp
 
 build/seq/kerpa_seq_tb.vvp: rtl/kerpa_seq.sv bench/kerpa_seq_tb.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -o $@ $^
+
+# the kit's cell models carry timing checks that Icarus cannot read, so
+# they are compiled without specify blocks
+build/seq/kerpa_seq_gates_tb.vvp: build/seq/kerpa_seq_gates.json bench/kerpa_seq_tb.sv
+	iverilog -g2012 -gno-specify -o $@ $(CELL_MODELS) build/seq/kerpa_seq_gates.v bench/kerpa_seq_tb.sv \
+	    2> build/seq/gates_tb.log || { cat build/seq/gates_tb.log; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Whole circuit at typical, and sign-off

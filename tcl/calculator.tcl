@@ -294,6 +294,8 @@ proc kerpa::calc::network {{cdev ""}} {
 
 # The load line needs I1, and I1 needs the load line. The fundamental a that
 # sets the swing is found by regula falsi on a - I1(a), which falls in a.
+# The model is quasi-static and leaves out the charge on node X, so under
+# near-square drive its I2/I1 is optimistic by 3 to 13 dB (doc/calc_check.rst).
 proc kerpa::calc::evaluate {corner vdd vpa n1 n2 vgq vg clip args} {
     variable design
     variable samples
@@ -464,9 +466,13 @@ proc kerpa::calc::main {argv} {
             puts [lindex [designReport] 0]
         }
         widths {
+            set ratio [expr {double([dict get $design n2]) / [dict get $design n1]}]
+            puts [header]
             foreach n [range 32 256 32] {
+                set n2 [expr {max(1, int(round($n * $ratio)))}]
+                puts "N1 $n  N2 $n2"
                 foreach name {slow_cold slow_hot typ fast_hot} {
-                    puts [formatRow [evaluatePoint $name n1 $n n2 $n]]
+                    puts [formatRow [evaluatePoint $name n1 $n n2 $n2]]
                 }
             }
         }

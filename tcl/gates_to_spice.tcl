@@ -58,7 +58,11 @@ set port_list {}
 dict for {port info} [dict get $module ports] {
     set bits [dict get $info bits]
     if {[llength $bits] != 1} { fail "port $port is a bus; only scalar ports are handled" }
-    dict set names [lindex $bits 0] $port
+    set bit [lindex $bits 0]
+    # a SPICE subcircuit cannot join two of its ports, so a merged pair is an error
+    if {[dict exists $names $bit]} { fail "ports [dict get $names $bit] and $port are one net" }
+    if {$bit in {0 1 x z}} { fail "port $port is tied to the constant $bit" }
+    dict set names $bit $port
     lappend port_list $port
 }
 

@@ -62,19 +62,19 @@ C {lab_pin.sym} 2000 470 0 0 {name=l_MPDIODE_D sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 1960 440 2 0 {name=l_MPDIODE_G sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 2000 410 0 0 {name=l_MPDIODE_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2000 440 0 0 {name=l_MPDIODE_B sig_type=std_logic lab=VDD}
-T {W 4u: twice MPREP, 10 uA} 2040 400 0 0 0.2 0.2 {}
+T {W 4u: equal to MPREP, 10 uA} 2040 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 660 0 0 {name=MPOFF model=sg13_lv_pmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 690 0 0 {name=l_MPOFF_D sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 280 660 2 0 {name=l_MPOFF_G sig_type=std_logic lab=EN}
 C {lab_pin.sym} 320 630 0 0 {name=l_MPOFF_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 660 0 0 {name=l_MPOFF_B sig_type=std_logic lab=VDD}
 T {min size: holds pMOS gate high} 360 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 660 0 0 {name=MPREP model=sg13_lv_pmos spiceprefix=X w=2u l=1u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 660 0 0 {name=MPREP model=sg13_lv_pmos spiceprefix=X w=4u l=1u ng=1 m=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 690 0 0 {name=l_MPREP_D sig_type=std_logic lab=VB}
 C {lab_pin.sym} 700 660 2 0 {name=l_MPREP_G sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 740 630 0 0 {name=l_MPREP_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 660 0 0 {name=l_MPREP_B sig_type=std_logic lab=VDD}
-T {W sets replica current, 5 uA} 780 620 0 0 0.2 0.2 {}
+T {W sets replica current, 10 uA} 780 620 0 0 0.2 0.2 {}
 T {M1 replica and filter} 260 990 0 0 0.35 0.35 {}
 L 4 260 1020 2360 1020 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1100 0 0 {name=MREP model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 320 1070 0 0 {name=l_MREP_D sig_type=std_logic lab=VB}
 C {lab_pin.sym} 280 1100 2 0 {name=l_MREP_G sig_type=std_logic lab=VB}
 C {lab_pin.sym} 320 1130 0 0 {name=l_MREP_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1100 0 0 {name=l_MREP_B sig_type=std_logic lab=VSS}
-T {M1 unit finger at 5 uA} 360 1060 0 0 0.2 0.2 {}
+T {M1 unit finger at 10 uA} 360 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 720 1100 0 0 {name=RF w=0.5u l=100u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 1070 0 0 {name=l_RF_P sig_type=std_logic lab=VB}
 C {lab_pin.sym} 720 1130 0 0 {name=l_RF_M sig_type=std_logic lab=VBF}
@@ -129,12 +129,12 @@ C {lab_pin.sym} 280 1760 2 0 {name=l_MREPHV_G sig_type=std_logic lab=VCASR}
 C {lab_pin.sym} 320 1790 0 0 {name=l_MREPHV_S sig_type=std_logic lab=XR}
 C {lab_pin.sym} 320 1760 0 0 {name=l_MREPHV_B sig_type=std_logic lab=VSS}
 T {M2 unit finger, VCASR follower} 360 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1760 0 0 {name=MFB model=sg13_lv_nmos spiceprefix=X w=2.8u l=1u ng=1 m=1 as=0.812p ad=0.812p ps=6.18u pd=6.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1760 0 0 {name=MFB model=sg13_lv_nmos spiceprefix=X w=1u l=1u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 1730 0 0 {name=l_MFB_D sig_type=std_logic lab=FBCAS}
 C {lab_pin.sym} 700 1760 2 0 {name=l_MFB_G sig_type=std_logic lab=XR}
 C {lab_pin.sym} 740 1790 0 0 {name=l_MFB_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 1760 0 0 {name=l_MFB_B sig_type=std_logic lab=VSS}
-T {W/L 2.8: VGS puts XR near 0.55 V} 780 1720 0 0 0.2 0.2 {}
+T {W/L 1: VGS puts XR near 0.68 V} 780 1720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 1760 0 0 {name=MFBCAS model=sg13_hv_nmos spiceprefix=X w=12u l=0.45u ng=1 m=1 as=4.8p ad=4.8p ps=24.8u pd=24.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1160 1730 0 0 {name=l_MFBCAS_D sig_type=std_logic lab=VCASR}
 C {lab_pin.sym} 1120 1760 2 0 {name=l_MFBCAS_G sig_type=std_logic lab=VDD}

@@ -11,7 +11,7 @@ kerpa_driver.sch -- resistive-feedback inverter driver
 T {Header mirror} 400 -820 0 0 0.45 0.45 {}
 L 4 400 -785 780 -785 {}
 T {Diode: 10 uA at low overdrive} 510 -710 0 0 0.25 0.25 {}
-T {160 x diode: 1.6 mA limit} 510 -550 0 0 0.25 0.25 {}
+T {320 x diode: 3.2 mA limit, VG swing} 510 -550 0 0 0.25 0.25 {}
 T {5 pF: edge current from local charge} 510 -390 0 0 0.25 0.25 {}
 T {Inverter} 900 -820 0 0 0.45 0.45 {}
 L 4 900 -785 1280 -785 {}
@@ -48,13 +48,13 @@ C {lab_pin.sym} 420 -700 0 0 {name=l_MD_g lab=IBD}
 C {lab_pin.sym} 460 -700 2 0 {name=l_MD_k lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 440 -540 0 0 {name=MH
 l=0.3u
-w=320u
-ng=160
+w=640u
+ng=320
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=96p ad=96p ps=640u pd=640u}
+as=192p ad=192p ps=1280u pd=1280u}
 C {lab_pin.sym} 460 -570 0 1 {name=l_MH_t lab=VDD}
 C {lab_pin.sym} 460 -510 0 1 {name=l_MH_b lab=vh}
 C {lab_pin.sym} 420 -540 0 0 {name=l_MH_g lab=IBD}

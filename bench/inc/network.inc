@@ -9,8 +9,8 @@
 .param ql     = 10
 .param qc     = 50
 .param rload  = 50
-.param ld     = 6.5e-9
-.param cm     = 0.82e-12
+.param ld     = 7.5e-9
+.param cm     = 1.0e-12
 .param lm     = 7.2e-9
 .param cb     = 1.6e-12
 
@@ -21,10 +21,10 @@
 .param r_lm   = {w0*lm/ql}
 .param r_cb   = {1/(w0*cb*qc)}
 
-* LD: drain feed, 100 ohm at f0, tunes out part of the shunt C
+* LD: drain feed, 115 ohm at f0, tunes out part of the shunt C
 LD   VPA  nld   {ld}
 RLD  nld  RFOUT {r_ld}
-* CM: shunt C of the match, 1.17 pF with 0.35 pF of drain and wiring
+* CM: shunt C of the match, tuned on the pa bench with the M2 drain C
 CM   RFOUT ncm  {cm}
 RCM  ncm  VSS   {r_cm}
 * LM: series arm lifts 50 ohm to 120 ohm, rings with CB near 1.55 f0
