@@ -12,7 +12,7 @@ NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists seq tables test logic calc-check typ signoff clean
+.PHONY: all netlists seq tables test logic calc-check typ plots signoff clean
 
 all: netlists seq
 
@@ -65,7 +65,7 @@ calc-check: tables
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
-test: tables
+test:
 	tclsh tests/all.tcl
 
 # the same bench on the RTL and on the synthesised netlist; each prints its
@@ -89,6 +89,13 @@ build/seq/kerpa_seq_gates_tb.vvp: build/seq/kerpa_seq_gates.json bench/kerpa_seq
 # ------------------------------------------------------------------------------
 typ: all
 	signoff sim signoff/kerpa.toml top --corner typ
+
+# datasheet plots from the last typ runs of top and pa
+TOP_TYP := build/signoff/kerpa.sim.top/spec/top/typ/top.txt
+PA_TYP  := build/signoff/kerpa.sim.pa/spec/pa/typ/pa.txt
+plots:
+	@test -f $(TOP_TYP) -a -f $(PA_TYP) || { echo "run make typ and signoff sim signoff/kerpa.toml pa --corner typ first"; exit 1; }
+	gnuplot -e "top='$(TOP_TYP)'; pa='$(PA_TYP)'" doc/plots.gp
 
 signoff: all
 	signoff run signoff/kerpa.toml

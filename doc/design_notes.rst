@@ -34,3 +34,94 @@ Figures name the deck and corner that showed them.
     below ground in each trough, so the average current would have moved VBF through Rf after the
     pa bench had read. The clamp is now an hv nMOS of 0.5/4 um: 0.26 nA at -0.2 V DC and 22 pA
     averaged under drive, which moves VBF by about 5 uV through the 222 kohm behind it.
+
+2. Driver
+=========
+
+2.1 Peaking with a high feedback resistor
+    With Rfb at 1.2 to 2 kohm and Cin at 0.3 pF the loop deck showed 6.5 dB of peaking near
+    0.95 GHz. Seen from the source through Cin, the driver is a band-pass whose centre rises with
+    the conductance of Rfb, so a high Rfb puts the peak near 1 GHz and leaves 2.44 GHz below it.
+    Rfb is now about 300 ohm.
+
+2.2 slow_cold sets Rfb and Cin
+    At ss, -40 C and 1.08 V the self-biased inverter draws 0.16 mA without drive against 1.06 mA at
+    typ, because Vtn + abs(Vtp) comes close to VDD. Its gm collapses and the peak moves to 1.3 to
+    1.5 GHz. With the 320 um M1 a 400 ohm Rfb gave 2.64 dB, so Rfb went to 300 ohm (1.38 dB with the
+    160:1 header). The header was doubled later for gate swing (2.4 below), and slow_cold peaks at
+    2.68 dB again on the loop bench. It is listed as open.
+
+2.3 Buffered variants
+    A plain inverter after the feedback stage peaked 5 to 13 dB at slow_cold, because its output
+    pole at low gm lies outside the loop. An AC-coupled second stage kept the peaking under 2 dB but
+    cut the VG swing to 0.07 to 0.18 V at slow_cold. The single stage was kept.
+
+2.4 Gate swing short of the output stage's need
+    With a 160:1 header (1.6 mA) the driver delivered 0.35 V of amplitude on VG at typ, where the
+    output stage was sized for 0.5 V, and the pa deck gave 0.0 dBm at typ even with the cascode gate
+    bypassed. The header is now 320:1 (3.2 mA limit), which gives 0.41 V and, with the bias at
+    10 uA per unit finger, +6.40 dBm at typ. The VDD rail now takes 2.5 mW at typ.
+
+2.5 Rfb width
+    About 2 mA peak flows in Rfb, so it was widened from 0.5 um to 4 um.
+
+3. Output stage and network
+===========================
+
+3.1 Second harmonic above the calculator
+    The first sizing (M2 as wide as M1, X at 0.55 V) simulated I2/I1 of -7.9 dB against -25 dB
+    predicted. Charge on node X keeps M2 conducting after the gate falls and breaks the symmetry of
+    the current pulse. A narrower M2 and a higher X help (-16.6 dB with 48 M2 fingers and X at
+    0.95 V) but cost power or need VCAS above VPA. The built design has 96 M2 fingers and X at
+    0.68 V, and the pa bench gives -28.4 to -30.1 dBc at the four corners. It is listed as open.
+
+3.2 Body effect missing from the sg13_hv tables
+    With VSB = 0 the calculator set VCAS about 0.1 V low. The sg13_hv finger is now characterised
+    at VSB = 0.5 V, near node X.
+
+3.3 Junction areas in the check decks
+    The total width was passed where the finger width belonged, which gave about 100 times the
+    junction area and a 19 mA charging current with the gate off. The check decks now use the
+    kit's per-finger formulas.
+
+3.4 Detuned tank in the check decks
+    About 0.5 pF of drain capacitance detuned the ideal tank, so the load was not resistive and the
+    output read 0.19 mW. The tank inductor is retuned from an AC run at the bias point.
+
+3.5 Network efficiency against 2f0 rejection
+    At least 70 % efficiency and at least 17 dB of 2f0 rejection could not both be met with Ropt of
+    at least 120 ohm and at most 1.4 pF on RFOUT. LD and CM were then retuned on the pa bench with
+    the real drain (7.5 nH and 1.0 pF), which moved Ropt to 97 ohm with 18 dB of rejection and
+    about 70 % efficiency.
+
+4. Whole circuit
+================
+
+4.1 Cascode gate without an RF ground
+    The first pa run of the whole analog part gave -10.7 dBm at typ. VCAS, fed only by the replica
+    through the release switch, swung from 0.91 to 1.53 V with the drain, so M2 starved in every
+    peak. A 10 pF cap_cmim now holds VCAS inside kerpa_pa. The replica needs about 0.5 us to charge
+    it, so the cascode gate is released with bias_on at the start of CHARGE, not in a RELEASE state
+    of 62 ns.
+
+4.2 Merged sequencer outputs
+    Once release followed bias_on, Yosys merged the two state flops and the JSON-to-SPICE step named
+    only one of the two ports, so bias_on floated high in power-down and the pdn deck read 47 uA at
+    fast_hot. The sequencer now has no separate release output, and the converter fails whenever
+    two ports share a net.
+
+4.3 Time step at the release
+    The first wakeup deck stopped with 'timestep too small' at the release of the cascode gate
+    (typ). A run with rshunt of 1e12 ohm on every node passed, and so did runs with trap
+    integration, reltol of 1e-3 or a larger gmin. Every deck now carries rshunt=1e12.
+
+4.4 A missing Icarus image does not stop ngspice
+    With the compiled sequencer absent, d_cosim printed 'Unable to open input file' and the run went
+    on with the outputs at their reset level. The wakeup and top measurements fail when READY
+    never rises, so such a run cannot give a figure.
+
+4.5 Bias moves when RF starts
+    When the drive starts, the mean level of the driver output shifts by a few tens of mV, and Cc
+    draws that charge from Cf through Rg. VBF falls by 14.5 mV at typ by the time the pa bench reads,
+    and recovers through Rf in about 4 us. The pa bench prints the move, and the row bias_step holds
+    it to 2 mV. It is listed as open.

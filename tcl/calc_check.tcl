@@ -14,12 +14,13 @@ namespace eval kerpa::check {
 
     # Sample: supply point, N1, N2, bias density (A/um), Vg at VDD 1.2 V, clip, X at rest (V)
     variable sample {
+        typ        160  96 5.0e-6 0.41 0.3333 0.68
+        slow_cold  160  96 5.0e-6 0.41 0.3333 0.68
+        slow_hot   160  96 5.0e-6 0.41 0.3333 0.68
+        fast_hot   160  96 5.0e-6 0.41 0.3333 0.68
+        xing_hi_lo 160  96 5.0e-6 0.41 0.3333 0.68
+        xing_lo_hi 160  96 5.0e-6 0.41 0.3333 0.68
         typ        160  96 1.0e-6 0.50 0.3333 0.65
-        slow_cold  160  96 1.0e-6 0.50 0.3333 0.65
-        slow_hot   160  96 1.0e-6 0.50 0.3333 0.65
-        fast_hot   160  96 1.0e-6 0.50 0.3333 0.65
-        xing_hi_lo 160  96 1.0e-6 0.50 0.3333 0.65
-        xing_lo_hi 160  96 1.0e-6 0.50 0.3333 0.65
         typ        160  96 1.0e-6 0.50 1.0    0.65
         typ        160  96 4.0e-6 0.50 0.3333 0.65
         slow_hot   160  80 1.0e-6 0.50 0.3333 0.95

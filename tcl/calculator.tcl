@@ -28,10 +28,10 @@ namespace eval kerpa::calc {
     variable design {
         n1       160
         n2       96
-        density  1.0e-6
-        vgNom    0.50
+        density  5.0e-6
+        vgNom    0.41
         clip     0.3333
-        vxRest   0.65
+        vxRest   0.68
         cdev     0.35e-12
         pin      1.0e-3
         pdriver  2.5e-3

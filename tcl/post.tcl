@@ -49,7 +49,6 @@ proc post_pa {} {
     set vds_hv {}
     foreach drain $rfout source $x { lappend vds_hv [expr {$drain - $source}] }
 
-    set vg_mean [mean $t [column $waves v(xdut.vg)] $start $stop]
     set vbf_mean [mean $t [column $waves v(xdut.vbf)] $start $stop]
     set vbf_start [value_at $t [column $waves v(xdut.vbf)] 0.0]
 
@@ -63,7 +62,6 @@ proc post_pa {} {
     print_figure drain_eff_pct [expr {100.0 * $pout / $pdc_vpa}]
     print_figure vds_lv_max_v  [maximum $t $x $start $stop]
     print_figure vds_hv_max_v  [maximum $t $vds_hv $start $stop]
-    print_figure vg_drop_mv    [expr {1e3 * ($vbf_mean - $vg_mean)}]
     print_figure vbf_move_mv   [expr {1e3 * ($vbf_mean - $vbf_start)}]
 }
 

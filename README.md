@@ -1,0 +1,60 @@
+<!-- ------------------------------------------------------------------------
+     README.md -- kerpa switchable 2.4 GHz power amplifier macro
+     ------------------------------------------------------------------------ -->
+# kerpa
+
+kerpa is a power-switchable 2.4 GHz power-amplifier macro for IHP SG13G2. It delivers +6 dBm into
+50 Ω from a 0 dBm drive as the transmit output of an IEEE 802.15.4 radio that sleeps between
+packets. A resistive-feedback inverter drives a cascode output stage (sg13_lv under sg13_hv) near
+class B, a replica bias generator mirrors a 10 µA reference, a power-down network clamps the gates
+while the macro sleeps, and a SystemVerilog sequencer on the 32 MHz clock raises READY once the
+bias has settled.
+
+```
+          VDD 1.08-1.32 V                        VPA 1.62-1.98 V --------------+
+            |                                      |                           |
+RFIN --Cin-[driver: inverter, Rfb, IREF header]-Cc-+-VG-[M1 lv]-X-[M2 hv]-RFOUT-LD (off-core)
+ 50 ohm             ^ bias_on                      |          ^ VCAS   |
+                                                   Rg         | Ccas   +-CM-LM-CB-50 ohm (off-core)
+IREF --[replica bias]--VB--Rf--VBF-----------------+    [VCAS replica on VPA]
+            ^ bias_on        |Cf  ^ fast_charge                ^ bias_on
+EN, CLK --[sequencer]------------------------------------------------------- READY
+```
+
+## Results
+
+The figures below come from the schematic (leaf cells netlisted from xschem, every block as
+transistors) with `signoff sim signoff/kerpa.toml BENCH --corner CORNER`, run on 2026-12-22. Each
+bench is one plain ngspice deck in `bench/`. The datasheet (`doc/datasheet.rst`) has every row.
+
+| Figure                                   | Limit      | typ    | slow_cold | slow_hot | fast_hot | Bench  |
+|------------------------------------------|------------|--------|-----------|----------|----------|--------|
+| Output power, whole circuit (dBm)        | ≥ 6        | 6.44   | 4.46      | 3.24     | 6.09     | top    |
+| Output power, bias held on (dBm)         | ≥ 6        | 6.58   | 4.88      | 3.61     | 6.12     | pa     |
+| Power-added efficiency (%)               | ≥ 18       | 24.2   | 22.0      | 17.0     | 19.9     | pa     |
+| Second harmonic (dBc)                    | ≤ -30      | -31.2  | -29.6     | -29.4    | -29.1    | pa     |
+| Active power, both rails (mW)            | ≤ 30 (typ) | 17.7   |           |          |          | pa     |
+| Least Rollett K, 0.1 to 10 GHz           | > 1        | 21.7   | 41.6      | 31.8     | 24.0     | sparam |
+| Driver peaking (dB)                      | ≤ 2        | 0.02   | 2.68      | 1.14     | 0.55     | loop   |
+| Enable to READY (µs)                     | ≤ 2        | 1.654  | 1.654     | 1.654    | 1.654    | wakeup |
+| Bias error at READY (%)                  | ≤ 2        | 0.063  | 0.026     | 0.045    | 0.086    | wakeup |
+| Power-down current (µA)                  | ≤ 10       |        |           |          | 2.33     | pdn    |
+
+Rows not met, and parts of the specification not built yet, are listed in `signoff/pending`.
+
+## Use
+
+Required tools: ngspice 45, xschem, Icarus Verilog, Yosys, Tcl 8.6 with tcllib, GNU make, the IHP
+SG13G2 0.3.0 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
+`signoff run` whose last line is `SIGNOFF PASS` is signed off.
+
+Run the whole circuit at the typical corner and print its figures:
+
+    make typ
+
+Run the tests (the command that CI calls):
+
+    make test
+
+`make signoff` runs `signoff run` on both configurations in `signoff/`, and `.ci/run` does all of
+it on a clean clone.
