@@ -101,6 +101,15 @@ Output power, second harmonic and PAE miss their limits at the slow corners, the
 at every corner but typ, and the driver's peaking at slow_cold. These rows stand in
 ``signoff/pending`` with their figures.
 
+The whole circuit at typ is shown below from EN rising, with RF from SETTLE on (top bench).
+
+.. image:: top_typ.png
+
+Two periods of the output stage at typ follow (pa bench). M1 turns on with VG near 0.45 V and its
+drain X falls near ground while RFOUT swings from 0.4 to 2.9 V.
+
+.. image:: pa_typ.png
+
 The pa bench presets the driven bias before it reads. When the drive starts, the mean level of the
 driver output shifts and Cc draws the difference from Cf, which then recovers through Rf in about
 4 us. Two short passes of 30 ns find the driven mean of the driver output and the replica's level,
