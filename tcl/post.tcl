@@ -15,6 +15,15 @@ proc waves_of {bench} {
     return [read_waves [file join $::env(SIGNOFF_DIR) $bench.txt]]
 }
 
+# EN and READY rising edges at half the core rail, and that level
+proc wake_edges {waves} {
+    set t [column $waves time]
+    set half [expr {0.5 * [lindex [column $waves v(vdd)] end]}]
+    set en_rise [crossing $t [column $waves v(en)] $half rise]
+    set ready_rise [crossing $t [column $waves v(ready)] $half rise $en_rise]
+    return [list $en_rise $ready_rise $half]
+}
+
 proc window_mean_product {times a b start stop} {
     set product {}
     foreach x $a y $b { lappend product [expr {$x * $y}] }
@@ -99,11 +108,7 @@ proc post_loop {} {
 proc post_wakeup {} {
     set waves [waves_of wakeup]
     set t [column $waves time]
-    set vdd [lindex [column $waves v(vdd)] end]
-    set half [expr {0.5 * $vdd}]
-
-    set en_rise [crossing $t [column $waves v(en)] $half rise]
-    set ready_rise [crossing $t [column $waves v(ready)] $half rise $en_rise]
+    lassign [wake_edges $waves] en_rise ready_rise half
     set charge_end [crossing $t [column $waves v(xdut.fast)] $half fall $en_rise]
 
     set vbf [column $waves v(xdut.xanalog.vbf)]
@@ -129,10 +134,7 @@ proc post_wakeup {} {
 proc post_top {} {
     set waves [waves_of top]
     set t [column $waves time]
-    set vdd [lindex [column $waves v(vdd)] end]
-    set half [expr {0.5 * $vdd}]
-    set en_rise [crossing $t [column $waves v(en)] $half rise]
-    set ready_rise [crossing $t [column $waves v(ready)] $half rise $en_rise]
+    lassign [wake_edges $waves] en_rise ready_rise
 
     set load [column $waves v(load)]
     set final_periods 20
