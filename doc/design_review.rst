@@ -41,7 +41,7 @@ eased. The last column gives what has been run so far for each finding, with its
      - serious
      - Near-square drive near class B, I2/I1 from the calculator at every corner, Ropt of at least 120 ohm, CB part of a series-resonant arm. Named the main risk.
      - calculator test on a square-law device; calc-check; pa h2 at four corners and ten mismatch samples
-     - Square-law test passes. calc-check: simulated I2/I1 of -12.4 to -14.2 dB against -17 to -31 dB predicted. pa h2: -31.2 dBc at typ, -29.1 to -29.6 dBc at the other corners, -28.0 to -29.6 dBc over mismatch (open).
+     - Square-law test passes. calc-check: simulated I2/I1 of -12.4 to -14.2 dB against -17 to -31 dB predicted. pa h2: -31.2 dBc at typ, -29.1 to -29.6 dBc at the other corners, -33.7 to -29.6 dBc over ten mismatch samples at typ (open).
    * - R4
      - The loop bench's peaking figure fails a sound driver when AC current is injected at the input.
      - serious
