@@ -8,10 +8,13 @@
 * ------------------------------------------------------------------------------
 * Analog part: core, bias and power-down network
 * ------------------------------------------------------------------------------
+* The VCAS replica's loop closes here, where VCASFB meets VCASR, so that the
+* biasloop bench can open it at this joint. That bench repeats these three
+* lines and must follow any change to them.
 .subckt kerpa_analog RFIN RFOUT IREF BIAS_ON FAST REL VDD VPA VSS
-xcore RFIN RFOUT VG VBF VCAS IBD BIAS_ON VDD VSS           kerpa_core
-xbias IREF IBD VB VBF VCASR BIAS_ON FAST VDD VPA VSS       kerpa_bias
-xpdn  VG VB VBF VCASR VCAS BIAS_ON FAST REL VDD VPA VSS    kerpa_pdn
+xcore RFIN RFOUT VG VBF VCAS IBD BIAS_ON VDD VSS                kerpa_core
+xbias IREF IBD VB VBF VCASR VCASR BIAS_ON FAST VDD VPA VSS      kerpa_bias
+xpdn  VG VB VBF VCASR VCAS BIAS_ON FAST REL VDD VPA VSS         kerpa_pdn
 .ends kerpa_analog
 
 * ------------------------------------------------------------------------------

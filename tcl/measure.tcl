@@ -254,6 +254,74 @@ proc kerpa::measure::peaking_db {frequencies magnitudes reference low high} {
     return [ratio_db $best $reference_gain]
 }
 
+proc kerpa::measure::finite {value} {
+    if {![string is double -strict $value]} { return 0 }
+    if {[catch {expr {abs($value) < Inf}} result]} { return 0 }
+    return $result
+}
+
+# Phase margin of a loop gain against rising frequency, gain in dB and phase
+# in degrees, with the phase 0 at low frequency for negative feedback. The
+# phase is unwrapped from the first point, and the margin at a crossing is
+# 180 degrees less the phase's distance from 0, so a phase that has passed
+# -180 gives a negative margin. The least margin over all 0 dB crossings is
+# returned with its frequency.
+proc kerpa::measure::phase_margin {frequencies gain_db phase_deg} {
+    set count [llength $frequencies]
+    if {$count < 2} { fail "loop gain needs at least two frequencies" }
+    if {[llength $gain_db] != $count || [llength $phase_deg] != $count} {
+        fail "loop gain, phase and frequency lists differ in length"
+    }
+    foreach list [list $frequencies $gain_db $phase_deg] {
+        foreach value $list {
+            if {![finite $value]} { fail "loop gain data holds '$value', which is not a finite number" }
+        }
+    }
+    set previous 0.0
+    foreach f $frequencies {
+        if {$f <= $previous} { fail "frequencies must be positive and rising ($f after $previous)" }
+        set previous $f
+    }
+
+    # unwrap, starting within 180 degrees of 0
+    set first [lindex $phase_deg 0]
+    set unwrapped [list [expr {$first - 360.0 * round($first / 360.0)}]]
+    foreach phase [lrange $phase_deg 1 end] {
+        set last [lindex $unwrapped end]
+        lappend unwrapped [expr {$phase - 360.0 * round(($phase - $last) / 360.0)}]
+    }
+    set start_phase [lindex $unwrapped 0]
+    if {abs($start_phase) > 90.0} {
+        fail "phase is $start_phase degrees at [lindex $frequencies 0] Hz: the loop is not negative feedback there"
+    }
+    if {[lindex $gain_db end] >= 0} {
+        fail "loop gain is [lindex $gain_db end] dB at [lindex $frequencies end] Hz: the sweep ends before the crossover"
+    }
+
+    # crossings, interpolated in log frequency
+    set margin Inf
+    for {set index 1} {$index < $count} {incr index} {
+        set g0 [lindex $gain_db [expr {$index - 1}]]
+        set g1 [lindex $gain_db $index]
+        if {($g0 >= 0) == ($g1 >= 0)} continue
+        set fraction [expr {double($g0) / ($g0 - $g1)}]
+        set x0 [expr {log10([lindex $frequencies [expr {$index - 1}]])}]
+        set x1 [expr {log10([lindex $frequencies $index])}]
+        set p0 [lindex $unwrapped [expr {$index - 1}]]
+        set p1 [lindex $unwrapped $index]
+        set phase [expr {$p0 + $fraction * ($p1 - $p0)}]
+        set crossing_margin [expr {180.0 - abs($phase)}]
+        if {$crossing_margin < $margin} {
+            set margin $crossing_margin
+            set crossover [expr {pow(10.0, $x0 + $fraction * ($x1 - $x0))}]
+        }
+    }
+    if {$margin == Inf} {
+        fail "loop gain never crosses 0 dB (from [lindex $gain_db 0] to [lindex $gain_db end] dB)"
+    }
+    return [dict create margin_deg $margin crossover_hz $crossover]
+}
+
 # ------------------------------------------------------------------------------
 # Edges and settling
 # ------------------------------------------------------------------------------

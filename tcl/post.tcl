@@ -103,6 +103,23 @@ proc post_loop {} {
 }
 
 # ------------------------------------------------------------------------------
+# biasloop: cascode-gate replica loop, opened at VCASFB
+# ------------------------------------------------------------------------------
+proc post_biasloop {} {
+    set waves [waves_of biasloop]
+    set frequencies [column $waves frequency]
+    set gain [column $waves gain_db]
+
+    # gain first, so that a loop that never reaches 0 dB still shows it
+    print_figure dc_gain_db    [lindex $gain 0]
+    print_figure peak_gain_db  [maximum $frequencies $gain [lindex $frequencies 0] [lindex $frequencies end]]
+
+    set result [phase_margin $frequencies $gain [column $waves phase_deg]]
+    print_figure phase_margin_deg  [dict get $result margin_deg]
+    print_figure crossover_mhz     [expr {[dict get $result crossover_hz] / 1e6}]
+}
+
+# ------------------------------------------------------------------------------
 # wakeup: EN step at 100 ns, no RF
 # ------------------------------------------------------------------------------
 proc post_wakeup {} {

@@ -139,6 +139,135 @@ test peaking-low-end {a gain twice the 2.44 GHz value at 0.1 GHz reads 6.02 dB} 
 } -result 1
 
 # ------------------------------------------------------------------------------
+# Loop gain and phase margin
+# ------------------------------------------------------------------------------
+# loop gain a0 / prod(1 + j f / pole) at 40 points a decade, phase wrapped
+# into (-180, 180] as a simulator may give it
+proc loop_response {a0 poles low high} {
+    set frequencies {}
+    set gains {}
+    set phases {}
+    set steps [expr {int(round(40 * log10($high / $low)))}]
+    for {set step 0} {$step <= $steps} {incr step} {
+        set f [expr {$low * pow(10.0, $step / 40.0)}]
+        set magnitude $a0
+        set phase 0.0
+        foreach pole $poles {
+            set magnitude [expr {$magnitude / hypot(1.0, $f / $pole)}]
+            set phase [expr {$phase - atan($f / $pole)}]
+        }
+        lappend frequencies $f
+        lappend gains [expr {20.0 * log10($magnitude)}]
+        lappend phases [expr {180.0 / acos(-1.0) * atan2(sin($phase), cos($phase))}]
+    }
+    return [list $frequencies $gains $phases]
+}
+
+# unity-gain frequency and margin of the same loop, by bisection in log f
+proc loop_expected {a0 poles} {
+    set low 0.0
+    set high 12.0
+    for {set iteration 0} {$iteration < 200} {incr iteration} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set magnitude $a0
+        foreach pole $poles { set magnitude [expr {$magnitude / hypot(1.0, pow(10.0, $middle) / $pole)}] }
+        if {$magnitude > 1.0} { set low $middle } else { set high $middle }
+    }
+    set crossover [expr {pow(10.0, $low)}]
+    set margin 180.0
+    foreach pole $poles { set margin [expr {$margin - 180.0 / acos(-1.0) * atan($crossover / $pole)}] }
+    return [list $crossover $margin]
+}
+
+proc relative {value expected} {
+    expr {abs($value / $expected - 1.0)}
+}
+
+test margin-one-pole {a single pole of 60 dB at 1 kHz crosses at 1 MHz with 90.06 degrees} -body {
+    lassign [loop_response 1000.0 {1e3} 1.0 1e9] frequencies gains phases
+    set result [kerpa::measure::phase_margin $frequencies $gains $phases]
+    set margin [expr {180.0 - 180.0 / acos(-1.0) * atan(sqrt(1000.0 * 1000.0 - 1.0))}]
+    list [near [dict get $result margin_deg] $margin 0.1] \
+         [expr {[relative [dict get $result crossover_hz] [expr {1e3 * sqrt(1000.0 * 1000.0 - 1.0)}]] < 0.005}]
+} -result {1 1}
+
+test margin-two-pole {poles at 1 kHz and 1 MHz under 60 dB leave about 52 degrees} -body {
+    lassign [loop_response 1000.0 {1e3 1e6} 1.0 1e10] frequencies gains phases
+    lassign [loop_expected 1000.0 {1e3 1e6}] crossover margin
+    set result [kerpa::measure::phase_margin $frequencies $gains $phases]
+    list [near [dict get $result margin_deg] $margin 0.2] [near $margin 51.8 0.5] \
+         [expr {[relative [dict get $result crossover_hz] $crossover] < 0.005}]
+} -result {1 1 1}
+
+test margin-double-gain {twice the gain of the two-pole loop is told apart} -body {
+    lassign [loop_response 2000.0 {1e3 1e6} 1.0 1e10] frequencies gains phases
+    lassign [loop_expected 1000.0 {1e3 1e6}] crossover margin
+    set result [kerpa::measure::phase_margin $frequencies $gains $phases]
+    expr {$margin - [dict get $result margin_deg] > 5.0}
+} -result 1
+
+test margin-past-180 {a phase that wraps past -180 gives a negative margin} -body {
+    lassign [loop_response 1000.0 {1e3 1e5 1e5} 1.0 1e10] frequencies gains phases
+    lassign [loop_expected 1000.0 {1e3 1e5 1e5}] crossover margin
+    set result [kerpa::measure::phase_margin $frequencies $gains $phases]
+    list [expr {$margin < 0}] [near [dict get $result margin_deg] $margin 0.3]
+} -result {1 1}
+
+test margin-swapped-sign {a loop with its sign swapped fails} -body {
+    lassign [loop_response 1000.0 {1e3 1e6} 1.0 1e10] frequencies gains phases
+    set swapped {}
+    foreach phase $phases { lappend swapped [expr {$phase + 180.0}] }
+    kerpa::measure::phase_margin $frequencies $gains $swapped
+} -returnCodes error -match glob -result {*not negative feedback*}
+
+test margin-worst-last {the least margin is found when its crossing comes last} -body {
+    set result [kerpa::measure::phase_margin {1e3 1e4 1e5 1e6 1e7} {20 -20 20 -20 -40} {-40 -60 -100 -120 -150}]
+    list [near [dict get $result margin_deg] 70.0 1e-9] [expr {[relative [dict get $result crossover_hz] [expr {pow(10, 5.5)}]] < 1e-9}]
+} -result {1 1}
+
+test margin-worst-first {the least margin is found when its crossing comes first} -body {
+    set result [kerpa::measure::phase_margin {1e3 1e4 1e5 1e6 1e7} {20 -20 20 -20 -40} {-80 -140 -60 -40 -30}]
+    list [near [dict get $result margin_deg] 70.0 1e-9] [expr {[relative [dict get $result crossover_hz] [expr {pow(10, 3.5)}]] < 1e-9}]
+} -result {1 1}
+
+test margin-below-0-db {a loop that stays below 0 dB fails} -body {
+    lassign [loop_response 0.5 {1e3 1e6} 1.0 1e10] frequencies gains phases
+    kerpa::measure::phase_margin $frequencies $gains $phases
+} -returnCodes error -match glob -result {*never crosses 0 dB*}
+
+test margin-above-0-db {a sweep that ends above 0 dB fails} -body {
+    lassign [loop_response 1000.0 {1e3 1e6} 1.0 1e5] frequencies gains phases
+    kerpa::measure::phase_margin $frequencies $gains $phases
+} -returnCodes error -match glob -result {*ends before the crossover*}
+
+test margin-unequal-lists {lists of unequal length fail} -body {
+    kerpa::measure::phase_margin {1e3 1e4 1e5} {20 0} {-10 -20 -30}
+} -returnCodes error -match glob -result {*differ in length*}
+
+test margin-falling-frequency {frequencies out of order fail} -body {
+    kerpa::measure::phase_margin {1e3 1e5 1e4} {20 -20 -30} {-10 -20 -30}
+} -returnCodes error -match glob -result {*positive and rising*}
+
+test margin-file-garbled {a garbled loop-gain file fails with its line} -body {
+    kerpa::measure::read_waves [file join $cases loop_garbled.txt]
+} -returnCodes error -match glob -result {*line 3*not a number*}
+
+test margin-file-nan {a loop gain of nan fails} -body {
+    set waves [kerpa::measure::read_waves [file join $cases loop_nan.txt]]
+    kerpa::measure::phase_margin [kerpa::measure::column $waves frequency] \
+        [kerpa::measure::column $waves gain_db] [kerpa::measure::column $waves phase_deg]
+} -returnCodes error -match glob -result {*nan*not a finite number*}
+
+test margin-file-no-phase {a loop-gain file without its phase fails} -body {
+    set waves [kerpa::measure::read_waves [file join $cases loop_no_phase.txt]]
+    kerpa::measure::column $waves phase_deg
+} -returnCodes error -match glob -result {*phase_deg is not in*}
+
+test margin-file-missing {a missing loop-gain file fails} -body {
+    kerpa::measure::read_waves [file join $cases no_biasloop.txt]
+} -returnCodes error -match glob -result {*no_biasloop.txt is missing*}
+
+# ------------------------------------------------------------------------------
 # Edges and settling
 # ------------------------------------------------------------------------------
 test crossing-edge {a falling edge is not taken for a rising one} -body {

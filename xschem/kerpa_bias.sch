@@ -12,11 +12,12 @@ C {iopin.sym} 0 -90 0 0 {name=p_IBD lab=IBD}
 C {opin.sym} 0 -60 0 0 {name=p_VB lab=VB}
 C {opin.sym} 0 -30 0 0 {name=p_VBF lab=VBF}
 C {opin.sym} 0 0 0 0 {name=p_VCASR lab=VCASR}
-C {ipin.sym} 0 30 0 0 {name=p_EN lab=EN}
-C {ipin.sym} 0 60 0 0 {name=p_FAST lab=FAST}
-C {iopin.sym} 0 90 0 0 {name=p_VDD lab=VDD}
-C {iopin.sym} 0 120 0 0 {name=p_VPA lab=VPA}
-C {iopin.sym} 0 150 0 0 {name=p_VSS lab=VSS}
+C {ipin.sym} 0 30 0 0 {name=p_VCASFB lab=VCASFB}
+C {ipin.sym} 0 60 0 0 {name=p_EN lab=EN}
+C {ipin.sym} 0 90 0 0 {name=p_FAST lab=FAST}
+C {iopin.sym} 0 120 0 0 {name=p_VDD lab=VDD}
+C {iopin.sym} 0 150 0 0 {name=p_VPA lab=VPA}
+C {iopin.sym} 0 180 0 0 {name=p_VSS lab=VSS}
 T {Enable inverter} 260 -110 0 0 0.35 0.35 {}
 L 4 260 -80 2360 -80 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MENP model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -125,10 +126,10 @@ C {lab_pin.sym} 2000 1540 0 0 {name=l_MREPLV_B sig_type=std_logic lab=VSS}
 T {M1 unit finger at VB density} 2040 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1760 0 0 {name=MREPHV model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 1730 0 0 {name=l_MREPHV_D sig_type=std_logic lab=VPA}
-C {lab_pin.sym} 280 1760 2 0 {name=l_MREPHV_G sig_type=std_logic lab=VCASR}
+C {lab_pin.sym} 280 1760 2 0 {name=l_MREPHV_G sig_type=std_logic lab=VCASFB}
 C {lab_pin.sym} 320 1790 0 0 {name=l_MREPHV_S sig_type=std_logic lab=XR}
 C {lab_pin.sym} 320 1760 0 0 {name=l_MREPHV_B sig_type=std_logic lab=VSS}
-T {M2 unit finger, VCASR follower} 360 1720 0 0 0.2 0.2 {}
+T {M2 unit finger, VCASFB follower} 360 1720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1760 0 0 {name=MFB model=sg13_lv_nmos spiceprefix=X w=1u l=1u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 1730 0 0 {name=l_MFB_D sig_type=std_logic lab=FBCAS}
 C {lab_pin.sym} 700 1760 2 0 {name=l_MFB_G sig_type=std_logic lab=XR}

@@ -27,6 +27,9 @@ T {VBF} 95 -26 0 1 0.2 0.2 {}
 B 5 117.5 -2.5 122.5 2.5 {name=VCASR dir=out}
 L 4 120 0 100 0 {}
 T {VCASR} 95 -6 0 1 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=VCASFB dir=in}
+L 4 -120 0 -100 0 {}
+T {VCASFB} -95 -6 0 0 0.2 0.2 {}
 B 5 -122.5 -42.5 -117.5 -37.5 {name=EN dir=in}
 L 4 -120 -40 -100 -40 {}
 T {EN} -95 -46 0 0 0.2 0.2 {}

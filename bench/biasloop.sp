@@ -1,0 +1,70 @@
+* biasloop.sp -- loop gain of the cascode-gate replica, Tian's probe
+* ------------------------------------------------------------------------------
+.include netlist/kerpa_core.spice
+.include netlist/kerpa.spice
+.include bench/inc/sources.inc
+.include bench/inc/network.inc
+
+* supplies and controls
+vdd   VDD 0 {vdd}
+vpa   VPA 0 {vpa}
+iref  VDD IREF 10u
+xon   bias_on VDD 0 kerpa_level level={vdd}
+xfast fast    VDD 0 kerpa_level level=0
+xrel  release VDD 0 kerpa_level level={vdd}
+
+* Analog part wired as kerpa_analog, except that VCASFB is its own net here.
+* These lines must follow kerpa_analog in netlist/kerpa.spice.
+xcore RFIN RFOUT VG VBF VCAS IBD bias_on VDD 0                  kerpa_core
+xbias IREF IBD VB VBF VCASR VCASFB bias_on fast VDD VPA 0       kerpa_bias
+xpdn  VG VB VBF VCASR VCAS bias_on fast release VDD VPA 0       kerpa_pdn
+
+* idle 50 ohm source, network and load
+xrf   RFIN 0 kerpa_rf_source pin_dbm=-200
+xnet  VPA RFOUT LOAD 0 kerpa_network
+rload LOAD 0 50
+
+* Tian's probe at the joint: both sources are 0 V and 0 A at DC, so the
+* operating point and the loading on either side stay as in the macro
+vprobe VCASFB VCASR dc 0 ac 1
+iprobe 0 VCASR dc 0 ac 0
+
+.control
+set num_threads=1
+
+* rest levels
+op
+let vcasr_v = v(vcasr)
+let vcas_v = v(vcas)
+let xr_v = v(xbias.xr)
+let headroom_mv = 1e3 * (v(vpa) - v(vcasr))
+echo "vcasr_v = $&vcasr_v"
+echo "vcas_v = $&vcas_v"
+echo "xr_v = $&xr_v"
+echo "src_headroom_mv = $&headroom_mv"
+
+* voltage injection
+ac dec 40 1 10G
+let va = v(vcasr)
+let vb = v(vcasfb)
+set injected = $curplot
+
+* current injection
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1 10G
+let ja = i(vprobe)
+
+* Middlebrook's double injection: loop = (tv ti - 1) / (tv + ti + 2), with
+* the probe current flowing from VCASFB to VCASR and the injection into VCASR
+let tv = -{$injected}.va / {$injected}.vb
+let ti = -(1 + ja) / ja
+let loop = (tv * ti - 1) / (tv + ti + 2)
+let gain_db = db(loop)
+let phase_deg = 180 / pi * cph(loop)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata biasloop.txt gain_db phase_deg
+.endc
+.end
