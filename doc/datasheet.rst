@@ -70,9 +70,9 @@ The table gives each row of the specification at the four corners (typ: tt, 1.20
 1.32 V, 1.98 V, 85 C). Every figure is from the schematic, run on 2026-12-22 with
 ``signoff sim signoff/kerpa.toml BENCH --corner CORNER``. A blank cell was not run for that row.
 
-=====================================  ==========  =======  =========  ========  ========  ======
+=====================================  ==========  =======  =========  ========  ========  ========
 Figure                                 Limit       typ      slow_cold  slow_hot  fast_hot  Bench
-=====================================  ==========  =======  =========  ========  ========  ======
+=====================================  ==========  =======  =========  ========  ========  ========
 Output power, whole circuit (dBm)      >= 6        6.44     4.46       3.24      6.09      top
 Deviation from 20 ns after READY (dB)  <= 1        0.015    0.016      0.019     0.016     top
 Output power, bias held on (dBm)       >= 6        6.58     4.88       3.61      6.12      pa
@@ -91,15 +91,24 @@ Bias error at READY (%)                <= 2        0.063    0.026      0.045    
 Bias error at the end of CHARGE (%)                0.109    0.087      0.083     0.187     wakeup
 Driver start-up (us)                   <= 2        0.181    0.163      0.169     0.204     wakeup
 Power-down current, both rails (uA)    <= 10                                     2.33      pdn
-=====================================  ==========  =======  =========  ========  ========  ======
+VCAS replica loop phase margin (deg)   >= 45       100.0    none       none      92.6      biasloop
+VCAS replica loop gain at DC (dB)                  16.7     -7.1       -10.6     36.4      biasloop
+VCASR at rest (V)                                  1.572    1.559      1.554     1.492     biasloop
+=====================================  ==========  =======  =========  ========  ========  ========
 
 With ten mismatch samples at typ the pa bench gives 6.24 to 6.91 dBm, 23.4 to 24.8 % PAE and
 -33.7 to -29.6 dBc. At the supply crossings (typ process) it gives -33.5 dBc at VDD 1.32 V with
 VPA 1.62 V, and -28.6 dBc with +6.25 dBm at VDD 1.08 V with VPA 1.98 V.
 
+The VCAS replica's loop is opened at VCASFB with Tian's probe, at quiescent bias with the 10 pF
+bypass behind the release switch (biasloop). At slow_cold and slow_hot its gain stays below 0 dB at
+every frequency, so it has no crossover and no phase margin, and VCAS follows VPA 61 and 66 mV below
+it. At the supply crossings (typ process) the margin is 93.0 degrees with a crossover at 1.13 MHz
+at VDD 1.08 V with VPA 1.98 V, and VDD 1.32 V with VPA 1.62 V gives no crossover (-2.5 dB at DC).
+
 Output power, second harmonic and PAE miss their limits at the slow corners, the second harmonic
-at every corner but typ, and the driver's peaking at slow_cold. These rows stand in
-``signoff/pending`` with their figures.
+at every corner but typ, and the driver's peaking at slow_cold. The replica loop's phase margin
+has no value at the slow corners. These rows stand in ``signoff/pending`` with their figures.
 
 The whole circuit at typ is shown below from EN rising, with RF from SETTLE on (top bench).
 
@@ -132,7 +141,8 @@ kerpa_driver   lv inverter (pMOS 180/0.13 um, nMOS 72/0.13 um), Rfb 297 ohm (rpp
 kerpa_pa       M1 160 fingers of 2/0.13 um (sg13_lv), M2 96 fingers of 4/0.45 um (sg13_hv),
                Rg 2.1 kohm (rhigh), 10 pF RF bypass on VCAS
 kerpa_bias     IREF mirrors, replica of one M1 finger at 10 uA, Rf 296 kohm (rhigh) and Cf 5.8 pF,
-               VCAS replica on VPA holding its sg13_lv drain near 0.68 V
+               VCAS replica on VPA holding its sg13_lv drain near 0.68 V, with its loop closed
+               outside the cell (port VCASFB joined to VCASR in kerpa_analog)
 kerpa_pdn      sg13_hv clamps on VG and VCAS, transmission gate across Rf, VCAS release switch with a
                level shifter to VPA
 kerpa_core     kerpa_driver and kerpa_pa (netlist/kerpa_core.spice)
@@ -152,17 +162,18 @@ waveforms that it writes. The sequencer runs as its RTL through d_cosim with Ica
 top, and as its Yosys netlist of sg13g2 cells, simulated as transistors, in pdn. CPU times are for
 one run at typ on one core.
 
-======  ==========================================================  ======
-Bench   Circuit and stimulus                                        CPU
-======  ==========================================================  ======
-pa      core, bias and network held on, 0 dBm, bias preset          40 s
-sparam  same without drive, two-port .sp from 0.1 to 10 GHz         1.3 s
-loop    same, AC from the 50 ohm source to the driver output        1.3 s
-wakeup  whole macro, EN step, no RF, 10 us                          45 s
-top     whole macro, RF from 1.4 us after EN to 0.2 us after READY  294 s
-pdn     whole macro, gate-level sequencer, EN low, CLK running      41 s
-logic   sequencer bench on the RTL and on the Yosys netlist         1 s
-======  ==========================================================  ======
+========  ==========================================================  ======
+Bench     Circuit and stimulus                                        CPU
+========  ==========================================================  ======
+pa        core, bias and network held on, 0 dBm, bias preset          40 s
+sparam    same without drive, two-port .sp from 0.1 to 10 GHz         1.3 s
+loop      same, AC from the 50 ohm source to the driver output        1.3 s
+biasloop  same, VCAS replica loop opened at VCASFB, 1 Hz to 10 GHz    0.5 s
+wakeup    whole macro, EN step, no RF, 10 us                          45 s
+top       whole macro, RF from 1.4 us after EN to 0.2 us after READY  294 s
+pdn       whole macro, gate-level sequencer, EN low, CLK running      41 s
+logic     sequencer bench on the RTL and on the Yosys netlist         1 s
+========  ==========================================================  ======
 
 The sizing method of the output stage follows "Normalized Nonlinear Semiempirical MOST Model Used
 in Monolithic RF Class A-to-C PAs" (Circuits, Systems, and Signal Processing, 2020). Its tables,

@@ -35,6 +35,46 @@ Figures name the deck and corner that showed them.
     pa bench had read. The clamp is now an hv nMOS of 0.5/4 um: 0.26 nA at -0.2 V DC and 22 pA
     averaged under drive, which moves VBF by about 5 uV through the 222 kohm behind it.
 
+1.5 VCAS replica loop below 0 dB at the slow corners
+    MREPHV's gate is now the port VCASFB, joined to VCASR in kerpa_analog, and the biasloop
+    bench opens the loop at that joint with Tian's probe. At typ and fast_hot the loop crosses
+    0 dB near 1.4 MHz with 100.0 and 92.6 degrees of margin, so CC stays at 1 pF. At slow_cold
+    and slow_hot its gain stays below 0 dB at every frequency (-7.1 and -10.6 dB at DC), and the
+    row cascode_bias_stability has no figure there. The replica's target, the gate-source voltage
+    of MFB at 35 uA plus one sg13_hv gate-source voltage, lies above what MHSRC can reach from a
+    1.62 V rail. VCASR settles 61 and 66 mV under VPA with MHSRC in triode (200 uS at slow_cold),
+    where MFB's 113 uS behind a follower gain of 0.8 cannot outweigh it. VCAS then follows VPA
+    instead of the replica. The same holds at typ process with VDD 1.32 V and VPA 1.62 V (VCASR
+    1.510 V, -2.5 dB).
+
+    The attempts below were run on the kerpa_bias netlist edited as listed, with
+    ``signoff sim signoff/kerpa.toml biasloop`` at each corner. The table gives VCASR at typ,
+    slow_cold (s.c.), slow_hot (s.h.) and fast_hot (f.h.), and the loop gain at DC at the slow
+    corners.
+
+    ==============================================  =====  =====  =====  =====  =====  =====
+    kerpa_bias change                               VCASR (V)                   DC gain (dB)
+    ----------------------------------------------  --------------------------  ------------
+    \                                               typ    s.c.   s.h.   f.h.   s.c.   s.h.
+    ==============================================  =====  =====  =====  =====  =====  =====
+    none (as built)                                 1.572  1.559  1.554  1.492  -7.1   -10.6
+    MFBCAS 48 um, MFB held in saturation            1.567  1.558  1.552  1.488  -6.6   -9.6
+    MHSRC 14 um with MFB 1/2 um, half current       1.535  1.543  1.542  1.463  -4.2   -8.7
+    MHDIODE 1 um and MHSRC 7 um, strong inversion   1.530  1.525  1.513  1.469  -3.0   -5.9
+    MHDIODE 16 um and MHSRC 112 um, weak inversion  1.585  1.579  1.577  1.502  -10.6  -14.4
+    MHSRC 14 um alone, half current                 1.406  1.506  1.491  1.284  +4.4   +0.3
+    ==============================================  =====  =====  =====  =====  =====  =====
+
+    The gain at the slow corners follows the headroom of MHSRC and reaches 0 dB only with about
+    115 to 130 mV across it. Only the last attempt got there (128 and 165 degrees of margin), and
+    it lowered VCAS by 166 mV at typ and 208 mV at fast_hot, which takes XR to 0.57 and 0.54 V.
+    Bringing the target within reach at the slow corners takes less current in MFB, and then its
+    gate-source voltage, and with it X, falls at every corner. VCAS must stay within about 20 mV
+    of its level at every corner, because it sets X near 0.68 V and keeps the sg13_lv drain within
+    1.2 V. The loop was left as built, and the row is listed as open at slow_cold and slow_hot.
+    Its gain is below 0 dB there, so it cannot oscillate. A copy of the deck with a 1 GH inductor
+    and a 1 F capacitor in place of the probe gave the same 99.96 degrees and 16.66 dB at typ.
+
 2. Driver
 =========
 

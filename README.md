@@ -27,19 +27,22 @@ The figures below come from the schematic (leaf cells netlisted from xschem, eve
 transistors) with `signoff sim signoff/kerpa.toml BENCH --corner CORNER`, run on 2026-12-22. Each
 bench is one plain ngspice deck in `bench/`. The datasheet (`doc/datasheet.rst`) has every row.
 
-| Figure                                   | Limit      | typ    | slow_cold | slow_hot | fast_hot | Bench  |
-|------------------------------------------|------------|--------|-----------|----------|----------|--------|
-| Output power, whole circuit (dBm)        | ≥ 6        | 6.44   | 4.46      | 3.24     | 6.09     | top    |
-| Output power, bias held on (dBm)         | ≥ 6        | 6.58   | 4.88      | 3.61     | 6.12     | pa     |
-| Power-added efficiency (%)               | ≥ 18       | 24.2   | 22.0      | 17.0     | 19.9     | pa     |
-| Second harmonic (dBc)                    | ≤ -30      | -31.2  | -29.6     | -29.4    | -29.1    | pa     |
-| Active power, both rails (mW)            | ≤ 30 (typ) | 17.7   |           |          |          | pa     |
-| Least Rollett K, 0.1 to 10 GHz           | > 1        | 21.7   | 41.6      | 31.8     | 24.0     | sparam |
-| Driver peaking (dB)                      | ≤ 2        | 0.02   | 2.68      | 1.14     | 0.55     | loop   |
-| Enable to READY (µs)                     | ≤ 2        | 1.654  | 1.654     | 1.654    | 1.654    | wakeup |
-| Bias error at READY (%)                  | ≤ 2        | 0.063  | 0.026     | 0.045    | 0.086    | wakeup |
-| Power-down current (µA)                  | ≤ 10       |        |           |          | 2.33     | pdn    |
+| Figure                                   | Limit      | typ    | slow_cold | slow_hot | fast_hot | Bench    |
+|------------------------------------------|------------|--------|-----------|----------|----------|----------|
+| Output power, whole circuit (dBm)        | ≥ 6        | 6.44   | 4.46      | 3.24     | 6.09     | top      |
+| Output power, bias held on (dBm)         | ≥ 6        | 6.58   | 4.88      | 3.61     | 6.12     | pa       |
+| Power-added efficiency (%)               | ≥ 18       | 24.2   | 22.0      | 17.0     | 19.9     | pa       |
+| Second harmonic (dBc)                    | ≤ -30      | -31.2  | -29.6     | -29.4    | -29.1    | pa       |
+| Active power, both rails (mW)            | ≤ 30 (typ) | 17.7   |           |          |          | pa       |
+| Least Rollett K, 0.1 to 10 GHz           | > 1        | 21.7   | 41.6      | 31.8     | 24.0     | sparam   |
+| Driver peaking (dB)                      | ≤ 2        | 0.02   | 2.68      | 1.14     | 0.55     | loop     |
+| Enable to READY (µs)                     | ≤ 2        | 1.654  | 1.654     | 1.654    | 1.654    | wakeup   |
+| Bias error at READY (%)                  | ≤ 2        | 0.063  | 0.026     | 0.045    | 0.086    | wakeup   |
+| Power-down current (µA)                  | ≤ 10       |        |           |          | 2.33     | pdn      |
+| VCAS replica loop phase margin (°)       | ≥ 45       | 100.0  | none      | none     | 92.6     | biasloop |
 
+At slow_cold and slow_hot the VCAS replica's loop gain stays below 0 dB at every frequency
+(-7.1 and -10.6 dB at DC), so it has no phase margin there (`doc/design_notes.rst`, 1.5).
 Rows not met, and parts of the specification not built yet, are listed in `signoff/pending`.
 
 ## Use
