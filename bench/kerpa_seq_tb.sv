@@ -10,16 +10,17 @@ module kerpa_seq_tb;
     logic clk = 1'b0;
     logic en;
     logic clk_running = 1'b1;
-    wire  bias_on, fast_charge, ready;
+    wire  bias_on, fast_charge, clamp_release, ready;
     int   failures = 0;
     int   checks   = 0;
 
     kerpa_seq dut (
-        .clk        (clk),
-        .en         (en),
-        .bias_on    (bias_on),
-        .fast_charge(fast_charge),
-        .ready      (ready)
+        .clk          (clk),
+        .en           (en),
+        .bias_on      (bias_on),
+        .fast_charge  (fast_charge),
+        .clamp_release(clamp_release),
+        .ready        (ready)
     );
 
     always #(PERIOD_NS / 2) if (clk_running) clk = ~clk;
@@ -27,32 +28,33 @@ module kerpa_seq_tb;
     // -------------------------------------------------------------------------
     // Checks
     // -------------------------------------------------------------------------
-    task automatic expect_outputs(input logic [2:0] want, input string what);
-        logic [2:0] got;
-        got = {ready, fast_charge, bias_on};
+    task automatic expect_outputs(input logic [3:0] want, input string what);
+        logic [3:0] got;
+        got = {ready, clamp_release, fast_charge, bias_on};
         checks++;
         if (got !== want) begin
             failures++;
-            $display("FAIL %s: {ready,fast,bias} = %b, expected %b at %0.2f ns",
+            $display("FAIL %s: {ready,release,fast,bias} = %b, expected %b at %0.2f ns",
                      what, got, want, $realtime);
         end
     endtask
 
     task automatic expect_known(input string what);
         checks++;
-        if ((^{ready, fast_charge, bias_on}) === 1'bx) begin
+        if ((^{ready, clamp_release, fast_charge, bias_on}) === 1'bx) begin
             failures++;
             $display("FAIL %s: unknown output %b at %0.2f ns", what,
-                     {ready, fast_charge, bias_on}, $realtime);
+                     {ready, clamp_release, fast_charge, bias_on}, $realtime);
         end
     endtask
 
     // Times of each output's rising edge after the last EN rise
-    realtime en_rise, bias_rise, fast_fall, ready_rise;
+    realtime en_rise, bias_rise, fast_fall, release_rise, ready_rise;
 
     always @(posedge en)          en_rise      = $realtime;
     always @(posedge bias_on)     bias_rise    = $realtime;
     always @(negedge fast_charge) fast_fall    = $realtime;
+    always @(posedge clamp_release) release_rise = $realtime;
     always @(posedge ready)       ready_rise   = $realtime;
 
     task automatic expect_between(input realtime value, input real low, input real high,
@@ -70,14 +72,16 @@ module kerpa_seq_tb;
         en = 1'b1;
         wait (ready === 1'b1);
         #1;
-        expect_outputs(3'b101, "ON state");
+        expect_outputs(4'b1101, "ON state");
         expect_between(ready_rise - en_rise, 1590.0, 1660.0, "EN to READY");
         expect_between(bias_rise - en_rise, 2.0 * PERIOD_NS - 1.0, 3.0 * PERIOD_NS + 1.0,
                        "EN to bias_on");
         expect_between(fast_fall - bias_rise, 40.0 * PERIOD_NS - 0.5, 40.0 * PERIOD_NS + 0.5,
                        "CHARGE length");
-        expect_between(ready_rise - fast_fall, 10.0 * PERIOD_NS - 0.5, 10.0 * PERIOD_NS + 0.5,
+        expect_between(release_rise - fast_fall, 8.0 * PERIOD_NS - 0.5, 8.0 * PERIOD_NS + 0.5,
                        "SETTLE length");
+        expect_between(ready_rise - release_rise, 2.0 * PERIOD_NS - 0.5, 2.0 * PERIOD_NS + 0.5,
+                       "RELEASE length");
     endtask
 
     // -------------------------------------------------------------------------
@@ -88,9 +92,9 @@ module kerpa_seq_tb;
         en = 1'b0;
         #1;
         expect_known("reset with EN low");
-        expect_outputs(3'b000, "OFF after reset");
+        expect_outputs(4'b0000, "OFF after reset");
         repeat (5) @(posedge clk);
-        expect_outputs(3'b000, "OFF with the clock running");
+        expect_outputs(4'b0000, "OFF with the clock running");
 
         wake_up(3.0);
         wake_up_from_off(10.0);
@@ -102,31 +106,42 @@ module kerpa_seq_tb;
         wait (fast_charge === 1'b1);
         repeat (10) @(posedge clk);
         #1;
-        expect_outputs(3'b011, "CHARGE state");
+        expect_outputs(4'b0011, "CHARGE state");
         #(PERIOD_NS / 4);
         en = 1'b0;
         #0.1;
-        expect_outputs(3'b000, "EN falls in CHARGE");
+        expect_outputs(4'b0000, "EN falls in CHARGE");
 
         // EN falling in SETTLE
         #100;
         en = 1'b1;
         wait (bias_on === 1'b1 && fast_charge === 1'b0);
-        expect_outputs(3'b001, "SETTLE state");
+        expect_outputs(4'b0001, "SETTLE state");
         #(PERIOD_NS * 3.3);
         en = 1'b0;
         #0.1;
-        expect_outputs(3'b000, "EN falls in SETTLE");
+        expect_outputs(4'b0000, "EN falls in SETTLE");
+
+        // EN falling in RELEASE
+        #100;
+        en = 1'b1;
+        wait (clamp_release === 1'b1);
+        #1;
+        expect_outputs(4'b0101, "RELEASE state");
+        #(PERIOD_NS / 3);
+        en = 1'b0;
+        #0.1;
+        expect_outputs(4'b0000, "EN falls in RELEASE");
 
         // stopped clock with EN low holds OFF
         clk_running = 1'b0;
         #2000;
-        expect_outputs(3'b000, "OFF with the clock stopped");
+        expect_outputs(4'b0000, "OFF with the clock stopped");
 
         // EN high with the clock stopped: nothing moves until the clock returns
         en = 1'b1;
         #500;
-        expect_outputs(3'b000, "EN high, clock stopped");
+        expect_outputs(4'b0000, "EN high, clock stopped");
         en = 1'b0;
         #50;
         clk_running = 1'b1;
@@ -134,7 +149,7 @@ module kerpa_seq_tb;
         wake_up(17.3);
         en = 1'b0;
         #0.1;
-        expect_outputs(3'b000, "EN falls in ON");
+        expect_outputs(4'b0000, "EN falls in ON");
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
@@ -144,7 +159,7 @@ module kerpa_seq_tb;
     task automatic wake_up_from_off(input real phase_ns);
         en = 1'b0;
         #200;
-        expect_outputs(3'b000, "OFF between wake-ups");
+        expect_outputs(4'b0000, "OFF between wake-ups");
         wake_up(phase_ns);
     endtask
 

@@ -8,21 +8,24 @@ module kerpa_seq (
     input  logic en,
     output logic bias_on,
     output logic fast_charge,
+    output logic clamp_release,
     output logic ready
 );
 
     // -------------------------------------------------------------------------
     // State lengths in clock cycles
     // -------------------------------------------------------------------------
-    localparam int CHARGE_CYCLES = 40;
-    localparam int SETTLE_CYCLES = 10;
+    localparam int CHARGE_CYCLES  = 40;
+    localparam int SETTLE_CYCLES  = 8;
+    localparam int RELEASE_CYCLES = 2;
 
-    // Each state bit is one output: {ready, fast_charge, bias_on}
-    typedef enum logic [2:0] {
-        OFF    = 3'b000,
-        CHARGE = 3'b011,
-        SETTLE = 3'b001,
-        ON     = 3'b101
+    // Each state bit is one output: {ready, clamp_release, fast_charge, bias_on}
+    typedef enum logic [3:0] {
+        OFF     = 4'b0000,
+        CHARGE  = 4'b0011,
+        SETTLE  = 4'b0001,
+        RELEASE = 4'b0101,
+        ON      = 4'b1101
     } state_t;
 
     // -------------------------------------------------------------------------
@@ -72,6 +75,10 @@ module kerpa_seq (
                     count <= 6'(SETTLE_CYCLES - 1);
                 end else count <= count - 1'b1;
                 SETTLE: if (count == 0) begin
+                    state <= RELEASE;
+                    count <= 6'(RELEASE_CYCLES - 1);
+                end else count <= count - 1'b1;
+                RELEASE: if (count == 0) begin
                     state <= ON;
                 end else count <= count - 1'b1;
                 ON:      state <= ON;
@@ -85,8 +92,9 @@ module kerpa_seq (
     // -------------------------------------------------------------------------
     // Outputs come straight from state flops to avoid decode glitches on the
     // analog switches.
-    assign bias_on     = state[0];
-    assign fast_charge = state[1];
-    assign ready       = state[2];
+    assign bias_on       = state[0];
+    assign fast_charge   = state[1];
+    assign clamp_release = state[2];
+    assign ready         = state[3];
 
 endmodule
