@@ -145,6 +145,15 @@ proc kerpa::measure::harmonic {times values f0 start periods k} {
     return [list $amplitude $phase]
 }
 
+# Average power of harmonic k flowing with the current, from a voltage and a
+# current waveform over the same window
+proc kerpa::measure::harmonic_power {times volts amps f0 start periods k} {
+    if {$k < 1} { fail "harmonic power needs k >= 1" }
+    lassign [harmonic $times $volts $f0 $start $periods $k] voltage voltage_phase
+    lassign [harmonic $times $amps $f0 $start $periods $k] current current_phase
+    return [expr {0.5 * $voltage * $current * cos($voltage_phase - $current_phase)}]
+}
+
 proc kerpa::measure::mean {times values start stop} {
     if {$stop <= $start} { fail "mean needs a window of positive length" }
     set count 4096

@@ -58,20 +58,30 @@ proc post_pa {} {
     set vds_hv {}
     foreach drain $rfout source $x { lappend vds_hv [expr {$drain - $source}] }
 
-    set vbf_mean [mean $t [column $waves v(xdut.vbf)] $start $stop]
-    set vbf_start [value_at $t [column $waves v(xdut.vbf)] 0.0]
+    # fundamental power that the stage delivers into the network at RFOUT
+    set p_drain [harmonic_power $t $rfout [column $waves i(vdrain)] $::f0 $start $periods 1]
+    if {$p_drain <= 0} { error "no fundamental power flows into the network ($p_drain W)" }
 
-    print_figure pout_dbm      [dbm $pout]
-    print_figure pae_pct       [pae_percent $pout $pin $pdc]
-    print_figure h2_dbc        [ratio_db $second $first]
-    print_figure pdc_mw        [expr {1e3 * $pdc}]
-    print_figure pdc_vdd_mw    [expr {1e3 * $pdc_vdd}]
-    print_figure pdc_vpa_mw    [expr {1e3 * $pdc_vpa}]
-    print_figure pin_dbm       [dbm $pin]
-    print_figure drain_eff_pct [expr {100.0 * $pout / $pdc_vpa}]
-    print_figure vds_lv_max_v  [maximum $t $x $start $stop]
-    print_figure vds_hv_max_v  [maximum $t $vds_hv $start $stop]
-    print_figure vbf_move_mv   [expr {1e3 * ($vbf_mean - $vbf_start)}]
+    # VBF settles to the replica's VB, through Rf
+    set vbf_mean [mean $t [column $waves v(xdut.vbf)] $start $stop]
+    set vb_mean [mean $t [column $waves v(xdut.vb)] $start $stop]
+    set vcasr_mean [mean $t [column $waves v(xdut.vcasr)] $start $stop]
+    set vpa_mean [mean $t [column $waves v(vpa)] $start $stop]
+
+    print_figure pout_dbm        [dbm $pout]
+    print_figure pae_pct         [pae_percent $pout $pin $pdc]
+    print_figure h2_dbc          [ratio_db $second $first]
+    print_figure pdc_mw          [expr {1e3 * $pdc}]
+    print_figure pdc_vdd_mw      [expr {1e3 * $pdc_vdd}]
+    print_figure pdc_vpa_mw      [expr {1e3 * $pdc_vpa}]
+    print_figure pin_dbm         [dbm $pin]
+    print_figure p_drain_dbm     [dbm $p_drain]
+    print_figure drain_eff_pct   [expr {100.0 * $p_drain / $pdc_vpa}]
+    print_figure network_eff_pct [expr {100.0 * $pout / $p_drain}]
+    print_figure vds_lv_max_v    [maximum $t $x $start $stop]
+    print_figure vds_hv_max_v    [maximum $t $vds_hv $start $stop]
+    print_figure vbf_error_mv    [expr {1e3 * ($vbf_mean - $vb_mean)}]
+    print_figure vcas_headroom_mv [expr {1e3 * ($vpa_mean - $vcasr_mean)}]
 }
 
 # ------------------------------------------------------------------------------

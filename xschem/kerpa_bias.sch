@@ -46,12 +46,12 @@ C {lab_pin.sym} 700 440 2 0 {name=l_MREFOFF_G sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 740 470 0 0 {name=l_MREFOFF_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 740 440 0 0 {name=l_MREFOFF_B sig_type=std_logic lab=VSS}
 T {min size: holds mirror gate low} 780 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 440 0 0 {name=MIBD model=sg13_lv_nmos spiceprefix=X w=2u l=2u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 440 0 0 {name=MIBD model=sg13_lv_nmos spiceprefix=X w=4u l=2u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1160 410 0 0 {name=l_MIBD_D sig_type=std_logic lab=IBD}
 C {lab_pin.sym} 1120 440 2 0 {name=l_MIBD_G sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 1160 470 0 0 {name=l_MIBD_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 440 0 0 {name=l_MIBD_B sig_type=std_logic lab=VSS}
-T {same as MREF: 10 uA to driver} 1200 400 0 0 0.2 0.2 {}
+T {2 x MREF: 20 uA to the driver} 1200 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 440 0 0 {name=MFEED model=sg13_lv_nmos spiceprefix=X w=2u l=2u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 410 0 0 {name=l_MFEED_D sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 1540 440 2 0 {name=l_MFEED_G sig_type=std_logic lab=IREF}
@@ -70,28 +70,28 @@ C {lab_pin.sym} 280 660 2 0 {name=l_MPOFF_G sig_type=std_logic lab=EN}
 C {lab_pin.sym} 320 630 0 0 {name=l_MPOFF_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 660 0 0 {name=l_MPOFF_B sig_type=std_logic lab=VDD}
 T {min size: holds pMOS gate high} 360 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 660 0 0 {name=MPREP model=sg13_lv_pmos spiceprefix=X w=4u l=1u ng=1 m=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 660 0 0 {name=MPREP model=sg13_lv_pmos spiceprefix=X w=48u l=1u ng=12 m=1 as=10.32p ad=9.12p ps=61.16u pd=52.56u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 690 0 0 {name=l_MPREP_D sig_type=std_logic lab=VB}
 C {lab_pin.sym} 700 660 2 0 {name=l_MPREP_G sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 740 630 0 0 {name=l_MPREP_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 660 0 0 {name=l_MPREP_B sig_type=std_logic lab=VDD}
-T {W sets replica current, 10 uA} 780 620 0 0 0.2 0.2 {}
+T {12 x MPDIODE: 120 uA, stiff VB} 780 620 0 0 0.2 0.2 {}
 T {M1 replica and filter} 260 990 0 0 0.35 0.35 {}
 L 4 260 1020 2360 1020 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1100 0 0 {name=MREP model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1100 0 0 {name=MREP model=sg13_lv_nmos spiceprefix=X w=16u l=0.13u ng=8 m=1 as=3.64p ad=3.04p ps=23.64u pd=19.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 1070 0 0 {name=l_MREP_D sig_type=std_logic lab=VB}
 C {lab_pin.sym} 280 1100 2 0 {name=l_MREP_G sig_type=std_logic lab=VB}
 C {lab_pin.sym} 320 1130 0 0 {name=l_MREP_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1100 0 0 {name=l_MREP_B sig_type=std_logic lab=VSS}
-T {M1 unit finger at 10 uA} 360 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 720 1100 0 0 {name=RF w=0.5u l=100u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {8 M1 unit fingers, 15 uA each} 360 1060 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 720 1100 0 0 {name=RF w=0.5u l=1u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 1070 0 0 {name=l_RF_P sig_type=std_logic lab=VB}
 C {lab_pin.sym} 720 1130 0 0 {name=l_RF_M sig_type=std_logic lab=VBF}
-T {Rf 300 kohm: Rf Cf 1.8 us} 780 1060 0 0 0.2 0.2 {}
+T {Rf 3 kohm: a step in VBF recovers in 40 ns} 780 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 1100 0 0 {name=CF model=cap_cmim w=62u l=62u m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 1070 0 0 {name=l_CF_P sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 1140 1130 0 0 {name=l_CF_M sig_type=std_logic lab=VSS}
-T {Cf 6 pF: settles in 0.9 us, slow_cold} 1200 1060 0 0 0.2 0.2 {}
+T {Cf 6 pF: RF ripple on VBF under 2 mV} 1200 1060 0 0 0.2 0.2 {}
 T {VCAS replica} 260 1430 0 0 0.35 0.35 {}
 L 4 260 1460 2360 1460 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1540 0 0 {name=MVREF model=sg13_lv_nmos spiceprefix=X w=1u l=2u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

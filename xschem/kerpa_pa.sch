@@ -1,4 +1,5 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+}
 G {}
 K {}
 V {}
@@ -6,46 +7,47 @@ S {}
 E {}
 T {---------------------------------------------------------------
 kerpa_pa.sch -- cascode output stage with gate feed
----------------------------------------------------------------} 0 -260 0 0 0.3 0.3 {}
-T {W: 160 fingers, triode at peak, slow_cold} 460 190 0 0 0.2 0.2 {}
-T {W: 96 fingers, peak at VCAS 1.42, slow_hot} 460 50 0 0 0.2 0.2 {}
-T {Rg: 2.1 k, 15x gate reactance, fast settling} 90 110 0 0 0.2 0.2 {}
-T {50 fF: drain bus and route to pad} 700 -110 0 0 0.2 0.2 {}
-T {30 fF: gate bus across M1} 150 280 0 0 0.2 0.2 {}
-T {30 fF: stack link M2 to M1} 560 120 0 0 0.2 0.2 {}
-T {10 pF: RF ground for the cascode gate} 250 -30 0 0 0.2 0.2 {}
-C {iopin.sym} 40 -160 0 0 {name=p1 lab=VG}
-C {ipin.sym} 40 -120 0 0 {name=p2 lab=VBF}
-C {ipin.sym} 40 -80 0 0 {name=p3 lab=VCAS}
-C {iopin.sym} 40 -40 0 0 {name=p4 lab=RFOUT}
-C {iopin.sym} 40 0 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 60 0 0 {name=M2
+---------------------------------------------------------------} 40 -960 0 0 0.35 0.35 {}
+C {iopin.sym} 80 -700 0 0 {name=p_VG lab=VG}
+C {ipin.sym} 80 -660 0 0 {name=p_VBF lab=VBF}
+C {ipin.sym} 80 -620 0 0 {name=p_VCAS lab=VCAS}
+C {iopin.sym} 80 -580 0 0 {name=p_RFOUT lab=RFOUT}
+C {iopin.sym} 80 -540 0 0 {name=p_VSS lab=VSS}
+T {Output stack} 400 -820 0 0 0.45 0.45 {}
+L 4 400 -785 780 -785 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 -700 0 0 {name=M2
 l=0.45u
-w=384u
-ng=96
+w=640u
+ng=160
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-as=74.16p
-ad=72.96p
-ps=429.1u
-pd=420.5u
+as=122.8p ad=121.6p ps=709.4u pd=700.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M1
+C {lab_pin.sym} 460 -730 0 1 {name=l_M2_t lab=RFOUT}
+C {lab_pin.sym} 460 -670 0 1 {name=l_M2_b lab=X}
+C {lab_pin.sym} 420 -700 0 0 {name=l_M2_g lab=VCAS}
+C {lab_pin.sym} 460 -700 2 0 {name=l_M2_k lab=VSS}
+T {160 x 4u: knee at slow_hot, node X charge} 510 -710 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -540 0 0 {name=M1
 l=0.13u
-w=320u
-ng=160
+w=440u
+ng=220
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as=61.4p
-ad=60.8p
-ps=385.4u
-pd=380.8u
+as=84.2p ad=83.6p ps=528.2u pd=523.6u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {sg13g2_pr/rhigh.sym} 200 200 0 0 {name=Rg
+C {lab_pin.sym} 460 -570 0 1 {name=l_M1_t lab=X}
+C {lab_pin.sym} 460 -510 0 1 {name=l_M1_b lab=VSS}
+C {lab_pin.sym} 420 -540 0 0 {name=l_M1_g lab=VG}
+C {lab_pin.sym} 460 -540 2 0 {name=l_M1_k lab=VSS}
+T {220 x 2u: gate load the driver swings at 1.08 V} 510 -550 0 0 0.25 0.25 {}
+T {Gate feed and cascode bypass} 900 -820 0 0 0.45 0.45 {}
+L 4 900 -785 1280 -785 {}
+C {sg13g2_pr/rhigh.sym} 940 -700 0 0 {name=Rg
 w=1.0e-6
 l=1.35e-6
 model=rhigh
@@ -53,32 +55,30 @@ body=VSS
 spiceprefix=X
 b=0
 m=1
-value=2.1k
-}
-C {sg13g2_pr/cap_cpara.sym} 680 -60 0 0 {name=Cw_rfout model=cparasitic C=50f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 120 260 0 0 {name=Cw_vg model=cparasitic C=30f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 540 160 0 0 {name=Cw_x model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 420 30 0 1 {name=l1 lab=RFOUT}
-C {lab_pin.sym} 380 60 0 0 {name=l2 lab=VCAS}
-C {lab_pin.sym} 420 90 0 1 {name=l3 lab=X}
-C {lab_pin.sym} 420 60 0 1 {name=l4 lab=VSS}
-C {lab_pin.sym} 420 170 0 1 {name=l5 lab=X}
-C {lab_pin.sym} 380 200 0 0 {name=l6 lab=VG}
-C {lab_pin.sym} 420 230 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 420 200 0 1 {name=l8 lab=VSS}
-C {lab_pin.sym} 200 170 0 0 {name=l9 lab=VBF}
-C {lab_pin.sym} 200 230 0 0 {name=l10 lab=VG}
-C {lab_pin.sym} 680 -90 0 0 {name=l11 lab=RFOUT}
-C {lab_pin.sym} 680 -30 0 0 {name=l12 lab=VSS}
-C {lab_pin.sym} 120 230 0 0 {name=l13 lab=VG}
-C {lab_pin.sym} 120 290 0 0 {name=l14 lab=VSS}
-C {lab_pin.sym} 540 130 0 0 {name=l15 lab=X}
-C {lab_pin.sym} 540 190 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=Ccas
+value=2.1k}
+C {lab_pin.sym} 940 -730 0 1 {name=l_Rg_t lab=VBF}
+C {lab_pin.sym} 940 -670 0 1 {name=l_Rg_b lab=VG}
+T {2.1 kohm: 15x gate reactance} 1010 -710 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 940 -540 0 0 {name=Ccas
 model=cap_cmim
-w=82e-6
-l=82e-6
-m=1
+w=27.33e-6
+l=27.33e-6
+m=9
 spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 0 {name=l17 lab=VCAS}
-C {lab_pin.sym} 300 30 0 0 {name=l18 lab=VSS}
+C {lab_pin.sym} 940 -570 0 1 {name=l_Ccas_t lab=VCAS}
+C {lab_pin.sym} 940 -510 0 1 {name=l_Ccas_b lab=VSS}
+T {10 pF: RF ground for the cascode gate} 1010 -550 0 0 0.25 0.25 {}
+T {Wire loads} 1400 -820 0 0 0.45 0.45 {}
+L 4 1400 -785 1780 -785 {}
+C {sg13g2_pr/cap_cpara.sym} 1440 -700 0 0 {name=Cw_rfout model=cparasitic C=80f spiceprefix=X}
+C {lab_pin.sym} 1440 -730 0 1 {name=l_Cw_rfout_t lab=RFOUT}
+C {lab_pin.sym} 1440 -670 0 1 {name=l_Cw_rfout_b lab=VSS}
+T {Drain bus and route to pad} 1510 -710 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1440 -540 0 0 {name=Cw_vg model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 1440 -570 0 1 {name=l_Cw_vg_t lab=VG}
+C {lab_pin.sym} 1440 -510 0 1 {name=l_Cw_vg_b lab=VSS}
+T {Gate bus across M1} 1510 -550 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1440 -380 0 0 {name=Cw_x model=cparasitic C=60f spiceprefix=X}
+C {lab_pin.sym} 1440 -410 0 1 {name=l_Cw_x_t lab=X}
+C {lab_pin.sym} 1440 -350 0 1 {name=l_Cw_x_b lab=VSS}
+T {Stack link M2 to M1} 1510 -390 0 0 0.25 0.25 {}

@@ -78,12 +78,12 @@ C {lab_pin.sym} 280 1100 2 0 {name=l_MFASTN_G sig_type=std_logic lab=FAST}
 C {lab_pin.sym} 320 1130 0 0 {name=l_MFASTN_S sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 320 1100 0 0 {name=l_MFASTN_B sig_type=std_logic lab=VSS}
 T {W 4u: conducts below 0.3 V} 360 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1100 0 0 {name=MFASTP model=sg13_lv_pmos spiceprefix=X w=16u l=0.13u ng=1 m=1 as=4.64p ad=4.64p ps=32.58u pd=32.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1100 0 0 {name=MFASTP model=sg13_lv_pmos spiceprefix=X w=16u l=0.13u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 1130 0 0 {name=l_MFASTP_D sig_type=std_logic lab=VB}
 C {lab_pin.sym} 700 1100 2 0 {name=l_MFASTP_G sig_type=std_logic lab=FASTB}
 C {lab_pin.sym} 740 1070 0 0 {name=l_MFASTP_S sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 740 1100 0 0 {name=l_MFASTP_B sig_type=std_logic lab=VB}
-T {W 16u, well on VB: 3 kohm} 780 1060 0 0 0.2 0.2 {}
+T {4 x 4u, well on VB: 3 kohm} 780 1060 0 0 0.2 0.2 {}
 T {REL level shift to VPA} 260 1430 0 0 0.35 0.35 {}
 L 4 260 1460 2360 1460 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1540 0 0 {name=MSHIFTN1 model=sg13_hv_nmos spiceprefix=X w=2u l=0.45u ng=1 m=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

@@ -11,37 +11,53 @@ xon   bias_on VDD 0 kerpa_level level={vdd}
 xfast fast    VDD 0 kerpa_level level=0
 xrel  release VDD 0 kerpa_level level={vdd}
 
-* Preset of the driven bias: Cc charged to the driver's mean output under
-* drive, VG and VBF at the replica's level. Without it VBF would still be
-* recovering through Rf (microseconds) when the read window opens. Two short
-* passes find both levels, each starting from the last estimate.
+* Preset of the driven bias. Under drive M1's gate and Cc hold more charge
+* than at rest, and it is drawn from VBF, so a run started from the rest
+* levels reads VBF low while it recovers through Rf. Each estimate pass
+* measures that shortfall and starts the next one higher by it, with Cc
+* charged to the driver's driven mean.
 .param vout0=0.5 vbias0=0.4
 .ic v(xdut.xcore.xdriver.out)={vout0} v(xdut.vg)={vbias0} v(xdut.vbf)={vbias0}
 
-* amplifier and its off-core network
-xrf   RFIN 0 kerpa_rf_source pin_dbm=0 freq=2.44e9
-xdut  RFIN RFOUT IREF bias_on fast release VDD VPA 0 kerpa_analog
-xnet  VPA RFOUT LOAD 0 kerpa_network
-rload LOAD 0 50
+* amplifier, current probe and off-core network
+xrf    RFIN 0 kerpa_rf_source pin_dbm=0 freq=2.44e9
+xdut   RFIN RFOUT IREF bias_on fast release VDD VPA 0 kerpa_analog
+vdrain RFOUT RFOUT_NET 0
+xnet   VPA RFOUT_NET LOAD 0 kerpa_network
+rload  LOAD 0 50
 
 .control
 set num_threads=1
-save v(LOAD) v(RFOUT) v(RFIN) v(VDD) v(VPA) v(xdut.xcore.xpa.x) v(xdut.vg) v(xdut.vbf) i(vdd) i(vpa) i(v.xrf.vsig) v(xdut.xcore.xdriver.out) v(xdut.vb)
+save v(LOAD) v(RFOUT) v(RFIN) v(VDD) v(VPA) v(xdut.xcore.xpa.x) v(xdut.vg) v(xdut.vbf) v(xdut.vb) v(xdut.vcasr) i(vdd) i(vpa) i(v.xrf.vsig) i(vdrain) v(xdut.xcore.xdriver.out)
 
-* estimate passes: driven mean of the driver output, and the replica's level
+* rest levels as the first estimate
+op
+let rest_out = v(xdut.xcore.xdriver.out)
+let rest_bias = v(xdut.vb)
+set start_out = "$&rest_out"
+set start_bias = "$&rest_bias"
+
+* estimate passes
 repeat 2
+  alterparam vout0 = $start_out
+  alterparam vbias0 = $start_bias
+  reset
   tran 2p 30n 0 2p
   meas tran vout_mean avg v(xdut.xcore.xdriver.out) from=25.9n to=30n
   meas tran vb_mean avg v(xdut.vb) from=25.9n to=30n
-  alterparam vout0 = $&vout_mean
-  alterparam vbias0 = $&vb_mean
-  reset
+  meas tran vbf_mean avg v(xdut.vbf) from=25.9n to=30n
+  let next_bias = $start_bias + vb_mean - vbf_mean
+  set start_out = "$&vout_mean"
+  set start_bias = "$&next_bias"
 end
 
 * read pass from 30 ns
+alterparam vout0 = $start_out
+alterparam vbias0 = $start_bias
+reset
 tran 2p 38.2n 0 2p
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata pa.txt v(LOAD) v(RFOUT) v(RFIN) v(VDD) v(VPA) v(xdut.xcore.xpa.x) v(xdut.vg) v(xdut.vbf) i(vdd) i(vpa) i(v.xrf.vsig)
+wrdata pa.txt v(LOAD) v(RFOUT) v(RFIN) v(VDD) v(VPA) v(xdut.xcore.xpa.x) v(xdut.vg) v(xdut.vbf) v(xdut.vb) v(xdut.vcasr) i(vdd) i(vpa) i(v.xrf.vsig) i(vdrain)
 .endc
