@@ -58,6 +58,28 @@ test second-harmonic-dbc {a 2f0 tone 40 dB down reads -40 dBc} -body {
     near [kerpa::measure::ratio_db $second $first] -40.0 0.1
 } -result 1
 
+test harmonic-power-phase {1.2 V and 20 mA at 60 degrees deliver 6 mW} -body {
+    lassign [synthetic {1.2 * cos(2 * acos(-1.0) * 2.44e9 * $t + 0.3)} 2.44e9 12] times volts
+    lassign [synthetic {0.02 * cos(2 * acos(-1.0) * 2.44e9 * $t + 0.3 - acos(-1.0) / 3)} 2.44e9 12] times amps
+    near [kerpa::measure::harmonic_power $times $volts $amps 2.44e9 0 10 1] 6.0e-3 0.05e-3
+} -result 1
+
+test harmonic-power-sign {a current drawn out of the node gives negative power} -body {
+    lassign [synthetic {1.2 * cos(2 * acos(-1.0) * 2.44e9 * $t)} 2.44e9 12] times volts
+    lassign [synthetic {-0.02 * cos(2 * acos(-1.0) * 2.44e9 * $t)} 2.44e9 12] times amps
+    near [kerpa::measure::harmonic_power $times $volts $amps 2.44e9 0 10 1] -12.0e-3 0.1e-3
+} -result 1
+
+test harmonic-power-other-harmonic {power at f0 ignores a 2f0 current} -body {
+    lassign [synthetic {1.0 * cos(2 * acos(-1.0) * 1e9 * $t)} 1e9 8] times volts
+    lassign [synthetic {0.01 * cos(2 * acos(-1.0) * 1e9 * $t) + 0.05 * cos(4 * acos(-1.0) * 1e9 * $t)} 1e9 8] times amps
+    near [kerpa::measure::harmonic_power $times $volts $amps 1e9 0 6 1] 5.0e-3 0.05e-3
+} -result 1
+
+test harmonic-power-dc {harmonic power refuses k = 0} -body {
+    kerpa::measure::harmonic_power {0 1e-9 2e-9} {0 1 0} {0 1 0} 1e9 0 1 0
+} -returnCodes error -match glob -result {*k >= 1*}
+
 test dc-term {harmonic 0 is the mean} -body {
     lassign [synthetic {1.8 + 0.5 * sin(2 * acos(-1.0) * 1e9 * $t)} 1e9 6] times values
     lassign [kerpa::measure::harmonic $times $values 1e9 0 5 0] dc
