@@ -156,12 +156,23 @@ proc post_wakeup {} {
 }
 
 # ------------------------------------------------------------------------------
-# top: EN step, RF from SETTLE to 0.2 us after READY
+# top: settled reference, then EN step with RF from SETTLE on
 # ------------------------------------------------------------------------------
 proc post_top {} {
     set waves [waves_of top]
     set t [column $waves time]
-    lassign [wake_edges $waves] en_rise ready_rise
+
+    # settled level of the reference, read over the 20 periods before EN
+    lassign [wake_edges $waves] en_rise
+    set periods 20
+    set start [expr {$en_rise - 1e-9 - $periods / $::f0}]
+    lassign [harmonic $t [column $waves v(loadr)] $::f0 $start $periods 1] settled_amplitude
+    set settled_dbm [dbm [sine_power $settled_amplitude $::load_ohm]]
+    set settled_vbf [mean $t [column $waves v(xref.vbf)] $start [expr {$start + $periods / $::f0}]]
+
+    lassign [wake_edges $waves] en_rise ready_rise half
+    set release_rise [crossing $t [column $waves v(xdut.release)] $half rise $en_rise]
+    if {$release_rise >= $ready_rise} { error "top: the clamp is released at or after READY" }
 
     set load [column $waves v(load)]
     set final_periods 20
@@ -173,9 +184,21 @@ proc post_top {} {
     if {$from >= $final_start} { error "top: the run ends too soon after READY" }
     set levels [power_envelope $t $load $::f0 $from [lindex $t end] $::load_ohm]
 
-    print_figure pout_dbm   $final_dbm
-    print_figure settle_db  [deviation_db $levels $final_dbm]
-    print_figure ready_us   [expr {1e6 * ($ready_rise - $en_rise)}]
+    # leakage through the clamp: the loudest period of the last 60 ns before release
+    set clamped [power_envelope $t $load $::f0 [expr {$release_rise - 60e-9}] [expr {$release_rise - 1e-9}] $::load_ohm]
+    set leak_dbm [tcl::mathfunc::max {*}$clamped]
+
+    # VBF over the first period from 20 ns after READY
+    set vbf [column $waves v(xdut.xanalog.vbf)]
+    set vbf_after [mean $t $vbf $from [expr {$from + 1.0 / $::f0}]]
+
+    print_figure pout_dbm     $final_dbm
+    print_figure settled_dbm  $settled_dbm
+    print_figure settle_db    [deviation_db $levels $settled_dbm]
+    print_figure clamp_leak_dbc [expr {$leak_dbm - $settled_dbm}]
+    print_figure vbf_step_mv  [expr {1e3 * ($vbf_after - $settled_vbf)}]
+    print_figure release_to_ready_ns [expr {1e9 * ($ready_rise - $release_rise)}]
+    print_figure ready_us     [expr {1e6 * ($ready_rise - $en_rise)}]
 }
 
 # ------------------------------------------------------------------------------

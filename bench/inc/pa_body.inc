@@ -13,9 +13,9 @@ xrel  release VDD 0 kerpa_level level={vdd}
 
 * Preset of the driven bias. Under drive M1's gate and Cc hold more charge
 * than at rest, and it is drawn from VBF, so a run started from the rest
-* levels reads VBF low while it recovers through Rf. Each estimate pass
-* measures that shortfall and starts the next one higher by it, with Cc
-* charged to the driver's driven mean.
+* levels reads VBF low while it recovers through Rf. The estimate passes
+* charge Cc to the driver's driven mean and measure that shortfall, and the
+* read pass starts VBF and VG higher by it.
 .param vout0=0.5 vbias0=0.4
 .ic v(xdut.xcore.xdriver.out)={vout0} v(xdut.vg)={vbias0} v(xdut.vbf)={vbias0}
 
@@ -37,7 +37,9 @@ let rest_bias = v(xdut.vb)
 set start_out = "$&rest_out"
 set start_bias = "$&rest_bias"
 
-* estimate passes
+* estimate passes: the first finds the driven mean of the driver output,
+* the second, started from it, the shortfall of VBF
+set correct_bias = 0
 repeat 2
   alterparam vout0 = $start_out
   alterparam vbias0 = $start_bias
@@ -46,9 +48,10 @@ repeat 2
   meas tran vout_mean avg v(xdut.xcore.xdriver.out) from=25.9n to=30n
   meas tran vb_mean avg v(xdut.vb) from=25.9n to=30n
   meas tran vbf_mean avg v(xdut.vbf) from=25.9n to=30n
-  let next_bias = $start_bias + vb_mean - vbf_mean
+  let next_bias = $start_bias + $correct_bias * (vb_mean - vbf_mean)
   set start_out = "$&vout_mean"
   set start_bias = "$&next_bias"
+  set correct_bias = 1
 end
 
 * read pass from 30 ns
