@@ -105,6 +105,26 @@ Figures name the deck and corner that showed them.
 2.5 Rfb width
     About 2 mA peak flows in Rfb, so it was widened from 0.5 um to 4 um.
 
+2.6 Driver starved at the slow corners
+    The self-biased inverter under its header drew 0.16 mA at rest at slow_cold, where
+    Vtn + abs(Vtp) is close to the 1.08 V rail, so its small-signal gain at f0 was -16 dB and the
+    loop bench read 4.6 dB of peaking with the output stage of 240 M1 fingers (edited netlists,
+    loop bench at four corners). Wider devices, a larger Cin and a longer Rfb moved the peaking
+    between 2.0 and 7.8 dB at slow_cold. Under drive the same inverter swung VG only 0.28 V at
+    slow_hot against 0.50 V at fast_hot, because its output node carries M1's gate through Cc and
+    the inverter gain fell to about 1. The header was removed. MP's gate is now AC-coupled from
+    the input through CP and biased through RBP from the unit-finger diode MD, so MP mirrors
+    140 x 20 uA (2.8 mA) at every corner and MN, diode-connected at DC through Rfb, sinks it near
+    mid-rail. With the 150 fF and 60 fF wire loads that the first drawn core showed on the driver's
+    output and input, the loop bench gives 0.52, 1.16, 1.29 and 0.15 dB at typ, slow_cold,
+    slow_hot and fast_hot.
+
+2.7 Wide single fingers of sg13_lv_pmos
+    A 48 um pMOS drawn as one finger carried 1.1 uA/um where the same width in 12 fingers
+    carried 5.0 uA/um (DC sweep of one device at VGS -0.7 V, VDS -0.6 V, typ). The kit's model
+    loses current above about 16 um per finger. MPREP and MFASTP are now drawn in 4 um fingers,
+    and every other wide device in fingers of at most 4 um.
+
 3. Output stage and network
 ===========================
 
@@ -133,6 +153,39 @@ Figures name the deck and corner that showed them.
     at least 120 ohm and at most 1.4 pF on RFOUT. LD and CM were then retuned on the pa bench with
     the real drain (7.5 nH and 1.0 pF), which moved Ropt to 97 ohm with 18 dB of rejection and
     about 70 % efficiency.
+
+3.6 Output power at slow_hot
+    At slow_hot the stack's knee set the swing (RFOUT trough 0.62 V with X at 0.16 V) and the
+    driver swung VG only 0.35 V. The attempts below were run on the pa deck at slow_hot with
+    edited copies of the netlists, with the network retuned to each drain capacitance.
+
+    1. M1 320 and M2 240 fingers, driver and header times 1.5, load near 80 ohm: +5.13 dBm, PAE
+       17.2 %. VG swung 0.28 V. The larger gate load took the driver's gain to about 1.
+    2. M2 480 fingers: +3.0 dBm. Node X charged through M2 after each fall of VG and rose to
+       1.07 V, so the charge of its larger capacitance was lost every cycle.
+    3. Bias raised from 12.5 to 20 uA per M1 finger, M1 240 and M2 192 fingers, 90 ohm:
+       +5.39 dBm at VDD 1.08 V and +6.70 dBm at VDD 1.32 V. The stage had the power once the
+       driver swung VG, so the driver was rebuilt (2.6).
+
+    The built design has 220 M1 and 160 M2 fingers, 15 uA per M1 finger and a 110 ohm load. The
+    pa bench gives +6.47 dBm and 20.1 % at slow_hot, short of the +6.5 dBm design target by
+    0.03 dB, and 26.8 mW at typ against the 27 mW target. A heavier bias or a lower load line
+    buys slow_hot power only at more than 27 mW at typ.
+
+3.7 Second harmonic at fast_hot
+    With the stage of 3.6 and a 100 ohm load the second harmonic read -30.2 dBc at fast_hot
+    against -38 dBc at typ. VDD 1.32 V swings VG harder over a low threshold, so M1 conducts
+    for a smaller part of the cycle. The harmonic fell with the bias (-28.9, -31.6 and -33.1 dBc
+    at 10, 15 and 17.5 uA per finger) and with a higher VCAS, but each cost power at typ or took
+    the sg13_lv drain over 1.1 V. A 110 ohm load gives -32.5 dBc at fast_hot and -36.8 dBc at
+    typ, and over ten mismatch samples at typ -37.4 to -35.6 dBc. The larger replica (eight unit
+    fingers in place of one) cut the spread over samples from 4.1 dB to 1.8 dB.
+
+3.8 Network for 110 ohm
+    The element values were chosen by a search over LM, CB and CM with LD resonating the rest,
+    for 110 ohm at RFOUT, 14 dB of 2f0 rejection and the least loss: LD 8.5 nH, CM 0.9 pF,
+    LM 5.5 nH, CB 3.0 pF. The pa bench reads 75 % network efficiency at every corner. Each
+    further 2 dB of rejection cost about 4.5 points of network efficiency in the search.
 
 4. Whole circuit
 ================
@@ -165,3 +218,32 @@ Figures name the deck and corner that showed them.
     draws that charge from Cf through Rg. VBF falls by 14.5 mV at typ by the time the pa bench reads,
     and recovers through Rf in about 4 us. The pa bench prints the move, and the row bias_step holds
     it to 2 mV. It is listed as open.
+
+4.6 A drive clamp across Rfb does not clamp
+    A transmission gate of 8 um and 16 um across Rfb, closed until release, held the driver's
+    input at its output, but the drive still reached VG through Cin and the load carried 0.58 V
+    rms against 0.62 V after release (trial pa deck with the clamp, typ). The input node sits
+    near 1/(gm) only with a switch far below Rfb, hundreds of um wide. The output is now held
+    off at the cascode gate: VCAS stays clamped through CHARGE and SETTLE and is released for the
+    two cycles before READY, so the driver, Cc, VG and VBF run at their working levels with RF
+    on. The top bench reads -46 dBc at the load while the output is clamped.
+
+4.7 Bias step at release and at RF start
+    When RF reaches M1, its gate and Cc hold more charge than at rest. Released at the cascode
+    gate the step was +3.1 mV on VBF, and an RF start 21 mV on the driver's mean output (trial
+    pa deck, typ). Through the 300 kohm Rf it recovered in about 4 us. Rf is now 3.6 kohm and the
+    replica eight unit fingers at 120 uA, so a step recovers in about 45 ns, and the top bench
+    reads VBF 0.68 mV from its settled level 20 ns after READY.
+
+4.8 Preset passes corrected twice
+    The pa bench's first estimate pass started from the rest level of the driver output, so part
+    of the VBF shortfall it measured came from the wrong charge on Cc, and the correction was
+    applied twice once the second pass had the driven mean. At slow_cold VBF read 3.04 mV above
+    the replica in the read window. The first pass now finds the driven mean only and the second
+    the shortfall (-0.85 mV at slow_cold, -0.10 mV at typ).
+
+4.9 The co-simulated sequencer cannot be restarted
+    A top deck with preset passes before the wake-up stopped the sequencer: d_cosim printed 'This
+    VVP simulation has already run and can not be reused' at each reset and READY never rose.
+    The settled reference now shares the one transient. It is driven from t = 0, settles through
+    Rf before EN rises at 150 ns and is switched off after.
