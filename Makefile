@@ -12,7 +12,7 @@ NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists seq tables test logic calc-check typ plots signoff clean
+.PHONY: all netlists seq tables test logic calc-check calc-grid typ plots signoff clean
 
 all: netlists seq
 
@@ -55,12 +55,20 @@ build/seq/kerpa_seq_gates.spice: build/seq/kerpa_seq_gates.json tcl/gates_to_spi
 # ------------------------------------------------------------------------------
 tables: build/tables/.done
 
-build/tables/.done: tcl/characterize.tcl signoff/kerpa.limits.toml
+# the driver tables load the real driver with M1 in its stack on the real
+# network, at the bias that the calculator sets
+build/tables/.done: tcl/characterize.tcl tcl/characterize_driver.tcl tcl/stage_deck.tcl tcl/calculator.tcl \
+		signoff/kerpa.limits.toml bench/inc/network.inc bench/inc/sources.inc \
+		build/xschem/kerpa_driver.spice build/xschem/kerpa_pa.spice
 	tclsh tcl/characterize.tcl
+	tclsh tcl/characterize_driver.tcl
 	@touch $@
 
 calc-check: tables
 	tclsh tcl/calc_check.tcl
+
+calc-grid: tables
+	tclsh tcl/calculator.tcl grid
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -56,5 +56,10 @@ Run the tests (the command that CI calls):
 
     make test
 
+Build the sizing tables and compare the output-stage calculator with ngspice at the load (see
+`doc/calc_check.rst`); `make calc-grid` runs the calculator over its sizing grid:
+
+    make calc-check
+
 `make signoff` runs `signoff run` on both configurations in `signoff/`, and `.ci/run` does all of
 it on a clean clone.
