@@ -141,8 +141,9 @@ kerpa          core, bias, power-down network, sequencer and kit input and outpu
 
 The off-core network (``bench/inc/network.inc``) is LD 7.5 nH from VPA to RFOUT, CM 1.0 pF to
 ground, and LM 7.2 nH in series with CB 1.6 pF to the load. Inductors have Q = 10 and capacitors
-Q = 50 at 2.44 GHz. The calculator gives Ropt of 97 ohm, 70 % network efficiency and 18 dB of 2f0
-rejection for it (``tclsh tcl/calculator.tcl design``).
+Q = 50 at 2.44 GHz. With the stack's 0.20 pF on RFOUT the calculator gives 115 ohm in series with
+-25 ohm at RFOUT, 69.5 % network efficiency and 17.4 dB of 2f0 rejection for it
+(``tclsh tcl/calculator.tcl design``).
 
 6. Verification
 ===============

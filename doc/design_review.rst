@@ -29,19 +29,19 @@ eased. The last column gives what has been run so far for each finding, with its
      - serious
      - VPA is a pin. A replica stack on VPA sets VCAS one sg13_hv gate-source voltage above an sg13_lv drain held near 0.55 V (now 0.68 V). M2 is sized at slow_cold.
      - calculator at slow_cold; pa pout at slow_cold and slow_hot; pa vds_lv_max_v at fast_hot
-     - Calculator at slow_cold (tclsh tcl/calculator.tcl design, 1.1 s): VGQ 0.578 V, VCAS 1.59 V, +7.9 dBm and 27 % PAE predicted. pa: +4.88 dBm at slow_cold and +3.61 dBm at slow_hot (limit +6, open). lv drain peak 0.94 V at fast_hot.
+     - Calculator at slow_cold (tclsh tcl/calculator.tcl design, 4.5 s, 2026-12-23): VGQ 0.578 V, VCAS 1.62 V, +5.25 dBm and 23.1 % PAE predicted at the load. pa: +4.88 dBm at slow_cold and +3.61 dBm at slow_hot (limit +6, open). lv drain peak 0.94 V at fast_hot.
    * - R2
      - The power and PAE budget does not close at the slow corners once the DC drop in LD and the corner loss are counted.
      - serious
      - Budgets are closed at the slow corners first (+6.5 dBm, PAE 20 %), with the stage at 20 mW, the driver at 2.5 mW and I0 rLD counted.
      - calculator grid at four corners; pa at both slow corners, power per rail
-     - pa slow_cold: VPA 11.03 mW, VDD 1.58 mW, PAE 22.0 %. pa slow_hot: VPA 9.90 mW, VDD 1.76 mW, PAE 17.0 % (open). The calculator's output power is 1.5 to 3.0 dB above the pa bench, which has the real driver.
+     - pa slow_cold: VPA 11.03 mW, VDD 1.58 mW, PAE 22.0 %. pa slow_hot: VPA 9.90 mW, VDD 1.76 mW, PAE 17.0 % (open). The calculator, now with the driver's real waveform and the network's loss, is within 0.35 dB of its check decks at the load (make calc-check, 2026-12-23) and -1.1 to +0.4 dB from the pa figures at the four corners and both supply crossings.
    * - R3
      - The second-harmonic budget fails: a clipped cosine gives I2/I1 of -7 dB at class B, and the network gives at most about 17 dB of 2f0 rejection.
      - serious
      - Near-square drive near class B, I2/I1 from the calculator at every corner, Ropt of at least 120 ohm, CB part of a series-resonant arm. Named the main risk.
      - calculator test on a square-law device; calc-check; pa h2 at four corners and ten mismatch samples
-     - Square-law test passes. calc-check: simulated I2/I1 of -12.4 to -14.2 dB against -17 to -31 dB predicted. pa h2: -31.2 dBc at typ, -29.1 to -29.6 dBc at the other corners, -33.7 to -29.6 dBc over ten mismatch samples at typ (open).
+     - Square-law test passes. calc-check (2026-12-23): I2/I1 within 2.0 dB of ngspice over its sample, -12.0 to -16.6 dB simulated at the built design's six supply points. pa h2: -31.2 dBc at typ, -29.1 to -29.6 dBc at the other corners, -33.7 to -29.6 dBc over ten mismatch samples at typ (open).
    * - R4
      - The loop bench's peaking figure fails a sound driver when AC current is injected at the input.
      - serious

@@ -28,8 +28,9 @@ namespace eval kerpa::check {
         fast_hot    80  48 5.0e-6 0.68  -
         slow_hot   320 240 3.0e-6 0.80  -
         xing_lo_hi 240  96 8.0e-6 0.60  -
-        slow_hot   240 144 5.0e-6 0.68  80
-        typ        320 192 3.0e-6 0.68  75
+        slow_hot   280 192 10.0e-6 0.60 100
+        fast_hot   280 192 10.0e-6 0.60 100
+        typ        200 128 8.0e-6 0.60  70
     }
 
     # Targets of the check over the whole sample
@@ -64,13 +65,27 @@ proc kerpa::check::variants {folder} {
     set resistor [regsub {(?n)^XM2 .*$} $stack "[format $single VCASI]\nRGX VCAS VCASI [format %.4g $resistance]"]
     set charged [regsub {(?n)^(XM1 .*)$} $stack "\\1\nCXP X VSS 0.3p"]
 
+    # ideal clipped sine of the earlier check: 0.41 V clipped at a third of its
+    # amplitude, rail to rail in 44 ps
+    set clipped {}
+    for {set k 1} {$k <= 15} {incr k 2} {
+        set sum 0.0
+        for {set m 0} {$m < 720} {incr m} {
+            set theta [expr {2 * acos(-1) * $m / 720}]
+            set sum [expr {$sum + max(-1.0, min(1.0, 3 * cos($theta))) * cos($k * $theta)}]
+        }
+        lappend clipped [list $k [expr {0.41 * 2 * $sum / 720}] 0.0]
+    }
+
     set cases [list \
         "as built"                                 {} \
         "0.3 pF more on X"                         [list stack $charged] \
         "M2 as $n2 one-finger devices"             [list stack $separate] \
         "as above, [format %.1f $resistance] ohm put back in its gate" [list stack $resistor] \
         "VG forced: driver's 5 harmonics"          [list gate $gate] \
-        "VG forced: fundamental only"              [list gate [lrange $gate 0 0]]]
+        "VG forced: fundamental only"              [list gate [lrange $gate 0 0]] \
+        "VG forced: clipped sine, 44 ps edges"     [list gate $clipped] \
+        "as above, M2 as $n2 one-finger devices"   [list gate $clipped stack $separate]]
     set rows {}
     set index 0
     foreach {label change} $cases {
@@ -79,9 +94,17 @@ proc kerpa::check::variants {folder} {
         kerpa::deck::write $deck "kerpa stage variant $index: $label" [dict merge $base $change]
         set simulated [kerpa::deck::figures [kerpa::deck::run $deck] $vdd $vpa]
         lassign [dict get $simulated currents] first second
-        lappend rows [format "%-44s %7.2f %7.1f %7.1f %7.2f" $label [kerpa::calc::dbm [dict get $simulated pload]] \
+        set row [format "%-44s %7.2f %7.1f %7.1f %7.2f |" $label [kerpa::calc::dbm [dict get $simulated pload]] \
             [expr {20 * log10([kerpa::calc::cabs $second] / [kerpa::calc::cabs $first])}] [dict get $simulated h2] \
             [expr {1e3 * [dict get $simulated i0]}]]
+
+        # the calculator takes the same stack with any gate waveform
+        if {![dict exists $change stack]} {
+            set result [kerpa::calc::predict typ {*}$change]
+            append row [format " %7.2f %7.1f %7.1f %7.2f" [kerpa::calc::dbm [dict get $result pload]] \
+                [dict get $result i2i1] [dict get $result h2] [expr {1e3 * [dict get $result i0]}]]
+        }
+        lappend rows $row
     }
     return $rows
 }
@@ -148,8 +171,9 @@ proc kerpa::check::main {argv} {
     }
 
     puts ""
-    puts "Variants of the built design at typ, simulated:"
-    set line [format "%-44s %7s %7s %7s %7s" variant PL/dBm I2/I1 H2/dBc I0/mA]
+    puts "Variants of the built design at typ:"
+    puts [format "%-44s %-32s | %s" "" "simulated" "predicted"]
+    set line [format "%-44s %7s %7s %7s %7s | %7s %7s %7s %7s" variant PL/dBm I2/I1 H2/dBc I0/mA PL/dBm I2/I1 H2/dBc I0/mA]
     puts $line
     puts [string repeat - [string length $line]]
     foreach row [variants $folder] { puts $row }

@@ -1166,28 +1166,39 @@ proc kerpa::calc::solveStage {corner n1 n2 vgq gate vcas vpa network circuit} {
     set vdc $vpa
     set converged 0
     set state {}
+    set relax 0.7
+    set previous {}
     for {set iteration 0} {$iteration < 60} {incr iteration} {
         set period [stackPeriod $corner $n1 $n2 $vgq $gate $vcas $vdc $drain $circuit $state]
         set state [dict get $period state]
         set currents [phasors [dict get $period drain] $drainHarmonics]
         set i0 [lindex $currents 0]
-        set target [expr {$vpa - $i0 * $drop}]
-        set change [expr {abs($target - $vdc)}]
-        set next {}
+        set updates [list [expr {$vpa - $i0 * $drop - $vdc}]]
         foreach phasor [lrange $currents 1 end] voltage $drain impedance $impedances {
             lassign $phasor k ire iim
             lassign $voltage - vre vim
             set remainder [list [expr {$ire + $k * $w * $cdrain * $vim}] [expr {$iim - $k * $w * $cdrain * $vre}]]
             lassign [cmul $impedance $remainder] nre nim
-            set change [expr {max($change, hypot(-$nre - $vre, -$nim - $vim))}]
-            lappend next [list $k [expr {$vre + 0.7 * (-$nre - $vre)}] [expr {$vim + 0.7 * (-$nim - $vim)}]]
+            lappend updates [expr {-$nre - $vre}] [expr {-$nim - $vim}]
         }
+        set change [tcl::mathfunc::max {*}[lmap update $updates { expr {abs($update)} }]]
         if {$change < 2e-4} {
             set converged 1
             break
         }
+
+        # deep in the knee the step overshoots; damp harder once it turns back
+        if {$previous ne "" && [tcl::mathop::+ {*}[lmap a $updates b $previous { expr {$a * $b} }]] < 0} {
+            set relax [expr {max(0.1, 0.6 * $relax)}]
+        }
+        set previous $updates
+        set vdc [expr {$vdc + $relax * [lindex $updates 0]}]
+        set next {}
+        foreach voltage $drain {re im} [lrange $updates 1 end] {
+            lassign $voltage k vre vim
+            lappend next [list $k [expr {$vre + $relax * $re}] [expr {$vim + $relax * $im}]]
+        }
         set drain $next
-        set vdc [expr {$vdc + 0.7 * ($target - $vdc)}]
     }
 
     set loads {}
