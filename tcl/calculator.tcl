@@ -26,7 +26,7 @@ namespace eval kerpa::calc {
     }
 
     # Frozen design. vgNom, clip, cdev, pin and pdriver feed the quasi-static
-    # model only; the stage model has its own drive, drain capacitance and
+    # model only. The stage model has its own drive, drain capacitance and
     # driver power.
     variable design {
         n1       160
@@ -259,8 +259,8 @@ proc kerpa::calc::seriesFiles {corner stem} {
 }
 
 # Reads everything the stage model needs at one corner into flat grids. Each
-# grid is {vgs0 dvgs nvgs vds0 dvds nvds values}, per finger; values are
-# VDS-major rows.
+# grid is {vgs0 dvgs nvgs vds0 dvds nvds values} per finger, with the values
+# in VDS-major rows.
 proc kerpa::calc::loadStage {corner} {
     variable stage
     variable finger
@@ -757,8 +757,8 @@ proc kerpa::calc::network {{cdev ""} {values ""}} {
         rejection [expr {20 * log10([dict get $fundamental transfer] / [dict get $second transfer])}]]
 }
 
-# Element impedances at k f0; each part's loss is a series resistance fixed at f0,
-# as in bench/inc/network.inc
+# Element impedances at k f0. Each part's loss is a series resistance fixed at
+# f0, as in bench/inc/network.inc.
 proc kerpa::calc::elements {values k} {
     dict with values {}
     set w0 [expr {2 * acos(-1) * $f0}]
@@ -987,8 +987,9 @@ proc kerpa::calc::phasors {samples count} {
 # the finger charges, by second-order backward differences with the charges
 # taken at each step's predicted voltages, until the period repeats.
 #
-# The kit puts a bulk resistance of about 1 kohm a finger behind M2's body, so at 2.44 GHz the body of a wide M2 floats on its junctions and gate
-# and only its mean is held at VSS. Likewise Ccas holds VCAS at RF and the
+# The kit puts a bulk resistance of about 1 kohm a finger behind M2's body,
+# so at 2.44 GHz the body of a wide M2 floats on its junctions and gate and
+# only its mean is held at VSS. Likewise Ccas holds VCAS at RF and the
 # replica only its mean. Both means are restored after each period, since
 # settling them through their resistances would take tens of periods.
 proc kerpa::calc::stackPeriod {corner n1 n2 vgq gate vcas vdc drain circuit {start {}}} {
@@ -1049,9 +1050,9 @@ proc kerpa::calc::stackPeriod {corner n1 n2 vgq gate vcas vdc drain circuit {sta
             set vgi [expr {2 * $pgi - $ppgi}]
             set vb [expr {2 * $pb - $ppb}]
 
-            # charges at the predicted voltages of this step, where the
-            # differences take the slopes; the body column and row follow from
-            # charge neutrality
+            # Charges are taken at the predicted voltages of this step, where
+            # the differences take the slopes. The body column and row follow
+            # from charge neutrality.
             lassign [charges $stage($corner,lvCharge) $vg $vx] cdg1 cdd1
             lassign [hvCharges $corner [expr {$vgi - $vx}] [expr {$vd - $vx}] [expr {$vx - $vb}]] \
                 cgg cgs cgd csg css csd cdg cds cdd
@@ -1146,7 +1147,7 @@ proc kerpa::calc::solve3 {matrix right} {
 
 # Drain harmonics against the network, by damped fixed-point steps. The drain
 # capacitance cdrain is moved into the network for the iteration only, which
-# keeps the step stable; the port current keeps all of it.
+# keeps the steps stable. The port current keeps all of it.
 proc kerpa::calc::solveStage {corner n1 n2 vgq gate vcas vpa network circuit} {
     variable drainHarmonics
     variable f0
@@ -1187,7 +1188,8 @@ proc kerpa::calc::solveStage {corner n1 n2 vgq gate vcas vpa network circuit} {
             break
         }
 
-        # deep in the knee the step overshoots; damp harder once it turns back
+        # Deep in the knee the steps overshoot, so they are damped harder once
+        # they turn back.
         if {$previous ne "" && [tcl::mathop::+ {*}[lmap a $updates b $previous { expr {$a * $b} }]] < 0} {
             set relax [expr {max(0.1, 0.6 * $relax)}]
         }
@@ -1368,8 +1370,8 @@ proc kerpa::calc::vcasLimit {name} {
 # Judges one size point by point, hardest first, and stops at the first miss.
 # A size whose VCAS at either slow corner lies above the built design's is
 # refused before it is run, since the replica sits on VPA and has no more
-# headroom there. Returns {verdict results}; verdict is pass or the first
-# failing figure.
+# headroom there. It returns {verdict results}, where verdict is pass or the
+# first failing figure.
 proc kerpa::calc::judge {settings} {
     variable targets
     foreach name {slow_cold slow_hot} {
@@ -1396,7 +1398,7 @@ proc kerpa::calc::judge {settings} {
     return [list pass $results]
 }
 
-# Every size of the grid, judged; returns records {settings ropt verdict results}
+# Every size of the grid, judged, as records {settings ropt verdict results}
 proc kerpa::calc::sizingGrid {n1List n2List densityList vxList roptList channel} {
     set records {}
     foreach n1 $n1List {

@@ -266,7 +266,8 @@ proc fingerCharges {values terminals rg fringeSource fringeDrain omega} {
     return [lmap name [dict keys $charges] { dict get $charges $name }]
 }
 
-# The charge deck echoes one line a grid point, VGS-major; tables are VDS-major
+# The charge deck echoes one line a grid point, VGS-major, and the tables are
+# written VDS-major
 proc writeChargeTables {logPath outDir cornerName capacitances frequency} {
     set channel [open $logPath r]
     set text [read $channel]
@@ -315,8 +316,8 @@ proc writeChargeTables {logPath outDir cornerName capacitances frequency} {
         }
     }
 
-    # RG(N) = fixed + finger / N from one and two fingers; the kit scales the
-    # bulk resistance up with the finger count
+    # RG(N) = fixed + finger / N from one and two fingers. The kit scales the
+    # bulk resistance up with the finger count.
     set path $outDir/${cornerName}_rg.tbl
     set out [open $path w]
     puts $out "# kerpa gate resistance corner=$cornerName columns: device rg_fixed\[ohm\] rg_finger\[ohm\] rbody_finger\[ohm\]"

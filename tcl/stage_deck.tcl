@@ -79,7 +79,8 @@ proc kerpa::deck::modelLines {corner} {
 # ---------------------------------------------------------------
 
 # Junction geometry of an even finger count, as the kit computes it (z1 0.34 um,
-# z2 0.38 um). It is written out because the kit drops its ng correction once as is set.
+# z2 0.38 um). It is written out because the kit drops its ng correction once
+# as is set.
 proc kerpa::deck::junctions {fingers widthUm} {
     set z1 0.34
     set z2 0.38
@@ -91,7 +92,7 @@ proc kerpa::deck::junctions {fingers widthUm} {
     return [format "as=%.4gp ad=%.4gp ps=%.4gu pd=%.4gu" $as $ad $ps $pd]
 }
 
-# The netlisted kerpa_pa with M1 and M2 set to n1 and n2 fingers; everything
+# The netlisted kerpa_pa with M1 and M2 set to n1 and n2 fingers. Everything
 # else (Rg, Ccas, wire loads) stays as drawn.
 proc kerpa::deck::stack {n1 n2 {path ""}} {
     variable repoDir
@@ -210,7 +211,7 @@ proc kerpa::deck::write {path title settings} {
     close $channel
 }
 
-# Runs a deck in its own folder; the folder needs the kit's .spiceinit
+# Runs a deck in its own folder, which must hold the kit's .spiceinit
 proc kerpa::deck::run {path} {
     set folder [file dirname $path]
     set log [file rootname $path].log
