@@ -93,7 +93,7 @@ b=0
 m=1}
 C {lab_pin.sym} 940 -410 0 1 {name=l_RFB_t lab=out}
 C {lab_pin.sym} 940 -350 0 1 {name=l_RFB_b lab=in}
-T {370 ohm: peaking under 1.5 dB} 1010 -390 0 0 0.25 0.25 {}
+T {280 ohm: peaking under 1.5 dB} 1010 -390 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 940 -240 0 0 {name=CIN
 model=cap_cmim
 w=18e-6
