@@ -13,12 +13,13 @@ namespace eval kerpa::check {
     # Sample: supply point, N1, N2, bias density (A/um), X at rest (V), load
     # line of a retuned network (ohm, or - for bench/inc/network.inc as is)
     variable sample {
+        typ        220 160 7.5e-6 0.67  -
+        slow_cold  220 160 7.5e-6 0.67  -
+        slow_hot   220 160 7.5e-6 0.67  -
+        fast_hot   220 160 7.5e-6 0.67  -
+        xing_hi_lo 220 160 7.5e-6 0.67  -
+        xing_lo_hi 220 160 7.5e-6 0.67  -
         typ        160  96 5.0e-6 0.68  -
-        slow_cold  160  96 5.0e-6 0.68  -
-        slow_hot   160  96 5.0e-6 0.68  -
-        fast_hot   160  96 5.0e-6 0.68  -
-        xing_hi_lo 160  96 5.0e-6 0.68  -
-        xing_lo_hi 160  96 5.0e-6 0.68  -
         typ        160  96 1.0e-6 0.65  -
         typ        160  96 10.0e-6 0.68 -
         typ        160  48 2.0e-6 0.95  -

@@ -29,12 +29,12 @@ namespace eval kerpa::calc {
     # model only. The stage model has its own drive, drain capacitance and
     # driver power.
     variable design {
-        n1       160
-        n2       96
-        density  5.0e-6
+        n1       220
+        n2       160
+        density  7.5e-6
         vgNom    0.41
         clip     0.3333
-        vxRest   0.68
+        vxRest   0.67
         cdev     0.35e-12
         pin      1.0e-3
         pdriver  2.5e-3
@@ -44,8 +44,8 @@ namespace eval kerpa::calc {
     # Parts of kerpa_pa.sch that the stage model carries: wire loads on X and
     # RFOUT, and the RF ground of the cascode gate with the replica behind it
     variable circuit {
-        wireX     30e-15
-        wireDrain 50e-15
+        wireX     60e-15
+        wireDrain 80e-15
         ccas      10e-12
         casFeed   1e3
     }

@@ -175,7 +175,7 @@ proc kerpa::deck::write {path title settings} {
     lappend deck "vbf   VBF   0 [format %.4f $vgq]"
     lappend deck "vcasr VCASR 0 [format %.4f $vcas]"
     lappend deck "rcas  VCASR VCAS $casFeed"
-    lappend deck "ibd   IBD   0 10u"
+    lappend deck "ibd   IBD   0 20u"
     lappend deck "xrf     RFIN 0 kerpa_rf_source pin_dbm=0 freq=$f0"
     if {$gate eq ""} {
         lappend deck "xdriver RFIN VG IBD VDD VDD 0 kerpa_driver"
