@@ -53,15 +53,23 @@ build/seq/kerpa_seq_gates.spice: build/seq/kerpa_seq_gates.json tcl/gates_to_spi
 # ------------------------------------------------------------------------------
 # Sizing tables and the calculator check
 # ------------------------------------------------------------------------------
-tables: build/tables/.done
+CORNERS := typ slow_cold slow_hot fast_hot
+POINTS  := $(CORNERS) xing_hi_lo xing_lo_hi
+DEVICE_TABLES := $(CORNERS:%=build/tables/.device_%)
+DRIVER_TABLES := $(POINTS:%=build/tables/.driver_%)
+
+# each corner and supply point is one job, so make -j runs them side by side
+tables: $(DRIVER_TABLES)
+
+$(DEVICE_TABLES): build/tables/.device_%: tcl/characterize.tcl tcl/stage_deck.tcl signoff/kerpa.limits.toml
+	tclsh tcl/characterize.tcl $*
+	@touch $@
 
 # the driver tables load the real driver with M1 in its stack on the real
 # network, at the bias that the calculator sets
-build/tables/.done: tcl/characterize.tcl tcl/characterize_driver.tcl tcl/stage_deck.tcl tcl/calculator.tcl \
-		signoff/kerpa.limits.toml bench/inc/network.inc bench/inc/sources.inc \
-		build/xschem/kerpa_driver.spice build/xschem/kerpa_pa.spice
-	tclsh tcl/characterize.tcl
-	tclsh tcl/characterize_driver.tcl
+$(DRIVER_TABLES): build/tables/.driver_%: $(DEVICE_TABLES) tcl/characterize_driver.tcl tcl/calculator.tcl \
+		bench/inc/network.inc bench/inc/sources.inc build/xschem/kerpa_driver.spice build/xschem/kerpa_pa.spice
+	tclsh tcl/characterize_driver.tcl $*
 	@touch $@
 
 calc-check: tables

@@ -363,10 +363,13 @@ proc main {argv} {
 
     # ngspice reads .spiceinit from its working folder
     set osdi $pdkRoot/ihp-sg13g2/libs.tech/ngspice/osdi
-    set channel [open $outDir/.spiceinit w]
+    # written aside and renamed, because corners run in parallel share it
+    set scratch $outDir/.spiceinit.[pid]
+    set channel [open $scratch w]
     puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
     foreach model {mosvar psp103 psp103_nqs r3_cmc} { puts $channel "osdi $osdi/$model.osdi" }
     close $channel
+    file rename -force $scratch $outDir/.spiceinit
 
     set corners [kerpa::deck::readCorners $repoDir/signoff/kerpa.limits.toml]
     set names [lmap corner $corners { dict get $corner name }]
