@@ -13,6 +13,9 @@ xon   bias_on VDD 0 kerpa_level level={vdd}
 xfast fast    VDD 0 kerpa_level level=0
 xrel  release VDD 0 kerpa_level level={vdd}
 
+* zero-volt probe joining the schematic's and the extracted core's names
+vprobe_out xdut.xcore.xdriver.out xdut.xcore.xdriver_out 0
+
 * amplifier at quiescent bias, loaded by its network
 xsrc  RFIN 0 kerpa_ac_source
 xdut  RFIN RFOUT IREF bias_on fast release VDD VPA 0 kerpa_analog

@@ -19,6 +19,12 @@ xrel  release VDD 0 kerpa_level level={vdd}
 .param vout0=0.5 vbias0=0.4
 .ic v(xdut.xcore.xdriver.out)={vout0} v(xdut.vg)={vbias0} v(xdut.vbf)={vbias0}
 
+* The extracted core is flat and names its inner nets xpa_x and xdriver_out
+* where the schematic has xpa.x and xdriver.out. Zero-volt probes join the
+* two names, so the same lines read either netlist.
+vprobe_x   xdut.xcore.xpa.x       xdut.xcore.xpa_x       0
+vprobe_out xdut.xcore.xdriver.out xdut.xcore.xdriver_out 0
+
 * amplifier, current probe and off-core network
 xrf    RFIN 0 kerpa_rf_source pin_dbm=0 freq=2.44e9
 xdut   RFIN RFOUT IREF bias_on fast release VDD VPA 0 kerpa_analog
