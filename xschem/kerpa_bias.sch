@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------
-kerpa_bias.sch -- replica bias, bias filter and VCAS replica
+kerpa_bias.sch -- replica bias, bias filter and VCAS regulator
 ------------------------------------------------------------} -40 -260 0 0 0.4 0.4 {}
 C {ipin.sym} 0 -120 0 0 {name=p_IREF lab=IREF}
 C {iopin.sym} 0 -90 0 0 {name=p_IBD lab=IBD}
@@ -92,7 +92,7 @@ C {sg13g2_pr/cap_cmim.sym} 1140 1100 0 0 {name=CF model=cap_cmim w=62u l=62u m=1
 C {lab_pin.sym} 1140 1070 0 0 {name=l_CF_P sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 1140 1130 0 0 {name=l_CF_M sig_type=std_logic lab=VSS}
 T {Cf 6 pF: settles in 0.9 us, slow_cold} 1200 1060 0 0 0.2 0.2 {}
-T {VCAS replica} 260 1430 0 0 0.35 0.35 {}
+T {VCAS reference loop} 260 1430 0 0 0.35 0.35 {}
 L 4 260 1460 2360 1460 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1540 0 0 {name=MVREF model=sg13_lv_nmos spiceprefix=X w=1u l=2u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 1510 0 0 {name=l_MVREF_D sig_type=std_logic lab=HVCAS}
@@ -107,42 +107,184 @@ C {lab_pin.sym} 740 1570 0 0 {name=l_MVCAS_S sig_type=std_logic lab=HVCAS}
 C {lab_pin.sym} 740 1540 0 0 {name=l_MVCAS_B sig_type=std_logic lab=VSS}
 T {hv cascode: lv drain below 1.2 V} 780 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 1540 0 0 {name=MHDIODE model=sg13_hv_pmos spiceprefix=X w=4u l=1u ng=1 m=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1160 1570 0 0 {name=l_MHDIODE_D sig_type=std_logic lab=HVGATE}
-C {lab_pin.sym} 1120 1540 2 0 {name=l_MHDIODE_G sig_type=std_logic lab=HVGATE}
 C {lab_pin.sym} 1160 1510 0 0 {name=l_MHDIODE_S sig_type=std_logic lab=VPA}
+C {lab_pin.sym} 1120 1540 2 0 {name=l_MHDIODE_G sig_type=std_logic lab=HVGATE}
+C {lab_pin.sym} 1160 1570 0 0 {name=l_MHDIODE_D sig_type=std_logic lab=HVGATE}
 C {lab_pin.sym} 1160 1540 0 0 {name=l_MHDIODE_B sig_type=std_logic lab=VPA}
 T {W 4u: 5 uA, low VSG} 1200 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1540 0 0 {name=MHSRC model=sg13_hv_pmos spiceprefix=X w=28u l=1u ng=1 m=1 as=11.2p ad=11.2p ps=56.8u pd=56.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1580 1570 0 0 {name=l_MHSRC_D sig_type=std_logic lab=VCASR}
-C {lab_pin.sym} 1540 1540 2 0 {name=l_MHSRC_G sig_type=std_logic lab=HVGATE}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 1540 0 0 {name=MHSRC model=sg13_hv_pmos spiceprefix=X w=16u l=1u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 1510 0 0 {name=l_MHSRC_S sig_type=std_logic lab=VPA}
+C {lab_pin.sym} 1540 1540 2 0 {name=l_MHSRC_G sig_type=std_logic lab=HVGATE}
+C {lab_pin.sym} 1580 1570 0 0 {name=l_MHSRC_D sig_type=std_logic lab=VCASREF}
 C {lab_pin.sym} 1580 1540 0 0 {name=l_MHSRC_B sig_type=std_logic lab=VPA}
-T {7x MHDIODE: 35 uA slews VCAS} 1620 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1540 0 0 {name=MREPLV model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 2000 1510 0 0 {name=l_MREPLV_D sig_type=std_logic lab=XR}
-C {lab_pin.sym} 1960 1540 2 0 {name=l_MREPLV_G sig_type=std_logic lab=VB}
-C {lab_pin.sym} 2000 1570 0 0 {name=l_MREPLV_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2000 1540 0 0 {name=l_MREPLV_B sig_type=std_logic lab=VSS}
-T {M1 unit finger at VB density} 2040 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 1760 0 0 {name=MREPHV model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 320 1730 0 0 {name=l_MREPHV_D sig_type=std_logic lab=VPA}
-C {lab_pin.sym} 280 1760 2 0 {name=l_MREPHV_G sig_type=std_logic lab=VCASFB}
-C {lab_pin.sym} 320 1790 0 0 {name=l_MREPHV_S sig_type=std_logic lab=XR}
-C {lab_pin.sym} 320 1760 0 0 {name=l_MREPHV_B sig_type=std_logic lab=VSS}
-T {M2 unit finger, VCASFB follower} 360 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1760 0 0 {name=MFB model=sg13_lv_nmos spiceprefix=X w=1u l=1u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 740 1730 0 0 {name=l_MFB_D sig_type=std_logic lab=FBCAS}
-C {lab_pin.sym} 700 1760 2 0 {name=l_MFB_G sig_type=std_logic lab=XR}
-C {lab_pin.sym} 740 1790 0 0 {name=l_MFB_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 740 1760 0 0 {name=l_MFB_B sig_type=std_logic lab=VSS}
-T {W/L 1: VGS puts XR near 0.68 V} 780 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 1760 0 0 {name=MFBCAS model=sg13_hv_nmos spiceprefix=X w=12u l=0.45u ng=1 m=1 as=4.8p ad=4.8p ps=24.8u pd=24.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1160 1730 0 0 {name=l_MFBCAS_D sig_type=std_logic lab=VCASR}
-C {lab_pin.sym} 1120 1760 2 0 {name=l_MFBCAS_G sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1160 1790 0 0 {name=l_MFBCAS_S sig_type=std_logic lab=FBCAS}
-C {lab_pin.sym} 1160 1760 0 0 {name=l_MFBCAS_B sig_type=std_logic lab=VSS}
-T {W: keeps MFB saturated at 1.08 V} 1200 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1560 1760 0 0 {name=CC model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 1730 0 0 {name=l_CC_P sig_type=std_logic lab=VCASR}
-C {lab_pin.sym} 1560 1790 0 0 {name=l_CC_M sig_type=std_logic lab=VSS}
-T {1 pF: dominant pole, VCAS charge} 1620 1720 0 0 0.2 0.2 {}
+T {4x MHDIODE: 20 uA} 1620 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1980 1540 0 0 {name=CREF model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+C {lab_pin.sym} 1980 1510 0 0 {name=l_CREF_P sig_type=std_logic lab=VCASREF}
+C {lab_pin.sym} 1980 1570 0 0 {name=l_CREF_M sig_type=std_logic lab=VSS}
+T {1 pF: loop pole} 2040 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1760 0 0 {name=MREFLV model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 1730 0 0 {name=l_MREFLV_D sig_type=std_logic lab=XREF}
+C {lab_pin.sym} 280 1760 2 0 {name=l_MREFLV_G sig_type=std_logic lab=VB}
+C {lab_pin.sym} 320 1790 0 0 {name=l_MREFLV_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 1760 0 0 {name=l_MREFLV_B sig_type=std_logic lab=VSS}
+T {same as MREPLV} 360 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1760 0 0 {name=MREFHV model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 1730 0 0 {name=l_MREFHV_D sig_type=std_logic lab=VPA}
+C {lab_pin.sym} 700 1760 2 0 {name=l_MREFHV_G sig_type=std_logic lab=VCASREF}
+C {lab_pin.sym} 740 1790 0 0 {name=l_MREFHV_S sig_type=std_logic lab=XREF}
+C {lab_pin.sym} 740 1760 0 0 {name=l_MREFHV_B sig_type=std_logic lab=VSS}
+T {same as MREPHV} 780 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1760 0 0 {name=MFB model=sg13_lv_nmos spiceprefix=X w=0.6u l=1u ng=1 m=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1160 1730 0 0 {name=l_MFB_D sig_type=std_logic lab=FBCAS}
+C {lab_pin.sym} 1120 1760 2 0 {name=l_MFB_G sig_type=std_logic lab=XREF}
+C {lab_pin.sym} 1160 1790 0 0 {name=l_MFB_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1160 1760 0 0 {name=l_MFB_B sig_type=std_logic lab=VSS}
+T {W/L 0.6 at 20 uA: XREF near 0.7 V} 1200 1720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1760 0 0 {name=MFBCAS model=sg13_hv_nmos spiceprefix=X w=12u l=0.45u ng=3 m=1 as=2.88p ad=2.88p ps=17.44u pd=17.44u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 1730 0 0 {name=l_MFBCAS_D sig_type=std_logic lab=VCASREF}
+C {lab_pin.sym} 1540 1760 2 0 {name=l_MFBCAS_G sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 1790 0 0 {name=l_MFBCAS_S sig_type=std_logic lab=FBCAS}
+C {lab_pin.sym} 1580 1760 0 0 {name=l_MFBCAS_B sig_type=std_logic lab=VSS}
+T {W: keeps MFB saturated at 1.08 V} 1620 1720 0 0 0.2 0.2 {}
+T {VCAS regulator} 260 2090 0 0 0.35 0.35 {}
+L 4 260 2120 2360 2120 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2200 0 0 {name=MREPLV model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 2170 0 0 {name=l_MREPLV_D sig_type=std_logic lab=XR}
+C {lab_pin.sym} 280 2200 2 0 {name=l_MREPLV_G sig_type=std_logic lab=VB}
+C {lab_pin.sym} 320 2230 0 0 {name=l_MREPLV_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 2200 0 0 {name=l_MREPLV_B sig_type=std_logic lab=VSS}
+T {M1 unit finger at VB density} 360 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2200 0 0 {name=MREPHV model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 2170 0 0 {name=l_MREPHV_D sig_type=std_logic lab=VPA}
+C {lab_pin.sym} 700 2200 2 0 {name=l_MREPHV_G sig_type=std_logic lab=VCASFB}
+C {lab_pin.sym} 740 2230 0 0 {name=l_MREPHV_S sig_type=std_logic lab=XR}
+C {lab_pin.sym} 740 2200 0 0 {name=l_MREPHV_B sig_type=std_logic lab=VSS}
+T {M2 unit finger, VCASFB follower} 780 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 2200 0 0 {name=MTAIL model=sg13_hv_pmos spiceprefix=X w=8u l=1u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1160 2170 0 0 {name=l_MTAIL_S sig_type=std_logic lab=VPA}
+C {lab_pin.sym} 1120 2200 2 0 {name=l_MTAIL_G sig_type=std_logic lab=HVGATE}
+C {lab_pin.sym} 1160 2230 0 0 {name=l_MTAIL_D sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1160 2200 0 0 {name=l_MTAIL_B sig_type=std_logic lab=VPA}
+T {2x MHDIODE: 10 uA} 1200 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2200 0 0 {name=MINX model=sg13_lv_pmos spiceprefix=X w=24u l=0.2u ng=6 m=1 as=5.76p ad=4.56p ps=34.88u pd=26.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 2170 0 0 {name=l_MINX_S sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1540 2200 2 0 {name=l_MINX_G sig_type=std_logic lab=XR}
+C {lab_pin.sym} 1580 2230 0 0 {name=l_MINX_D sig_type=std_logic lab=DX}
+C {lab_pin.sym} 1580 2200 0 0 {name=l_MINX_B sig_type=std_logic lab=TAIL}
+T {own well, weak inversion at 10 uA} 1620 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 2200 0 0 {name=MINREF model=sg13_lv_pmos spiceprefix=X w=24u l=0.2u ng=6 m=1 as=5.76p ad=4.56p ps=34.88u pd=26.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2000 2170 0 0 {name=l_MINREF_S sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1960 2200 2 0 {name=l_MINREF_G sig_type=std_logic lab=XREF}
+C {lab_pin.sym} 2000 2230 0 0 {name=l_MINREF_D sig_type=std_logic lab=DREF}
+C {lab_pin.sym} 2000 2200 0 0 {name=l_MINREF_B sig_type=std_logic lab=TAIL}
+T {same as MINX} 2040 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2420 0 0 {name=MDX model=sg13_lv_nmos spiceprefix=X w=8u l=0.5u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 2390 0 0 {name=l_MDX_D sig_type=std_logic lab=DX}
+C {lab_pin.sym} 280 2420 2 0 {name=l_MDX_G sig_type=std_logic lab=DX}
+C {lab_pin.sym} 320 2450 0 0 {name=l_MDX_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 2420 0 0 {name=l_MDX_B sig_type=std_logic lab=VSS}
+T {L 0.5u: mirror pole above 300 MHz} 360 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2420 0 0 {name=MSINK model=sg13_lv_nmos spiceprefix=X w=16u l=0.5u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 2390 0 0 {name=l_MSINK_D sig_type=std_logic lab=SINK}
+C {lab_pin.sym} 700 2420 2 0 {name=l_MSINK_G sig_type=std_logic lab=DX}
+C {lab_pin.sym} 740 2450 0 0 {name=l_MSINK_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 2420 0 0 {name=l_MSINK_B sig_type=std_logic lab=VSS}
+T {2x MDX: pulls DRIVE down} 780 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 2420 0 0 {name=MSINKC model=sg13_hv_nmos spiceprefix=X w=32u l=0.45u ng=8 m=1 as=7.28p ad=6.08p ps=43.64u pd=35.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1160 2390 0 0 {name=l_MSINKC_D sig_type=std_logic lab=DRIVE}
+C {lab_pin.sym} 1120 2420 2 0 {name=l_MSINKC_G sig_type=std_logic lab=CASCODE}
+C {lab_pin.sym} 1160 2450 0 0 {name=l_MSINKC_S sig_type=std_logic lab=SINK}
+C {lab_pin.sym} 1160 2420 0 0 {name=l_MSINKC_B sig_type=std_logic lab=VSS}
+T {W: DRIVE down to 0.3 V at 1 mA} 1200 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2420 0 0 {name=MDXOFF model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 2390 0 0 {name=l_MDXOFF_D sig_type=std_logic lab=DX}
+C {lab_pin.sym} 1540 2420 2 0 {name=l_MDXOFF_G sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1580 2450 0 0 {name=l_MDXOFF_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 2420 0 0 {name=l_MDXOFF_B sig_type=std_logic lab=VSS}
+T {min size: no latch with EN low} 1620 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 2420 0 0 {name=MDREF model=sg13_lv_nmos spiceprefix=X w=8u l=0.5u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2000 2390 0 0 {name=l_MDREF_D sig_type=std_logic lab=DREF}
+C {lab_pin.sym} 1960 2420 2 0 {name=l_MDREF_G sig_type=std_logic lab=DREF}
+C {lab_pin.sym} 2000 2450 0 0 {name=l_MDREF_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2000 2420 0 0 {name=l_MDREF_B sig_type=std_logic lab=VSS}
+T {same as MDX} 2040 2380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2640 0 0 {name=MPUSHN model=sg13_lv_nmos spiceprefix=X w=8u l=0.5u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 2610 0 0 {name=l_MPUSHN_D sig_type=std_logic lab=PUSHSINK}
+C {lab_pin.sym} 280 2640 2 0 {name=l_MPUSHN_G sig_type=std_logic lab=DREF}
+C {lab_pin.sym} 320 2670 0 0 {name=l_MPUSHN_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 2640 0 0 {name=l_MPUSHN_B sig_type=std_logic lab=VSS}
+T {1x MDREF} 360 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2640 0 0 {name=MPUSHC model=sg13_hv_nmos spiceprefix=X w=16u l=0.45u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 2610 0 0 {name=l_MPUSHC_D sig_type=std_logic lab=PUSH}
+C {lab_pin.sym} 700 2640 2 0 {name=l_MPUSHC_G sig_type=std_logic lab=CASCODE}
+C {lab_pin.sym} 740 2670 0 0 {name=l_MPUSHC_S sig_type=std_logic lab=PUSHSINK}
+C {lab_pin.sym} 740 2640 0 0 {name=l_MPUSHC_B sig_type=std_logic lab=VSS}
+T {hv cascode: PUSH near VPA} 780 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 2640 0 0 {name=MPUSHD model=sg13_hv_pmos spiceprefix=X w=4u l=0.45u ng=1 m=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1160 2610 0 0 {name=l_MPUSHD_S sig_type=std_logic lab=VPA}
+C {lab_pin.sym} 1120 2640 2 0 {name=l_MPUSHD_G sig_type=std_logic lab=PUSH}
+C {lab_pin.sym} 1160 2670 0 0 {name=l_MPUSHD_D sig_type=std_logic lab=PUSH}
+C {lab_pin.sym} 1160 2640 0 0 {name=l_MPUSHD_B sig_type=std_logic lab=VPA}
+T {1:1 with MPUSH} 1200 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 2640 0 0 {name=MPUSH model=sg13_hv_pmos spiceprefix=X w=4u l=0.45u ng=1 m=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 2610 0 0 {name=l_MPUSH_S sig_type=std_logic lab=VPA}
+C {lab_pin.sym} 1540 2640 2 0 {name=l_MPUSH_G sig_type=std_logic lab=PUSH}
+C {lab_pin.sym} 1580 2670 0 0 {name=l_MPUSH_D sig_type=std_logic lab=DRIVE}
+C {lab_pin.sym} 1580 2640 0 0 {name=l_MPUSH_B sig_type=std_logic lab=VPA}
+T {lifts DRIVE when XR is high} 1620 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1980 2640 0 0 {name=MCASP model=sg13_hv_pmos spiceprefix=X w=2u l=1u ng=1 m=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2000 2610 0 0 {name=l_MCASP_S sig_type=std_logic lab=VPA}
+C {lab_pin.sym} 1960 2640 2 0 {name=l_MCASP_G sig_type=std_logic lab=HVGATE}
+C {lab_pin.sym} 2000 2670 0 0 {name=l_MCASP_D sig_type=std_logic lab=CASCODE}
+C {lab_pin.sym} 2000 2640 0 0 {name=l_MCASP_B sig_type=std_logic lab=VPA}
+T {half of MHDIODE: 2.5 uA} 2040 2600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2860 0 0 {name=MCASH model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 2830 0 0 {name=l_MCASH_D sig_type=std_logic lab=CASCODE}
+C {lab_pin.sym} 280 2860 2 0 {name=l_MCASH_G sig_type=std_logic lab=CASCODE}
+C {lab_pin.sym} 320 2890 0 0 {name=l_MCASH_S sig_type=std_logic lab=CASLOW}
+C {lab_pin.sym} 320 2860 0 0 {name=l_MCASH_B sig_type=std_logic lab=VSS}
+T {MSINKC density at rest} 360 2820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2860 0 0 {name=MCASL model=sg13_lv_nmos spiceprefix=X w=0.3u l=2u ng=1 m=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 2830 0 0 {name=l_MCASL_D sig_type=std_logic lab=CASLOW}
+C {lab_pin.sym} 700 2860 2 0 {name=l_MCASL_G sig_type=std_logic lab=CASLOW}
+C {lab_pin.sym} 740 2890 0 0 {name=l_MCASL_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 2860 0 0 {name=l_MCASL_B sig_type=std_logic lab=VSS}
+T {W/L 0.15: CASLOW a little above DX} 780 2820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 2860 0 0 {name=MDRIVE model=sg13_hv_pmos spiceprefix=X w=32u l=0.45u ng=8 m=1 as=7.28p ad=6.08p ps=43.64u pd=35.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1160 2830 0 0 {name=l_MDRIVE_S sig_type=std_logic lab=VPA}
+C {lab_pin.sym} 1120 2860 2 0 {name=l_MDRIVE_G sig_type=std_logic lab=DRIVE}
+C {lab_pin.sym} 1160 2890 0 0 {name=l_MDRIVE_D sig_type=std_logic lab=DRIVE}
+C {lab_pin.sym} 1160 2860 0 0 {name=l_MDRIVE_B sig_type=std_logic lab=VPA}
+T {8 fingers: MPASS is 5x} 1200 2820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 2860 0 0 {name=MPASS model=sg13_hv_pmos spiceprefix=X w=160u l=0.45u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 2830 0 0 {name=l_MPASS_S sig_type=std_logic lab=VPA}
+C {lab_pin.sym} 1540 2860 2 0 {name=l_MPASS_G sig_type=std_logic lab=DRIVE}
+C {lab_pin.sym} 1580 2890 0 0 {name=l_MPASS_D sig_type=std_logic lab=VCASR}
+C {lab_pin.sym} 1580 2860 0 0 {name=l_MPASS_B sig_type=std_logic lab=VPA}
+T {40 fingers: mA while VCAS charges} 1620 2820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1980 2860 0 0 {name=MSENSE model=sg13_hv_pmos spiceprefix=X w=36u l=0.45u ng=9 m=1 as=7.44p ad=7.44p ps=43.72u pd=43.72u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2000 2830 0 0 {name=l_MSENSE_S sig_type=std_logic lab=VPA}
+C {lab_pin.sym} 1960 2860 2 0 {name=l_MSENSE_G sig_type=std_logic lab=DRIVE}
+C {lab_pin.sym} 2000 2890 0 0 {name=l_MSENSE_D sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 2000 2860 0 0 {name=l_MSENSE_B sig_type=std_logic lab=VPA}
+T {9/8 of MDRIVE: tail rises with drive} 2040 2820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3080 0 0 {name=MBLEED model=sg13_lv_nmos spiceprefix=X w=8u l=2u ng=8 m=1 as=1.82p ad=1.52p ps=13.64u pd=11.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 3050 0 0 {name=l_MBLEED_D sig_type=std_logic lab=BLEED}
+C {lab_pin.sym} 280 3080 2 0 {name=l_MBLEED_G sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 320 3110 0 0 {name=l_MBLEED_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 3080 0 0 {name=l_MBLEED_B sig_type=std_logic lab=VSS}
+T {8x MVREF: 40 uA, MPASS rest current} 360 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 3080 0 0 {name=MBLEEDC model=sg13_hv_nmos spiceprefix=X w=8u l=0.45u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 3050 0 0 {name=l_MBLEEDC_D sig_type=std_logic lab=VCASR}
+C {lab_pin.sym} 700 3080 2 0 {name=l_MBLEEDC_G sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 740 3110 0 0 {name=l_MBLEEDC_S sig_type=std_logic lab=BLEED}
+C {lab_pin.sym} 740 3080 0 0 {name=l_MBLEEDC_B sig_type=std_logic lab=VSS}
+T {hv cascode} 780 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1140 3080 0 0 {name=RZ w=2u l=5.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1140 3050 0 0 {name=l_RZ_P sig_type=std_logic lab=VCASR}
+C {lab_pin.sym} 1140 3110 0 0 {name=l_RZ_M sig_type=std_logic lab=CCZ}
+T {about 800 ohm: zero near the REL-low crossover} 1200 3040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 3080 0 0 {name=CC model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 3050 0 0 {name=l_CC_P sig_type=std_logic lab=CCZ}
+C {lab_pin.sym} 1560 3110 0 0 {name=l_CC_M sig_type=std_logic lab=VSS}
+T {5 pF: sole load while REL is low} 1620 3040 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ V {}
 S {}
 E {}
 T {----------------------------------------
-kerpa_bias.sym -- replica bias, bias filter and VCAS replica
+kerpa_bias.sym -- replica bias, bias filter and VCAS regulator
 ----------------------------------------} -100 -160 0 0 0.15 0.15 {}
 B 4 -100 -80 100 80 {}
 T {@symname} -40 -100 0 0 0.3 0.3 {}

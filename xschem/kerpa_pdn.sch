@@ -112,15 +112,39 @@ C {lab_pin.sym} 1580 1540 0 0 {name=l_MSHIFTP2_B sig_type=std_logic lab=VPA}
 T {W/L 0.5: weak latch load} 1620 1500 0 0 0.2 0.2 {}
 T {VCAS release switch} 260 1870 0 0 0.35 0.35 {}
 L 4 260 1900 2360 1900 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 1980 0 0 {name=MRELP model=sg13_hv_pmos spiceprefix=X w=36u l=0.45u ng=1 m=1 as=14.4p ad=14.4p ps=72.8u pd=72.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 320 2010 0 0 {name=l_MRELP_D sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 280 1980 2 0 {name=l_MRELP_G sig_type=std_logic lab=RELHB}
-C {lab_pin.sym} 320 1950 0 0 {name=l_MRELP_S sig_type=std_logic lab=VCASR}
-C {lab_pin.sym} 320 1980 0 0 {name=l_MRELP_B sig_type=std_logic lab=VPA}
-T {W 36u: Ron under 1 kohm, fast_hot} 360 1940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1980 0 0 {name=MRELN model=sg13_hv_nmos spiceprefix=X w=6u l=0.45u ng=1 m=1 as=2.4p ad=2.4p ps=12.8u pd=12.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 740 1950 0 0 {name=l_MRELN_D sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 700 1980 2 0 {name=l_MRELN_G sig_type=std_logic lab=RELH}
-C {lab_pin.sym} 740 2010 0 0 {name=l_MRELN_S sig_type=std_logic lab=VCASR}
-C {lab_pin.sym} 740 1980 0 0 {name=l_MRELN_B sig_type=std_logic lab=VSS}
-T {W 6u: adds to pMOS at fast_hot} 780 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1980 0 0 {name=MBUFP model=sg13_hv_pmos spiceprefix=X w=8u l=0.45u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 1950 0 0 {name=l_MBUFP_S sig_type=std_logic lab=VPA}
+C {lab_pin.sym} 280 1980 2 0 {name=l_MBUFP_G sig_type=std_logic lab=RELHB}
+C {lab_pin.sym} 320 2010 0 0 {name=l_MBUFP_D sig_type=std_logic lab=RELHBUF}
+C {lab_pin.sym} 320 1980 0 0 {name=l_MBUFP_B sig_type=std_logic lab=VPA}
+T {8u: RELHBUF up in 1 ns} 360 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1980 0 0 {name=MBUFN model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 740 1950 0 0 {name=l_MBUFN_D sig_type=std_logic lab=RELHBUF}
+C {lab_pin.sym} 700 1980 2 0 {name=l_MBUFN_G sig_type=std_logic lab=RELHB}
+C {lab_pin.sym} 740 2010 0 0 {name=l_MBUFN_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 1980 0 0 {name=l_MBUFN_B sig_type=std_logic lab=VSS}
+T {turn-off path, not timed} 780 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 1980 0 0 {name=MGATEP model=sg13_hv_pmos spiceprefix=X w=8u l=0.45u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1160 1950 0 0 {name=l_MGATEP_S sig_type=std_logic lab=VPA}
+C {lab_pin.sym} 1120 1980 2 0 {name=l_MGATEP_G sig_type=std_logic lab=RELHBUF}
+C {lab_pin.sym} 1160 2010 0 0 {name=l_MGATEP_D sig_type=std_logic lab=RELGATE}
+C {lab_pin.sym} 1160 1980 0 0 {name=l_MGATEP_B sig_type=std_logic lab=VPA}
+T {turn-off path, not timed} 1200 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1980 0 0 {name=MGATEN model=sg13_hv_nmos spiceprefix=X w=16u l=0.45u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 1580 1950 0 0 {name=l_MGATEN_D sig_type=std_logic lab=RELGATE}
+C {lab_pin.sym} 1540 1980 2 0 {name=l_MGATEN_G sig_type=std_logic lab=RELHBUF}
+C {lab_pin.sym} 1580 2010 0 0 {name=l_MGATEN_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 1980 0 0 {name=l_MGATEN_B sig_type=std_logic lab=VSS}
+T {16u: MRELP gate down in 1 ns} 1620 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1980 1980 0 0 {name=MRELP model=sg13_hv_pmos spiceprefix=X w=256u l=0.45u ng=64 m=1 as=49.84p ad=48.64p ps=288.9u pd=280.3u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2000 1950 0 0 {name=l_MRELP_S sig_type=std_logic lab=VCASR}
+C {lab_pin.sym} 1960 1980 2 0 {name=l_MRELP_G sig_type=std_logic lab=RELGATE}
+C {lab_pin.sym} 2000 2010 0 0 {name=l_MRELP_D sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 2000 1980 0 0 {name=l_MRELP_B sig_type=std_logic lab=VCASR}
+T {64 fingers, own well on VCASR: 60 ohm} 2040 1940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 2200 0 0 {name=MRELN model=sg13_hv_nmos spiceprefix=X w=64u l=0.45u ng=16 m=1 as=13.36p ad=12.16p ps=78.68u pd=70.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 320 2170 0 0 {name=l_MRELN_D sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 280 2200 2 0 {name=l_MRELN_G sig_type=std_logic lab=RELHBUF}
+C {lab_pin.sym} 320 2230 0 0 {name=l_MRELN_S sig_type=std_logic lab=VCASR}
+C {lab_pin.sym} 320 2200 0 0 {name=l_MRELN_B sig_type=std_logic lab=VSS}
+T {16 fingers: carries the charge while VCAS is low} 360 2160 0 0 0.2 0.2 {}
