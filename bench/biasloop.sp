@@ -41,7 +41,7 @@ let headroom_mv = 1e3 * (v(vpa) - v(vcasr))
 echo "vcasr_v = $&vcasr_v"
 echo "vcas_v = $&vcas_v"
 echo "xr_v = $&xr_v"
-echo "src_headroom_mv = $&headroom_mv"
+echo "pass_headroom_mv = $&headroom_mv"
 
 * voltage injection
 ac dec 40 1 10G

@@ -22,11 +22,11 @@ rload LOAD 0 50
 
 .control
 set num_threads=1
-save v(EN) v(READY) v(VDD) v(xdut.fast) v(xdut.xanalog.vbf) v(xdut.xanalog.xcore.xdriver.in)
+save v(EN) v(READY) v(VDD) v(xdut.fast) v(xdut.release) v(xdut.xanalog.vbf) v(xdut.xanalog.vcas) v(xdut.xanalog.xcore.xdriver.in) i(vpa)
 tran 1n 10u 0 2n
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata wakeup.txt v(EN) v(READY) v(VDD) v(xdut.fast) v(xdut.xanalog.vbf) v(xdut.xanalog.xcore.xdriver.in)
+wrdata wakeup.txt v(EN) v(READY) v(VDD) v(xdut.fast) v(xdut.release) v(xdut.xanalog.vbf) v(xdut.xanalog.vcas) v(xdut.xanalog.xcore.xdriver.in) i(vpa)
 .endc
 .end

@@ -357,6 +357,41 @@ proc kerpa::measure::settle_time {times values final fraction start stop} {
     return $settled
 }
 
+# Time from which the waveform stays within an absolute band about final,
+# searched between start and stop. The last exit from the band is
+# interpolated on the edge that was crossed.
+proc kerpa::measure::settle_band {times values final band start stop} {
+    if {[llength $times] != [llength $values]} { fail "time and value lists differ in length" }
+    foreach number [list $final $band $start $stop] {
+        if {![finite $number]} { fail "settling needs finite numbers, not '$number'" }
+    }
+    if {$band <= 0} { fail "settling band $band must be positive" }
+    if {$stop <= $start} { fail "settling window $start to $stop is empty" }
+
+    set last_out -1
+    set inside 0
+    set index 0
+    foreach t $times v $values {
+        if {![finite $t] || ![finite $v]} { fail "waveform holds '$t $v', which is not a pair of numbers" }
+        if {$t >= $start && $t <= $stop} {
+            incr inside
+            if {abs($v - $final) > $band} { set last_out $index }
+            set last_in_window $index
+        }
+        incr index
+    }
+    if {$inside == 0} { fail "no sample between $start and $stop" }
+    if {$last_out < 0} { return $start }
+    if {$last_out == $last_in_window} { fail "never settled within $band of $final before $stop" }
+
+    set t0 [lindex $times $last_out]
+    set v0 [lindex $values $last_out]
+    set t1 [lindex $times [expr {$last_out + 1}]]
+    set v1 [lindex $values [expr {$last_out + 1}]]
+    set edge [expr {$v0 > $final ? $final + $band : $final - $band}]
+    return [expr {$t0 + ($edge - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+}
+
 # Output power of each whole carrier period from start to stop, in dBm
 proc kerpa::measure::power_envelope {times values f0 start stop resistance} {
     set periods [expr {int(floor(($stop - $start) * $f0 + 1e-9))}]

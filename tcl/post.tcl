@@ -137,12 +137,29 @@ proc post_wakeup {} {
     set driver_final [lindex $driver end]
     set driver_settled [settle_time $t $driver $driver_final 0.02 $en_rise [lindex $t end]]
 
+    # cascode gate from the release of its clamp
+    set stop [lindex $t end]
+    set release_rise [crossing $t [column $waves v(xdut.release)] $half rise $en_rise]
+    set vcas [column $waves v(xdut.xanalog.vcas)]
+    set vcas_final [lindex $vcas end]
+    set vcas_settled [settle_band $t $vcas $vcas_final 0.015 $release_rise $stop]
+
+    # with VCAS clamped the stage is off, so VPA feeds the regulator alone
+    set clamped_from [expr {$release_rise - 60e-9}]
+    set clamped_to [expr {$release_rise - 5e-9}]
+    set ivpa_clamped [expr {-[mean $t [column $waves i(vpa)] $clamped_from $clamped_to]}]
+
     print_figure ready_us          [expr {1e6 * ($ready_rise - $en_rise)}]
     print_figure bias_error_pct    [expr {100.0 * abs($vbf_ready - $vbf_final) / abs($vbf_final)}]
     print_figure charge_error_pct  [expr {100.0 * abs($vbf_charge - $vbf_final) / abs($vbf_final)}]
     print_figure vbf_charge_v      $vbf_charge
     print_figure vbf_final_v       $vbf_final
     print_figure driver_settle_us  [expr {1e6 * ($driver_settled - $en_rise)}]
+    print_figure vcas_start_v      [value_at $t $vcas $release_rise]
+    print_figure vcas_final_v      $vcas_final
+    print_figure vcas_settle_ns    [expr {1e9 * ($vcas_settled - $release_rise)}]
+    print_figure vcas_overshoot_mv [expr {1e3 * ([maximum $t $vcas $release_rise $stop] - $vcas_final)}]
+    print_figure ivpa_clamped_ua   [expr {1e6 * $ivpa_clamped}]
 }
 
 # ------------------------------------------------------------------------------

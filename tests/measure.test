@@ -292,6 +292,61 @@ test settle-exponential {first-order step settles to 2 percent after 3.91 tau} -
     near $settled [expr {100e-9 * log(50.0)}] 1.5e-9
 } -result 1
 
+# first-order approach to final from final + offset, sampled every 0.5 ns
+proc approach {final offset tau stop} {
+    set times {}
+    set values {}
+    for {set index 0} {$index * 0.5e-9 <= $stop} {incr index} {
+        set t [expr {$index * 0.5e-9}]
+        lappend times $t
+        lappend values [expr {$final + $offset * exp(-$t / $tau)}]
+    }
+    return [list $times $values]
+}
+
+test band-rising {a rise from 0 V to 1.5 V with 10 ns settles within 15 mV after 46.05 ns} -body {
+    lassign [approach 1.5 -1.5 10e-9 200e-9] times values
+    near [kerpa::measure::settle_band $times $values 1.5 0.015 0 200e-9] [expr {10e-9 * log(100.0)}] 0.2e-9
+} -result 1
+
+test band-falling {a fall from 0.3 V above settles on the upper edge after 29.96 ns} -body {
+    lassign [approach 1.5 0.3 10e-9 200e-9] times values
+    near [kerpa::measure::settle_band $times $values 1.5 0.015 0 200e-9] [expr {10e-9 * log(20.0)}] 0.2e-9
+} -result 1
+
+test band-from-start {a waveform inside the band from the start settles at the start} -body {
+    kerpa::measure::settle_band {0 1e-9 2e-9 3e-9} {1.50 1.51 1.49 1.50} 1.5 0.015 1e-9 3e-9
+} -result 1e-9
+
+test band-last-excursion {the last excursion counts, whether it is the larger or the smaller} -body {
+    set times {0 10 20 30 40 50 60 70 80}
+    set big_first   {1.5 1.5 1.55 1.5 1.5 1.52 1.5 1.5 1.5}
+    set small_first {1.5 1.5 1.52 1.5 1.5 1.55 1.5 1.5 1.5}
+    list [near [kerpa::measure::settle_band $times $big_first 1.5 0.015 0 80] 52.5 1e-9] \
+         [near [kerpa::measure::settle_band $times $small_first 1.5 0.015 0 80] 57.0 1e-9]
+} -result {1 1}
+
+test band-never {a waveform still outside the band at the end fails} -body {
+    lassign [approach 1.5 -1.5 100e-9 200e-9] times values
+    kerpa::measure::settle_band $times $values 1.5 0.015 0 200e-9
+} -returnCodes error -match glob -result {*never settled*}
+
+test band-zero {a band of zero fails} -body {
+    kerpa::measure::settle_band {0 1 2} {1 1 1} 1.0 0 0 2
+} -returnCodes error -match glob -result {*must be positive*}
+
+test band-garbled {a value that is not a number fails} -body {
+    kerpa::measure::settle_band {0 1 2} {1.0 x 1.0} 1.0 0.015 0 2
+} -returnCodes error -match glob -result {*not a pair of numbers*}
+
+test band-unequal {lists of unequal length fail} -body {
+    kerpa::measure::settle_band {0 1 2} {1.0 1.0} 1.0 0.015 0 2
+} -returnCodes error -match glob -result {*differ in length*}
+
+test band-outside {a window beyond the waveform fails} -body {
+    kerpa::measure::settle_band {0 1 2} {1.0 1.0 1.0} 1.0 0.015 5 9
+} -returnCodes error -match glob -result {*no sample between*}
+
 test envelope-step {a 1 dB step in amplitude shows as 1 dB deviation} -body {
     lassign [synthetic {($t < 5e-9 ? 0.891 : 1.0) * cos(2 * acos(-1.0) * 1e9 * $t)} 1e9 10] times values
     set levels [kerpa::measure::power_envelope $times $values 1e9 0 10e-9 50.0]
