@@ -1,4 +1,4 @@
-* biasloop.sp -- loop gain of the cascode-gate replica, Tian's probe
+* biasloop.sp -- loop gain of the cascode-gate regulator, Tian's probe
 * ------------------------------------------------------------------------------
 .include netlist/kerpa_core.spice
 .include netlist/kerpa.spice

@@ -165,3 +165,90 @@ Figures name the deck and corner that showed them.
     draws that charge from Cf through Rg. VBF falls by 14.5 mV at typ by the time the pa bench reads,
     and recovers through Rf in about 4 us. The pa bench prints the move, and the row bias_step holds
     it to 2 mV. It is listed as open.
+
+5. Cascode-gate regulator
+=========================
+
+The replica loop of 1.5 is now the reference of a regulator that drives VCAS. The reference loop
+keeps the former topology at 20 uA (MHSRC of four fingers, MFB 0.6/1 um) and gives VCASREF and
+XREF, which follow the former VCASR and XR at typ and fast_hot and sit 55 to 60 mV under VPA at the
+slow corners, where MHSRC runs in triode as before. A second replica (MREPLV, and MREPHV on VCASFB)
+gives XR, and an lv pMOS pair compares it with XREF. Through lv nMOS mirrors, MSINK pulls the pass
+gate DRIVE down with twice the XR side's current and MPUSH lifts it with the XREF side's, so the
+difference flows in the diode MDRIVE, and MPASS (40 fingers, five times MDRIVE) sources VCASR.
+MSENSE returns a copy of the drive current to the pair's tail, so the tail grows while VCAS charges
+and the pass sources a few mA, and it falls back to 20 uA at rest. MBLEED draws the pass's rest
+current of 40 uA. CC (5 pF behind RZ, about 800 ohm) is the only load while REL is low, and the
+zero of RZ and CC keeps that loop's margin. The release switch has 64 pMOS and 16 nMOS fingers
+(about 60 ohm at rest) behind its own gate drivers. The layout must give the pair its own n-well on
+TAIL and MRELP its own n-well on VCASR.
+
+5.1 Attempts
+    The attempts were run on a release deck under build/ (kerpa_analog with bias_on held, REL
+    stepped through a kit buffer 1 us after start, VCAS judged 250 ns later) and on the biasloop
+    deck, also in a copy with REL held low. The table gives the worst settling time to 15 mV over
+    typ, slow_cold, slow_hot and fast_hot with 10 pF and 96 M2 fingers and with 20 pF and 200, and
+    the least phase margin with REL high and low.
+
+    ================================================  ======  ======  =====  =====
+    Change                                            Settle (ns)     Margin (deg)
+    ------------------------------------------------  --------------  ------------
+    \                                                 10 pF   20 pF   high   low
+    ================================================  ======  ======  =====  =====
+    lv nMOS pair, 48-finger pass, 36 um switch        100             85     46
+    switch of 40 + 16 fingers, 80-finger pass         39      64      58     25
+    lv pMOS pair, nMOS mirrors, CC 5 pF               46      88      65     39
+    RZ in series with CC, pair of 6 x 4/0.2 um        27      47      62     64
+    mirror cascodes on a bias stack, 20 uA reference  24      38      61     61
+    MSENSE 9/8 of MDRIVE (as built)                   21      34      57     57
+    ================================================  ======  ======  =====  =====
+
+    The first cut had an 861 ohm switch and a pass gate that fell only to 0.87 V. In the second,
+    the nMOS pair's tail collapsed at slow_cold, where XR is 0.63 V, so the drive stopped near
+    100 uA, and a faster pair overshot by 34 mV at fast_hot. A pMOS pair gains headroom as XR falls.
+    The slow corners were then limited by the loop's bandwidth, because the pass has only 55 to
+    70 mV across it. RZ raised the margin with REL low from 42 to 66 degrees at typ, which let the
+    pair's gain double. With the mirrors' drains at different voltages VCAS sat 25 mV high at
+    fast_hot, and hv mirrors of 1 um brought that to 14 mV but took 86 ns to settle. Cascodes
+    whose gate bias (MCASP, MCASH, MCASL) repeats one hv and one lv gate-source voltage hold both
+    mirror drains near the same level, and the same step moved 15 uA out of the reference loop.
+
+5.2 Figures of the built design
+    These figures come from ``signoff sim signoff/kerpa.toml biasloop --corner C`` and
+    ``wakeup --corner C``, the two supply crossings with ``--at vdd=1.32 --at vpa=1.62`` and
+    ``--at vdd=1.08 --at vpa=1.98``. The 20 pF rows were run with a copy of the kerpa_pa netlist
+    under build/ (Ccas 116 x 116 um, M2 of 200 fingers). The wakeup bench was not run at the
+    crossings, so their settling times and overshoot are from the release deck of 5.1.
+
+    =========================  =====  =====  =====  =====  =====  =====
+    Figure                     typ    s.c.   s.h.   f.h.   x1     x2
+    =========================  =====  =====  =====  =====  =====  =====
+    VCAS at rest (V)           1.578  1.565  1.562  1.495  1.519  1.584
+    Former VCASR (V)           1.572  1.559  1.554  1.492  1.510  1.589
+    Phase margin (deg)         60.0   71.0   81.4   57.2   63.4   59.2
+    Crossover (MHz)            20.0   17.8   11.8   19.4   19.0   19.9
+    Loop gain at DC (dB)       48.1   19.7   14.1   54.3   29.7   54.4
+    vcas_settle_ns, 10 pF      11.7   15.4   21.2   11.8   13.1   11.2
+    vcas_settle_ns, 20 pF      20.6   25.8   34.3   20.1   22.8   20.0
+    Overshoot, 10 pF (mV)      1.4    0.4    0.8    2.5    1.1    1.4
+    ivpa_clamped_ua            138.8  117.7  127.8  153.5
+    =========================  =====  =====  =====  =====  =====  =====
+
+    The crossings are x1 (VDD 1.32 V, VPA 1.62 V) and x2 (VDD 1.08 V, VPA 1.98 V) at typ process.
+    The greatest overshoot is 4.6 mV (fast_hot, 20 pF). With REL held low the margin is 56.7 to
+    84.5 degrees at the crossover of 27 to 53 MHz. The regulator draws nothing from VDD, so
+    ivpa_clamped_ua is its whole current, and it is 3.5 uA over the 150 uA aimed for at fast_hot.
+    ``signoff sim signoff/kerpa.toml pa --corner typ --samples 0`` gives 6.634 dBm and -31.3 dBc
+    (6.58 dBm before), and at fast_hot the sg13_lv drain peaks at 0.943 V. In a copy of the pa
+    deck the mean of VCAS under drive is 1.5769 V at typ against 1.5775 V at rest. With EN low the
+    pdn bench reads 2.66 uA at fast_hot, 0.26 uA of it on VPA, against 2.46 and 0.06 uA for the
+    former circuit in the same run.
+
+5.3 Bias kick at the release
+    When VCAS rises, X charges to its rest level, and the gate-drain capacitance of M1 lifts VG and,
+    through Rg, VBF by about 1.3 %, which Rf then removes in microseconds. With the former VCAS this
+    happened after READY, and VBF was still 1 % high 1 us after the release (wakeup, typ). Now it
+    happens in RELEASE, so bias_error_pct reads 1.19, 0.66, 0.85 and 1.81 % at typ, slow_cold,
+    slow_hot and fast_hot (0.18 and 0.01 % at typ and fast_hot before), and 1.96 % at fast_hot with
+    20 pF and 200 fingers. The row bias_settled still holds at every corner, with little margin at
+    fast_hot. The cause lies in kerpa_pa and the bias filter, and it is left open.
