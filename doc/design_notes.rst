@@ -178,7 +178,7 @@ gate DRIVE down with twice the XR side's current and MPUSH lifts it with the XRE
 difference flows in the diode MDRIVE, and MPASS (40 fingers, five times MDRIVE) sources VCASR.
 MSENSE returns a copy of the drive current to the pair's tail, so the tail grows while VCAS charges
 and the pass sources a few mA, and it falls back to 20 uA at rest. MBLEED draws the pass's rest
-current of 40 uA. CC (5 pF behind RZ, about 800 ohm) is the only load while REL is low, and the
+current of 35 uA. CC (5 pF behind RZ, about 800 ohm) is the only load while REL is low, and the
 zero of RZ and CC keeps that loop's margin. The release switch has 64 pMOS and 16 nMOS fingers
 (about 60 ohm at rest) behind its own gate drivers. The layout must give the pair its own n-well on
 TAIL and MRELP its own n-well on VCASR.
@@ -200,7 +200,8 @@ TAIL and MRELP its own n-well on VCASR.
     lv pMOS pair, nMOS mirrors, CC 5 pF               46      88      65     39
     RZ in series with CC, pair of 6 x 4/0.2 um        27      47      62     64
     mirror cascodes on a bias stack, 20 uA reference  24      38      61     61
-    MSENSE 9/8 of MDRIVE (as built)                   21      34      57     57
+    MSENSE 9/8 of MDRIVE                              21      34      57     57
+    MBLEED of 35 uA instead of 40 uA (as built)       21      35      58     56
     ================================================  ======  ======  =====  =====
 
     The first cut had an 861 ohm switch and a pass gate that fell only to 0.87 V. In the second,
@@ -223,32 +224,32 @@ TAIL and MRELP its own n-well on VCASR.
     =========================  =====  =====  =====  =====  =====  =====
     Figure                     typ    s.c.   s.h.   f.h.   x1     x2
     =========================  =====  =====  =====  =====  =====  =====
-    VCAS at rest (V)           1.578  1.565  1.562  1.495  1.519  1.584
+    VCAS at rest (V)           1.580  1.567  1.565  1.498  1.521  1.586
     Former VCASR (V)           1.572  1.559  1.554  1.492  1.510  1.589
-    Phase margin (deg)         60.0   71.0   81.4   57.2   63.4   59.2
-    Crossover (MHz)            20.0   17.8   11.8   19.4   19.0   19.9
-    Loop gain at DC (dB)       48.1   19.7   14.1   54.3   29.7   54.4
-    vcas_settle_ns, 10 pF      11.7   15.4   21.2   11.8   13.1   11.2
-    vcas_settle_ns, 20 pF      20.6   25.8   34.3   20.1   22.8   20.0
-    Overshoot, 10 pF (mV)      1.4    0.4    0.8    2.5    1.1    1.4
-    ivpa_clamped_ua            138.8  117.7  127.8  153.5
+    Phase margin (deg)         60.8   71.7   82.2   58.1   64.1   60.1
+    Crossover (MHz)            18.5   16.5   10.9   18.0   17.6   18.5
+    Loop gain at DC (dB)       48.5   19.9   14.0   54.5   30.1   54.6
+    vcas_settle_ns, 10 pF      11.9   15.8   21.8   11.9   13.6   11.4
+    vcas_settle_ns, 20 pF      21.0   26.2   35.1   20.5   22.9   20.2
+    Overshoot, 10 pF (mV)      1.4    0.4    0.7    2.4    1.1    1.3
+    ivpa_clamped_ua            131.2  110.5  120.7  145.3
     =========================  =====  =====  =====  =====  =====  =====
 
     The crossings are x1 (VDD 1.32 V, VPA 1.62 V) and x2 (VDD 1.08 V, VPA 1.98 V) at typ process.
-    The greatest overshoot is 4.6 mV (fast_hot, 20 pF). With REL held low the margin is 56.7 to
-    84.5 degrees at the crossover of 27 to 53 MHz. The regulator draws nothing from VDD, so
-    ivpa_clamped_ua is its whole current, and it is 3.5 uA over the 150 uA aimed for at fast_hot.
-    ``signoff sim signoff/kerpa.toml pa --corner typ --samples 0`` gives 6.634 dBm and -31.3 dBc
-    (6.58 dBm before), and at fast_hot the sg13_lv drain peaks at 0.943 V. In a copy of the pa
-    deck the mean of VCAS under drive is 1.5769 V at typ against 1.5775 V at rest. With EN low the
-    pdn bench reads 2.66 uA at fast_hot, 0.26 uA of it on VPA, against 2.46 and 0.06 uA for the
-    former circuit in the same run.
+    The greatest overshoot is 4.1 mV (fast_hot, 20 pF). With REL held low the margin is 56.5 to
+    84.5 degrees at crossovers of 25 to 49 MHz. The regulator draws nothing from VDD, so
+    ivpa_clamped_ua is its whole current.
+    ``signoff sim signoff/kerpa.toml pa --corner typ --samples 0`` gives 6.643 dBm and -31.4 dBc
+    (6.58 dBm before), and at fast_hot the sg13_lv drain peaks at 0.946 V. In a copy of the pa
+    deck the mean of VCAS under drive is 1.5789 V at typ against 1.5795 V at rest. With EN low the
+    pdn bench reads 2.65 uA at fast_hot, 0.25 uA of it on VPA, against 2.46 and 0.06 uA for the
+    former circuit run the same way.
 
 5.3 Bias kick at the release
     When VCAS rises, X charges to its rest level, and the gate-drain capacitance of M1 lifts VG and,
     through Rg, VBF by about 1.3 %, which Rf then removes in microseconds. With the former VCAS this
     happened after READY, and VBF was still 1 % high 1 us after the release (wakeup, typ). Now it
-    happens in RELEASE, so bias_error_pct reads 1.19, 0.66, 0.85 and 1.81 % at typ, slow_cold,
+    happens in RELEASE, so bias_error_pct reads 1.19, 0.66, 0.86 and 1.81 % at typ, slow_cold,
     slow_hot and fast_hot (0.18 and 0.01 % at typ and fast_hot before), and 1.96 % at fast_hot with
     20 pF and 200 fingers. The row bias_settled still holds at every corner, with little margin at
     fast_hot. The cause lies in kerpa_pa and the bias filter, and it is left open.

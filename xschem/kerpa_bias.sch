@@ -268,12 +268,12 @@ C {lab_pin.sym} 1960 2860 2 0 {name=l_MSENSE_G sig_type=std_logic lab=DRIVE}
 C {lab_pin.sym} 2000 2890 0 0 {name=l_MSENSE_D sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 2000 2860 0 0 {name=l_MSENSE_B sig_type=std_logic lab=VPA}
 T {9/8 of MDRIVE: tail rises with drive} 2040 2820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3080 0 0 {name=MBLEED model=sg13_lv_nmos spiceprefix=X w=8u l=2u ng=8 m=1 as=1.82p ad=1.52p ps=13.64u pd=11.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 3080 0 0 {name=MBLEED model=sg13_lv_nmos spiceprefix=X w=7u l=2u ng=7 m=1 as=1.48p ad=1.48p ps=10.96u pd=10.96u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 3050 0 0 {name=l_MBLEED_D sig_type=std_logic lab=BLEED}
 C {lab_pin.sym} 280 3080 2 0 {name=l_MBLEED_G sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 320 3110 0 0 {name=l_MBLEED_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 3080 0 0 {name=l_MBLEED_B sig_type=std_logic lab=VSS}
-T {8x MVREF: 40 uA, MPASS rest current} 360 3040 0 0 0.2 0.2 {}
+T {7x MVREF: 35 uA, MPASS rest current} 360 3040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 3080 0 0 {name=MBLEEDC model=sg13_hv_nmos spiceprefix=X w=8u l=0.45u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 3050 0 0 {name=l_MBLEEDC_D sig_type=std_logic lab=VCASR}
 C {lab_pin.sym} 700 3080 2 0 {name=l_MBLEEDC_G sig_type=std_logic lab=VDD}
