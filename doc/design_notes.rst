@@ -180,7 +180,7 @@ MSENSE returns a copy of the drive current to the pair's tail, so the tail grows
 and the pass sources a few mA, and it falls back to 20 uA at rest. MBLEED draws the pass's rest
 current of 35 uA. CC (5 pF behind RZ, about 800 ohm) is the only load while REL is low, and the
 zero of RZ and CC keeps that loop's margin. The release switch has 64 pMOS and 16 nMOS fingers
-(about 60 ohm at rest) behind its own gate drivers. The layout must give the pair its own n-well on
+(40 to 52 ohm at rest) behind its own gate drivers. The layout must give the pair its own n-well on
 TAIL and MRELP its own n-well on VCASR.
 
 5.1 Attempts

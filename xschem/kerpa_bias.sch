@@ -183,7 +183,7 @@ C {lab_pin.sym} 320 2390 0 0 {name=l_MDX_D sig_type=std_logic lab=DX}
 C {lab_pin.sym} 280 2420 2 0 {name=l_MDX_G sig_type=std_logic lab=DX}
 C {lab_pin.sym} 320 2450 0 0 {name=l_MDX_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 2420 0 0 {name=l_MDX_B sig_type=std_logic lab=VSS}
-T {L 0.5u: mirror pole above 300 MHz} 360 2380 0 0 0.2 0.2 {}
+T {L 0.5u: short for a fast DX node} 360 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 2420 0 0 {name=MSINK model=sg13_lv_nmos spiceprefix=X w=16u l=0.5u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 2390 0 0 {name=l_MSINK_D sig_type=std_logic lab=SINK}
 C {lab_pin.sym} 700 2420 2 0 {name=l_MSINK_G sig_type=std_logic lab=DX}
@@ -195,7 +195,7 @@ C {lab_pin.sym} 1160 2390 0 0 {name=l_MSINKC_D sig_type=std_logic lab=DRIVE}
 C {lab_pin.sym} 1120 2420 2 0 {name=l_MSINKC_G sig_type=std_logic lab=CASCODE}
 C {lab_pin.sym} 1160 2450 0 0 {name=l_MSINKC_S sig_type=std_logic lab=SINK}
 C {lab_pin.sym} 1160 2420 0 0 {name=l_MSINKC_B sig_type=std_logic lab=VSS}
-T {W: DRIVE down to 0.3 V at 1 mA} 1200 2380 0 0 0.2 0.2 {}
+T {W: DRIVE down to 0.24 V at slow_cold} 1200 2380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 2420 0 0 {name=MDXOFF model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 2390 0 0 {name=l_MDXOFF_D sig_type=std_logic lab=DX}
 C {lab_pin.sym} 1540 2420 2 0 {name=l_MDXOFF_G sig_type=std_logic lab=ENB}

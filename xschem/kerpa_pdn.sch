@@ -117,7 +117,7 @@ C {lab_pin.sym} 320 1950 0 0 {name=l_MBUFP_S sig_type=std_logic lab=VPA}
 C {lab_pin.sym} 280 1980 2 0 {name=l_MBUFP_G sig_type=std_logic lab=RELHB}
 C {lab_pin.sym} 320 2010 0 0 {name=l_MBUFP_D sig_type=std_logic lab=RELHBUF}
 C {lab_pin.sym} 320 1980 0 0 {name=l_MBUFP_B sig_type=std_logic lab=VPA}
-T {8u: RELHBUF up in 1 ns} 360 1940 0 0 0.2 0.2 {}
+T {8u: RELHBUF up in under 2 ns} 360 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 1980 0 0 {name=MBUFN model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 1950 0 0 {name=l_MBUFN_D sig_type=std_logic lab=RELHBUF}
 C {lab_pin.sym} 700 1980 2 0 {name=l_MBUFN_G sig_type=std_logic lab=RELHB}
@@ -135,13 +135,13 @@ C {lab_pin.sym} 1580 1950 0 0 {name=l_MGATEN_D sig_type=std_logic lab=RELGATE}
 C {lab_pin.sym} 1540 1980 2 0 {name=l_MGATEN_G sig_type=std_logic lab=RELHBUF}
 C {lab_pin.sym} 1580 2010 0 0 {name=l_MGATEN_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 1980 0 0 {name=l_MGATEN_B sig_type=std_logic lab=VSS}
-T {16u: MRELP gate down in 1 ns} 1620 1940 0 0 0.2 0.2 {}
+T {16u: MRELP on 1.4 ns after REL} 1620 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1980 1980 0 0 {name=MRELP model=sg13_hv_pmos spiceprefix=X w=256u l=0.45u ng=64 m=1 as=49.84p ad=48.64p ps=288.9u pd=280.3u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 2000 1950 0 0 {name=l_MRELP_S sig_type=std_logic lab=VCASR}
 C {lab_pin.sym} 1960 1980 2 0 {name=l_MRELP_G sig_type=std_logic lab=RELGATE}
 C {lab_pin.sym} 2000 2010 0 0 {name=l_MRELP_D sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 2000 1980 0 0 {name=l_MRELP_B sig_type=std_logic lab=VCASR}
-T {64 fingers, own well on VCASR: 60 ohm} 2040 1940 0 0 0.2 0.2 {}
+T {64 fingers, own well on VCASR: 40 to 52 ohm} 2040 1940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 2200 0 0 {name=MRELN model=sg13_hv_nmos spiceprefix=X w=64u l=0.45u ng=16 m=1 as=13.36p ad=12.16p ps=78.68u pd=70.08u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 2170 0 0 {name=l_MRELN_D sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 280 2200 2 0 {name=l_MRELN_G sig_type=std_logic lab=RELHBUF}
