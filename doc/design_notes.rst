@@ -329,9 +329,8 @@ TAIL and MRELP its own n-well on VCASR.
 
 5.3 Bias kick at the release
     When VCAS rises, X charges to its rest level, and the gate-drain capacitance of M1 lifts VG and,
-    through Rg, VBF by about 1.3 %, which Rf then removes in microseconds. With the former VCAS this
-    happened after READY, and VBF was still 1 % high 1 us after the release (wakeup, typ). Now it
-    happens in RELEASE, so bias_error_pct reads 1.19, 0.66, 0.86 and 1.81 % at typ, slow_cold,
-    slow_hot and fast_hot (0.18 and 0.01 % at typ and fast_hot before), and 1.96 % at fast_hot with
-    20 pF and 200 fingers. The row bias_settled still holds at every corner, with little margin at
-    fast_hot. The cause lies in kerpa_pa and the bias filter, and it is left open.
+    through Rg, VBF by about 1.3 %. Behind the former 300 kohm Rf this took microseconds to remove,
+    and with the release in RELEASE bias_error_pct read 1.19, 0.66, 0.86 and 1.81 % at typ,
+    slow_cold, slow_hot and fast_hot, and 1.96 % at fast_hot with 20 pF and 200 fingers. With the
+    3.6 kohm Rf and the larger replica of 4.7 the kick decays in about 45 ns, and with the resized
+    stage the wakeup bench reads 0.75, 0.81, 0.69 and 0.64 % at READY.
