@@ -78,9 +78,9 @@ module kerpa_seq_tb;
                        "EN to bias_on");
         expect_between(fast_fall - bias_rise, 40.0 * PERIOD_NS - 0.5, 40.0 * PERIOD_NS + 0.5,
                        "CHARGE length");
-        expect_between(release_rise - fast_fall, 8.0 * PERIOD_NS - 0.5, 8.0 * PERIOD_NS + 0.5,
+        expect_between(release_rise - fast_fall, 6.0 * PERIOD_NS - 0.5, 6.0 * PERIOD_NS + 0.5,
                        "SETTLE length");
-        expect_between(ready_rise - release_rise, 2.0 * PERIOD_NS - 0.5, 2.0 * PERIOD_NS + 0.5,
+        expect_between(ready_rise - release_rise, 4.0 * PERIOD_NS - 0.5, 4.0 * PERIOD_NS + 0.5,
                        "RELEASE length");
     endtask
 

@@ -16,8 +16,8 @@ module kerpa_seq (
     // State lengths in clock cycles
     // -------------------------------------------------------------------------
     localparam int CHARGE_CYCLES  = 40;
-    localparam int SETTLE_CYCLES  = 8;
-    localparam int RELEASE_CYCLES = 2;
+    localparam int SETTLE_CYCLES  = 6;
+    localparam int RELEASE_CYCLES = 4;
 
     // Each state bit is one output: {ready, clamp_release, fast_charge, bias_on}
     typedef enum logic [3:0] {

@@ -84,10 +84,10 @@ C {lab_pin.sym} 280 1100 2 0 {name=l_MREP_G sig_type=std_logic lab=VB}
 C {lab_pin.sym} 320 1130 0 0 {name=l_MREP_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1100 0 0 {name=l_MREP_B sig_type=std_logic lab=VSS}
 T {8 M1 unit fingers, 15 uA each} 360 1060 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 720 1100 0 0 {name=RF w=0.5u l=1u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 720 1100 0 0 {name=RF w=2u l=1u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 1070 0 0 {name=l_RF_P sig_type=std_logic lab=VB}
 C {lab_pin.sym} 720 1130 0 0 {name=l_RF_M sig_type=std_logic lab=VBF}
-T {Rf 3.6 kohm: a step in VBF recovers in 45 ns} 780 1060 0 0 0.2 0.2 {}
+T {Rf 0.9 kohm: a step in VBF recovers in 25 ns} 780 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 1100 0 0 {name=CF model=cap_cmim w=62u l=62u m=1 spiceprefix=X}
 C {lab_pin.sym} 1140 1070 0 0 {name=l_CF_P sig_type=std_logic lab=VBF}
 C {lab_pin.sym} 1140 1130 0 0 {name=l_CF_M sig_type=std_logic lab=VSS}
