@@ -119,12 +119,6 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 940 -130 0 1 {name=l_CC_t lab=out}
 C {lab_pin.sym} 940 -70 0 1 {name=l_CC_b lab=VG}
-C {sg13g2_pr/cap_cpara.sym} 940 40 0 0 {name=CW
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {lab_pin.sym} 940 10 0 1 {name=l_CW_t lab=out}
-C {lab_pin.sym} 940 70 0 1 {name=l_CW_b lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -700 0 0 {name=MOFF
 l=0.13u
 w=1u

@@ -55,9 +55,6 @@ b=0
 m=1
 value=2.1k
 }
-C {sg13g2_pr/cap_cpara.sym} 680 -60 0 0 {name=Cw_rfout model=cparasitic C=50f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 120 260 0 0 {name=Cw_vg model=cparasitic C=30f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 540 160 0 0 {name=Cw_x model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l1 lab=RFOUT}
 C {lab_pin.sym} 380 60 0 0 {name=l2 lab=VCAS}
 C {lab_pin.sym} 420 90 0 1 {name=l3 lab=X}
@@ -68,12 +65,6 @@ C {lab_pin.sym} 420 230 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 200 0 1 {name=l8 lab=VSS}
 C {lab_pin.sym} 200 170 0 0 {name=l9 lab=VBF}
 C {lab_pin.sym} 200 230 0 0 {name=l10 lab=VG}
-C {lab_pin.sym} 680 -90 0 0 {name=l11 lab=RFOUT}
-C {lab_pin.sym} 680 -30 0 0 {name=l12 lab=VSS}
-C {lab_pin.sym} 120 230 0 0 {name=l13 lab=VG}
-C {lab_pin.sym} 120 290 0 0 {name=l14 lab=VSS}
-C {lab_pin.sym} 540 130 0 0 {name=l15 lab=X}
-C {lab_pin.sym} 540 190 0 0 {name=l16 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=Ccas
 model=cap_cmim
 w=82e-6
