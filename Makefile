@@ -7,14 +7,15 @@ STDCELLS   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcel
 CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v \
                $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES     := kerpa_driver kerpa_pa kerpa_bias kerpa_pdn
 NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists seq tables test logic calc-check typ plots signoff clean
+.PHONY: all netlists seq layout pex layout-png tables test logic calc-check typ plots signoff clean
 
-all: netlists seq
+all: netlists seq layout pex
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -33,6 +34,35 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem gave no .subckt $* in $@"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+layout: build/layout/kerpa_core.gds
+
+# Magic ends without an error status when the script fails, so the GDS is
+# removed first and its absence is the failure.
+build/layout/kerpa_core.gds: layout/kerpa_core.tcl layout/resistor_layers.py
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kerpa_core.tcl \
+	    < /dev/null > magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+	klayout -zz -rd gds=$@ -r layout/resistor_layers.py
+
+# the extraction that the sign-off simulates: Magic's, with the fingers of
+# each device merged into one instance
+pex: build/pex/kerpa_core.spice
+
+build/pex/kerpa_core.spice: build/layout/kerpa_core.gds layout/extract.tcl
+	@mkdir -p build/pex
+	rm -f $@
+	cd build/pex && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl \
+	    < /dev/null > magic.log 2>&1
+	@test -s $@ || { tail -20 build/pex/magic.log; echo "magic wrote no $@"; exit 1; }
+
+layout-png: build/layout/kerpa_core.gds layout/layout_png.py
+	klayout -zz -rd gds=$< -rd png=doc/kerpa_core_layout.png -r layout/layout_png.py
 
 # ------------------------------------------------------------------------------
 # Sequencer

@@ -1,0 +1,18 @@
+# ------------------------------------------------------------------------------
+# layout_png.py -- picture of the drawn core from its GDS
+# ------------------------------------------------------------------------------
+# usage: klayout -zz -rd gds=FILE -rd png=FILE -r layout/layout_png.py
+
+import os
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 1100, 760)
+print("wrote " + png)
