@@ -54,7 +54,7 @@ set caps {
 # A stack lists, bottom to top, the bus nets and the rows between them. Each
 # row sends its drains and sources to the neighbouring bus of the same net.
 # The output stack repeats M2 over M1 once for each row of M1.
-set driver_stack {VDD MENP enb MENN VSS MN out MP vh MH VDD MD IBD MOFF VDD MH vh MH VDD MH vh MP out MCLAMP VSS}
+set driver_stack {VDD MOFF IBD MD VDD MH vh MH VDD MH vh MP out MN VSS MENN enb MENP VDD MH vh MP out MCLAMP VSS}
 
 #        stack   bus    bus strap  bus straps by net         gate straps left, right
 set styles {
@@ -461,7 +461,7 @@ wire m4 1.0 $rfb_x $rfb_top $rfb_x $out_y $foot_x $out_y
 # ------------------------------------------------------------------------------
 # Driver input: Cin bottom plate, Rfb, inverter gates
 # ------------------------------------------------------------------------------
-lassign [strap $driver in] in_x
+lassign [strap $driver in] in_x in_low in_high
 lassign [dict get $cin bottom] x1 x2 in_y
 vias [expr {$x1 + 1.0}] $in_y 4 5
 wire m4 1.0 [expr {$x1 + 1.0}] $in_y $in_x $in_y
@@ -470,6 +470,7 @@ set rfb_bottom [expr {$rfb_y - $head(RFB)}]
 vias $rfb_x $rfb_bottom 2 4
 wire m4 1.0 $rfb_x $rfb_bottom $in_x $rfb_bottom
 vias $in_x $rfb_bottom 3 4
+wire m3 1.0 $in_x [expr {min($in_low, $in_y, $rfb_bottom)}] $in_x [expr {max($in_high, $in_y, $rfb_bottom)}]
 
 # ------------------------------------------------------------------------------
 # Header supply: Cdec top plate
@@ -495,7 +496,7 @@ foreach column [concat [columns $driver VSS] [columns $output VSS]] {
 lassign [dict get $cdec bottom] x1 x2 bar_y
 foreach column [columns $driver VSS] {
     lassign $column x low high
-    wire m3 1.5 $x $high $x $bar_y
+    wire m3 1.5 $x [expr {min($low, $ground_y)}] $x $bar_y
     vias $x $bar_y 3 5
 }
 lassign [dict get $ccas bottom] x1 x2 bar_y

@@ -42,6 +42,42 @@ bench is one plain ngspice deck in `bench/`. The datasheet (`doc/datasheet.rst`)
 
 Rows not met, and parts of the specification not built yet, are listed in `signoff/pending`.
 
+## Layout
+
+The drawn core (`kerpa_core`, the driver and the output stage) is placed by one Magic Tcl script,
+`layout/kerpa_core.tcl`, from the kit's device generators. Every size is taken from the tables at
+the top of the script: fingers, finger width, length and rows of each transistor, resistor sizes,
+and the unit side and array of each MIM capacitor. A resize is a change of those tables followed by
+`make layout`. Each transistor is drawn as rows of unit fingers with a dummy finger at each end and
+a tap ring, and the rows are stacked between horizontal Metal2 buses that collect their drains and
+sources. In the output stack each M2 row sits over an M1 row, so the two share the X bus. RFOUT, X
+and the VSS source bus are 4 µm wide and are joined by 3 µm Metal3 straps. The header MH, its diode
+MD and the inverter share one stack and one unit finger (2 µm by 0.3 µm for MH and MD). Cc, Cin,
+Ccas and Cdec are arrays of square cap_cmim units, because the generator draws no unit over 30 µm
+and the kit's rules allow no MIM over 5625 µm² (Ccas is 82 µm square).
+
+    make layout        # build/layout/kerpa_core.gds and .mag
+    make pex           # build/pex/kerpa_core.spice, the netlist that the sign-off simulates
+    make layout-png    # doc/kerpa_core_layout.png
+
+Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so `make layout` adds those
+layers to the GDS with `layout/resistor_layers.py`. The sign-off simulates the project's own
+extraction (`extracted` in `signoff/kerpa_core.toml`): Magic's capacitance-only extraction of the
+flattened GDS with the parallel fingers of each device merged into one instance. Its capacitance
+equals that of the sign-off's own extraction, but it has 39 devices where one device a finger gives
+756, which made one pa run take 538 CPU seconds instead of 42.
+
+The drawn core gave these results with `signoff run signoff/kerpa_core.toml`.
+
+| Check or figure                              | Result     |
+|----------------------------------------------|------------|
+| DRC, the kit's KLayout deck                  | 0 errors   |
+| LVS, Magic and netgen                        | match      |
+| Area (µm²)                                   | 38435      |
+| Extracted wiring capacitance (fF)            | 1142       |
+
+![Drawn core](doc/kerpa_core_layout.png)
+
 ## Use
 
 Required tools: ngspice 45, xschem, Icarus Verilog, Yosys, Tcl 8.6 with tcllib, GNU make, the IHP
