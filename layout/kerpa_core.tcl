@@ -56,10 +56,12 @@ set caps {
 # The output stack repeats M2 over M1 once for each row of M1.
 set driver_stack {VDD MOFF IBD MD VDD MH vh MH VDD MH vh MP out MN VSS MENN enb MENP VDD MH vh MP out MCLAMP VSS}
 
-#        stack   bus    bus strap  bus straps by net         gate straps left, right
+# Bus and bus strap widths (um), bus straps over the rows by net, gate straps
+# outside the rows on the left and on the right
+#        stack   bus    strap  bus straps                gate left  gate right
 set styles {
-         output  4.0    3.0        {RFOUT 3 X 3 VSS 3}       {VG}      {VCAS}
-         driver  1.5    1.5        {VDD 3 vh 3 out 2 VSS 2}  {IBD EN}  {in enb}
+         output  4.0    3.0    {RFOUT 3 X 3 VSS 3}       {VG}       {VCAS}
+         driver  1.5    1.5    {VDD 3 vh 3 out 2 VSS 2}  {IBD EN}   {in enb}
 }
 
 # ------------------------------------------------------------------------------
@@ -72,6 +74,18 @@ proc rect {layer x1 y1 x2 y2} {
     set ya [snap [expr {min($y1, $y2)}]]; set yb [snap [expr {max($y1, $y2)}]]
     box values ${xa}um ${ya}um ${xb}um ${yb}um
     paint $layer
+}
+
+# rectangle of half extents hx hy centred on x y, and a ring of the given
+# width inside such a rectangle
+proc centred {layer x y hx hy} {
+    rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+proc frame {layer x y hx hy width} {
+    foreach side {-1 1} {
+        rect $layer [expr {$x - $hx}] [expr {$y + $side * $hy}] [expr {$x + $hx}] [expr {$y + $side * ($hy - $width)}]
+        rect $layer [expr {$x + $side * $hx}] [expr {$y - $hy}] [expr {$x + $side * ($hx - $width)}] [expr {$y + $hy}]
+    }
 }
 
 # axis-parallel path through the given corners
@@ -88,11 +102,8 @@ proc wire {layer width args} {
 proc vias {x y from to {size 0.5}} {
     for {set level $from} {$level < $to} {incr level} {
         set half [expr {$level == 5 ? 1.0 : $size / 2.0}]
-        rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-        if {$level == 5} {
-            set half [expr {$half + 0.45}]
-            rect m6 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-        }
+        centred via$level $x $y $half $half
+        if {$level == 5} { centred m6 $x $y [expr {$half + 0.45}] [expr {$half + 0.45}] }
     }
 }
 
@@ -152,23 +163,18 @@ proc row {name x y drain_dir gate_side} {
             set center [expr {$x + $side * ($count * $p / 2.0 + 1.5 * $p)}]
             device $kind $center $y w $width l $length nf 1 guard 0 topc 0 botc 1 \
                 viagate 0 viasrc 0 viadrn 0 diffcov 50 doports 0
-            rect m1 [expr {$center - $p / 2.0 - 0.13}] $y [expr {$center + $p / 2.0 + 0.13}] [expr {$y - $half_y - 0.15}]
+            rect m1 [expr {$center - $p / 2.0 - 0.13}] $y \
+                [expr {$center + $p / 2.0 + 0.13}] [expr {$y - $half_y - 0.15}]
         }
     }
 
     # tap ring
-    lassign [dict get {sg13_lv_nmos {psd psc} sg13_hv_nmos {hvpsd hvpsc} sg13_lv_pmos {nsd nsc}} $kind] diffusion contact
-    foreach side {-1 1} {
-        foreach layer [list $diffusion m1] {
-            rect $layer [expr {$x - $half_x}] [expr {$y + $side * $half_y}] [expr {$x + $half_x}] [expr {$y + $side * ($half_y + 0.3)}]
-            rect $layer [expr {$x + $side * $half_x}] [expr {$y - $half_y - 0.3}] [expr {$x + $side * ($half_x + 0.3)}] [expr {$y + $half_y + 0.3}]
-        }
-        rect $contact [expr {$x - $half_x + 0.07}] [expr {$y + $side * ($half_y + 0.07)}] [expr {$x + $half_x - 0.07}] [expr {$y + $side * ($half_y + 0.23)}]
-        rect $contact [expr {$x + $side * ($half_x + 0.07)}] [expr {$y - $half_y + 0.07}] [expr {$x + $side * ($half_x + 0.23)}] [expr {$y + $half_y - 0.07}]
-    }
-    if {$kind eq "sg13_lv_pmos"} {
-        rect nwell [expr {$x - $half_x - 0.7}] [expr {$y - $half_y - 0.7}] [expr {$x + $half_x + 0.7}] [expr {$y + $half_y + 0.7}]
-    }
+    set types {sg13_lv_nmos {psd psc} sg13_hv_nmos {hvpsd hvpsc} sg13_lv_pmos {nsd nsc}}
+    lassign [dict get $types $kind] diffusion contact
+    frame $diffusion $x $y [expr {$half_x + 0.3}] [expr {$half_y + 0.3}] 0.3
+    frame m1 $x $y [expr {$half_x + 0.3}] [expr {$half_y + 0.3}] 0.3
+    frame $contact $x $y [expr {$half_x + 0.23}] [expr {$half_y + 0.23}] 0.16
+    if {$kind eq "sg13_lv_pmos"} { centred nwell $x $y [expr {$half_x + 0.7}] [expr {$half_y + 0.7}] }
 
     # drain and source strips, over the ring into the buses
     set reach [expr {$half_y + 0.8}]
@@ -229,9 +235,11 @@ proc stack {style x0 y0 items} {
         }
         set half_y [expr {[lindex [row_size $item] 1] + 0.3}]
         set row_y [expr {$y + $half_y}]
-        dict lappend gates $gate [row $item $center $row_y [expr {$below eq $drain ? -1 : 1}] $gate_side($gate)]
+        set drain_dir [expr {$below eq $drain ? -1 : 1}]
+        dict lappend gates $gate [row $item $center $row_y $drain_dir $gate_side($gate)]
         set ring_net [expr {[lindex $fets($item) 0] eq "sg13_lv_pmos" ? "VDD" : "VSS"}]
-        lappend rings [list $ring_net $y [expr {$y + 2 * $half_y}] [expr {[lindex [row_size $item] 0] + 0.3}] $row_y]
+        set half_x [expr {[lindex [row_size $item] 0] + 0.3}]
+        lappend rings [list $ring_net $y [expr {$y + 2 * $half_y}] $half_x $row_y]
         set y [expr {$y + 2 * $half_y}]
     }
     foreach name [array names fets] {
@@ -281,11 +289,13 @@ proc stack {style x0 y0 items} {
             rect m1 [expr {$center + $sign * ($half + 0.5)}] $y1 [expr {$center + $sign * $spine}] $y2
             foreach ring $members {
                 lassign $ring - - - half_x row_y
-                rect m1 [expr {$center + $sign * ($half_x - 0.3)}] [expr {$row_y - 0.3}] [expr {$center + $sign * ($half + 0.5)}] [expr {$row_y + 0.3}]
+                rect m1 [expr {$center + $sign * ($half_x - 0.3)}] [expr {$row_y - 0.3}] \
+                    [expr {$center + $sign * ($half + 0.5)}] [expr {$row_y + 0.3}]
             }
         }
         if {$net eq "VDD"} {
-            rect nwell [expr {$center - $half - 0.4}] [expr {$y1 + 0.1}] [expr {$center + $half + 0.4}] [expr {$y2 - 0.1}]
+            rect nwell [expr {$center - $half - 0.4}] [expr {$y1 + 0.1}] \
+                [expr {$center + $half + 0.4}] [expr {$y2 - 0.1}]
         }
     }
 
@@ -376,10 +386,10 @@ proc cap_array {name x0 y0} {
     }
     set foot [expr {$y0 - 3.0}]
     rect m6 [expr {$spine - 1.0}] [expr {$foot - 1.0}] [expr {$spine + 1.0}] [expr {$y0 + $pitch / 2.0}]
-    rect m5 [expr {$spine - 1.0}] [expr {$foot - 1.0}] [expr {$spine + 1.0}] [expr {$foot + 1.0}]
+    centred m5 $spine $foot 1.0 1.0
     vias $spine $foot 5 6
-    return [dict create foot [list $spine $foot] bottom [list [expr {$x - $half_w}] [expr {$x + $half_w}] [expr {$y0 + 0.25}]] \
-        right [expr {$x + $half_w}] top [expr {$y0 + 2 * $half_h}]]
+    set bottom [list [expr {$x - $half_w}] [expr {$x + $half_w}] [expr {$y0 + 0.25}]]
+    return [dict create foot [list $spine $foot] bottom $bottom right [expr {$x + $half_w}] top [expr {$y0 + 2 * $half_h}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -541,7 +551,8 @@ text EN    m3 [lindex [strap $driver EN] 0] [middle {*}[lrange [strap $driver EN
 text VDD   m3 [lindex [columns $driver VDD] 0 0] 1.0 1
 text VSS   m3 [lindex [columns $output VSS] 0 0] $ground_y 1
 
-foreach {stack net name} [list $output X xpa_x  $driver out xdriver_out  $driver vh xdriver_vh  $driver enb xdriver_enb] {
+set inner [list $output X xpa_x  $driver out xdriver_out  $driver vh xdriver_vh  $driver enb xdriver_enb]
+foreach {stack net name} $inner {
     text $name m2 [dict get $stack center] [middle {*}[bus $stack $net]]
 }
 text xdriver_in m3 $in_x $in_y

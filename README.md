@@ -67,14 +67,23 @@ flattened GDS with the parallel fingers of each device merged into one instance.
 equals that of the sign-off's own extraction, but it has 39 devices where one device a finger gives
 756, which made one pa run take 538 CPU seconds instead of 42.
 
-The drawn core gave these results with `signoff run signoff/kerpa_core.toml`.
+The drawn core gave these results with `signoff run signoff/kerpa_core.toml`, whose pa bench
+(`bench/pa_core.sp`) runs the extracted core with the schematic bias and power-down network. The
+CPU time is that of one ngspice run of the deck that the run leaves.
 
-| Check or figure                              | Result     |
-|----------------------------------------------|------------|
-| DRC, the kit's KLayout deck                  | 0 errors   |
-| LVS, Magic and netgen                        | match      |
-| Area (µm²)                                   | 38435      |
-| Extracted wiring capacitance (fF)            | 1142       |
+| Check or figure                              | typ    | slow_cold | slow_hot | fast_hot |
+|----------------------------------------------|--------|-----------|----------|----------|
+| DRC, the kit's KLayout deck                  | 0 errors |         |          |          |
+| LVS, Magic and netgen                        | match  |           |          |          |
+| Area (µm²)                                   | 38435  |           |          |          |
+| Extracted wiring capacitance (fF)            | 1142   |           |          |          |
+| Output power (dBm), limit ≥ 6                | 6.76   | 2.70      | 2.55     | 6.71     |
+| Power-added efficiency (%)                   | 25.5   | 16.3      | 14.9     | 22.2     |
+| Second harmonic (dBc)                        | -29.6  | -28.2     | -28.0    | -28.4    |
+| DC power, both rails (mW)                    | 17.5   | 9.8       | 10.3     | 20.2     |
+| CPU of one pa run (s)                        | 47     | 45        | 47       | 46       |
+
+The slow corners miss the output power row, as the schematic does (`signoff/pending`).
 
 ![Drawn core](doc/kerpa_core_layout.png)
 
