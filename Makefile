@@ -54,7 +54,7 @@ build/layout/kerpa_core.gds: layout/kerpa_core.tcl layout/resistor_layers.py
 # each device merged into one instance
 pex: build/pex/kerpa_core.spice
 
-build/pex/kerpa_core.spice: build/layout/kerpa_core.gds layout/extract.tcl
+build/pex/kerpa_core.spice: build/layout/kerpa_core.gds build/netlist/kerpa_core.spice layout/extract.tcl
 	@mkdir -p build/pex
 	rm -f $@
 	cd build/pex && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl \

@@ -65,7 +65,8 @@ layers to the GDS with `layout/resistor_layers.py`. The sign-off simulates the p
 extraction (`extracted` in `signoff/kerpa_core.toml`): Magic's capacitance-only extraction of the
 flattened GDS with the parallel fingers of each device merged into one instance. Its capacitance
 equals that of the sign-off's own extraction, but it has 39 devices where one device a finger gives
-756, which made one pa run take 538 CPU seconds instead of 42.
+756. With one device a finger, `signoff sim signoff/kerpa_core.toml pa --corner typ --samples 0`
+took 571 CPU seconds against 49 with the merged netlist, for output powers within 0.01 dB.
 
 The drawn core gave these results with `signoff run signoff/kerpa_core.toml`, whose pa bench
 (`bench/pa_core.sp`) runs the extracted core with the schematic bias and power-down network. The
