@@ -68,21 +68,27 @@ equals that of the sign-off's own extraction, but it has 39 devices where one de
 756. With one device a finger, `signoff sim signoff/kerpa_core.toml pa --corner typ --samples 0`
 took 571 CPU seconds against 49 with the merged netlist, for output powers within 0.01 dB.
 
-The drawn core gave these results with `signoff run signoff/kerpa_core.toml`, whose pa bench
-(`bench/pa_core.sp`) runs the extracted core with the schematic bias and power-down network. The
-CPU time is that of one ngspice run of the deck that the run leaves.
+The drawn core passed these checks in `signoff run signoff/kerpa_core.toml`.
 
-| Check or figure                              | typ    | slow_cold | slow_hot | fast_hot |
-|----------------------------------------------|--------|-----------|----------|----------|
-| DRC, the kit's KLayout deck                  | 0 errors |         |          |          |
-| LVS, Magic and netgen                        | match  |           |          |          |
-| Area (µm²)                                   | 38435  |           |          |          |
-| Extracted wiring capacitance (fF)            | 1142   |           |          |          |
-| Output power (dBm), limit ≥ 6                | 6.76   | 2.70      | 2.55     | 6.71     |
-| Power-added efficiency (%)                   | 25.5   | 16.3      | 14.9     | 22.2     |
-| Second harmonic (dBc)                        | -29.6  | -28.2     | -28.0    | -28.4    |
-| DC power, both rails (mW)                    | 17.5   | 9.8       | 10.3     | 20.2     |
-| CPU of one pa run (s)                        | 47     | 45        | 47       | 46       |
+| Check or figure                        | Result        |
+|----------------------------------------|---------------|
+| DRC, the kit's KLayout deck            | 0 errors      |
+| LVS, Magic and netgen                  | match         |
+| Planted fault (unconnected column)     | caught by LVS |
+| Area (µm²)                             | 38435         |
+| Extracted wiring capacitance (fF)      | 1142          |
+
+The same run's pa bench (`bench/pa_core.sp`) simulates the extracted core with the schematic bias
+and power-down network, and gave the figures below. The CPU time is that of one ngspice run of the
+deck that the run leaves.
+
+| Figure                                 | typ    | slow_cold | slow_hot | fast_hot |
+|----------------------------------------|--------|-----------|----------|----------|
+| Output power (dBm), limit ≥ 6          | 6.76   | 2.70      | 2.55     | 6.71     |
+| Power-added efficiency (%)             | 25.5   | 16.3      | 14.9     | 22.2     |
+| Second harmonic (dBc)                  | -29.6  | -28.2     | -28.0    | -28.4    |
+| DC power, both rails (mW)              | 17.5   | 9.8       | 10.3     | 20.2     |
+| CPU of one pa run (s)                  | 47     | 45        | 47       | 46       |
 
 The slow corners miss the output power row, as the schematic does (`signoff/pending`).
 
