@@ -188,7 +188,7 @@ proc row {name x y drain_dir gate_side} {
     set bar_end [expr {$x + $gate_side * ($count - 1) * $p / 2.0}]
     set via_x [expr {$x + $gate_side * ($count * $p / 2.0 + 2 * $p + 0.5)}]
     rect m1 $bar_end [expr {$bar - 0.08}] $via_x [expr {$bar + 0.08}]
-    rect via1 [expr {$via_x - 0.15}] [expr {$bar - 0.15}] [expr {$via_x + 0.15}] [expr {$bar + 0.15}]
+    centred via1 $via_x $bar 0.15 0.15
     return [list $via_x $bar]
 }
 
