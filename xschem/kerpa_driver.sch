@@ -121,14 +121,6 @@ spiceprefix=X}
 C {lab_pin.sym} 940 10 0 1 {name=l_CDEC_t lab=VDD}
 C {lab_pin.sym} 940 70 0 1 {name=l_CDEC_b lab=VSS}
 T {3.4 pF: local charge for the edges} 1010 30 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 940 180 0 0 {name=CW model=cparasitic C=150f spiceprefix=X}
-C {lab_pin.sym} 940 150 0 1 {name=l_CW_t lab=out}
-C {lab_pin.sym} 940 210 0 1 {name=l_CW_b lab=VSS}
-T {Wire load: drain bus to Cc} 1010 170 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 940 320 0 0 {name=CWIN model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 940 290 0 1 {name=l_CWIN_t lab=in}
-C {lab_pin.sym} 940 350 0 1 {name=l_CWIN_b lab=VSS}
-T {Wire load: input bus} 1010 310 0 0 0.25 0.25 {}
 T {Enable} 1400 -820 0 0 0.45 0.45 {}
 L 4 1400 -785 1780 -785 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -700 0 0 {name=MOFF

@@ -68,17 +68,3 @@ spiceprefix=X}
 C {lab_pin.sym} 940 -570 0 1 {name=l_Ccas_t lab=VCAS}
 C {lab_pin.sym} 940 -510 0 1 {name=l_Ccas_b lab=VSS}
 T {10 pF: RF ground for the cascode gate} 1010 -550 0 0 0.25 0.25 {}
-T {Wire loads} 1400 -820 0 0 0.45 0.45 {}
-L 4 1400 -785 1780 -785 {}
-C {sg13g2_pr/cap_cpara.sym} 1440 -700 0 0 {name=Cw_rfout model=cparasitic C=80f spiceprefix=X}
-C {lab_pin.sym} 1440 -730 0 1 {name=l_Cw_rfout_t lab=RFOUT}
-C {lab_pin.sym} 1440 -670 0 1 {name=l_Cw_rfout_b lab=VSS}
-T {Drain bus and route to pad} 1510 -710 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1440 -540 0 0 {name=Cw_vg model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 1440 -570 0 1 {name=l_Cw_vg_t lab=VG}
-C {lab_pin.sym} 1440 -510 0 1 {name=l_Cw_vg_b lab=VSS}
-T {Gate bus across M1} 1510 -550 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 1440 -380 0 0 {name=Cw_x model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 1440 -410 0 1 {name=l_Cw_x_t lab=X}
-C {lab_pin.sym} 1440 -350 0 1 {name=l_Cw_x_b lab=VSS}
-T {Stack link M2 to M1} 1510 -390 0 0 0.25 0.25 {}
