@@ -5,30 +5,35 @@
 # ------------------------------------------------------------------------------
 # Sizes
 # ------------------------------------------------------------------------------
-# A device is drawn as rows of equal fingers, with a dummy finger at each end
-# of a row where asked. Widths and lengths are in um.
+# Every transistor is one row of equal fingers, with a dummy finger at each
+# end where asked. Widths and lengths are in um. Contacts gives the share of
+# the finger width (%) that the source and drain contacts cover.
+#
+# The large devices and MD, which mirrors MP's unit finger, are contacted over
+# a third of their width, because facing Metal1 columns 0.21 um apart couple
+# about 0.19 fF/um. Fully contacted, the fingers gave 146 fF on the driver
+# output and 208 fF on node X in the extraction, against 100 and 120 fF so.
+# The silicided diffusion carries the current along the rest of the finger.
 
-#        device  kit cell        fingers  width  length  rows  dummies
+#        device  kit cell        fingers  width  length  dummies  contacts
 set mos {
-         M1      sg13_lv_nmos    160      2.0    0.13    2     1
-         M2      sg13_hv_nmos    96       4.0    0.45    2     1
-         MH      sg13_lv_pmos    320      2.0    0.30    4     1
-         MD      sg13_lv_pmos    1        2.0    0.30    1     1
-         MP      sg13_lv_pmos    90       2.0    0.13    2     1
-         MN      sg13_lv_nmos    36       2.0    0.13    1     1
-         MOFF    sg13_lv_pmos    1        1.0    0.13    1     0
-         MENP    sg13_lv_pmos    1        1.0    0.13    1     0
-         MENN    sg13_lv_nmos    1        0.5    0.13    1     0
-         MCLAMP  sg13_lv_nmos    1        1.0    0.13    1     0
+         M1      sg13_lv_nmos    220      2.0    0.13    1        34
+         M2      sg13_hv_nmos    160      4.0    0.45    1        34
+         MP      sg13_lv_pmos    140      2.0    0.13    1        34
+         MD      sg13_lv_pmos    1        2.0    0.13    1        34
+         MN      sg13_lv_nmos    46       2.0    0.13    1        34
+         MOFF    sg13_lv_pmos    1        1.0    0.13    0        100
+         MENP    sg13_lv_pmos    1        1.0    0.13    0        100
+         MENN    sg13_lv_nmos    1        0.5    0.13    0        100
+         MCLAMP  sg13_lv_nmos    1        1.0    0.13    0        100
 }
 
 #        device  drain   gate   source
 set connections {
          M1      X       VG     VSS
          M2      RFOUT   VCAS   X
-         MH      vh      IBD    VDD
+         MP      out     pg     VDD
          MD      IBD     IBD    VDD
-         MP      out     in     vh
          MN      out     in     VSS
          MOFF    IBD     EN     VDD
          MENP    enb     EN     VDD
@@ -38,30 +43,34 @@ set connections {
 
 #        resistor  kit cell  width  length
 set resistors {
-         RFB       rppd      4.0    4.3
+         RFB       rppd      4.0    4.0
+         RBP       rhigh     0.5    10.0
          Rg        rhigh     1.0    1.35
 }
 
 # MIM arrays of square units
 #        capacitor  unit side  columns  rows
 set caps {
-         CIN        14.0       1        1
-         CC         23.335     3        3
+         CIN        18.0       1        1
+         CP         40.0       1        1
+         CC         23.33      3        3
          CDEC       29.0       2        2
-         Ccas       27.335     3        3
+         Ccas       27.33      3        3
 }
 
-# A stack lists, bottom to top, the bus nets and the rows between them. Each
-# row sends its drains and sources to the neighbouring bus of the same net.
-# The output stack repeats M2 over M1 once for each row of M1.
-set driver_stack {VDD MOFF IBD MD VDD MH vh MH VDD MH vh MP out MN VSS MENN enb MENP VDD MH vh MP out MCLAMP VSS}
+# A stack lists, bottom to top, the buses and the bands of rows between them.
+# A band holds one device, or several side by side, and each device sends its
+# drains and sources to the neighbouring bus of the same net.
+set driver_stack {IBD {MD MOFF} VDD MP out {MN MCLAMP} VSS MENN enb MENP VDD}
+set output_stack {RFOUT M2 X M1 VSS}
 
-# Bus and bus strap widths (um), bus straps over the rows by net, gate straps
-# outside the rows on the left and on the right
-#        stack   bus    strap  bus straps                gate left  gate right
+# Bus heights (a default and exceptions by net), nets with a Metal3 overlay
+# along the bus, and side straps (Metal3) with their widths, inner first.
+# A gate is led to the strap of its net; a bus reaches the strap of its net.
+#        stack   bus  exceptions                 overlay      left              right
 set styles {
-         output  4.0    3.0    {RFOUT 3 X 3 VSS 3}       {VG}       {VCAS}
-         driver  1.5    1.5    {VDD 3 vh 3 out 2 VSS 2}  {IBD EN}   {in enb}
+         output  3.0  {RFOUT 4.5 VSS 4.5}        {RFOUT VSS}  {VG 1.0}          {VCAS 1.0}
+         driver  1.5  {out 2.0 VDD 2.0 VSS 2.0}  {}           {in 1.0 pg 1.0}   {enb 1.0 EN 1.0 VSS 2.0 VDD 2.0}
 }
 
 # ------------------------------------------------------------------------------
@@ -97,11 +106,12 @@ proc wire {layer width args} {
     }
 }
 
-# Contacts from metal level "from" up to "to", centred on x y. TopMetal1 must
-# enclose the TopVia1 cuts by 0.42 um, more than Magic's contact area gives.
+# Contacts from metal level "from" up to "to", square of the given side and
+# centred on x y. TopMetal1 must enclose the TopVia1 cuts by 0.42 um, more
+# than Magic's contact area gives.
 proc vias {x y from to {size 0.5}} {
     for {set level $from} {$level < $to} {incr level} {
-        set half [expr {$level == 5 ? 1.0 : $size / 2.0}]
+        set half [expr {$level == 5 ? max(1.0, $size / 2.0) : $size / 2.0}]
         centred via$level $x $y $half $half
         if {$level == 5} { centred m6 $x $y [expr {$half + 0.45}] [expr {$half + 0.45}] }
     }
@@ -113,7 +123,8 @@ proc text {name layer x y {port 0}} {
     if {$port} { port make }
 }
 
-# kit device with its origin at x y; equal parameters share one cell
+# Kit device with its origin at x y; equal parameters share one cell.
+# Returns the bounding box of the placed instance.
 proc device {kind x y args} {
     global device_cells
     set key [list $kind {*}$args]
@@ -126,41 +137,56 @@ proc device {kind x y args} {
     }
     box values 0 0 0 0
     getcell $device_cells($key) child 0 0 parent [snap $x]um [snap $y]um
+    set bounds [lmap value [box values] { string map {um {}} $value }]
+    select clear
+    return $bounds
 }
 
 # ------------------------------------------------------------------------------
 # Transistor rows
 # ------------------------------------------------------------------------------
 # The kit's generator puts the source and drain columns at l + 0.38 um and
-# the top gate bar at w/2 + 0.22 um from the row centre.
+# the top gate bar at w/2 + 0.22 um from the row centre. Its first column and
+# every second one take the source via setting.
 proc pitch {length} { return [expr {$length + 0.38}] }
 
 # half extents inside the tap ring
 proc row_size {name} {
     global fets
-    lassign $fets($name) kind fingers width length rows
+    lassign $fets($name) kind fingers width length
     set p [pitch $length]
-    return [list [expr {$fingers / $rows * $p / 2.0 + 2 * $p + 1.0}] [expr {$width / 2.0 + 0.72}]]
+    return [list [expr {$fingers * $p / 2.0 + 2 * $p + 1.0}] [expr {$width / 2.0 + 0.72}]]
 }
 
-# One row centred on x y: fingers, dummies, tap ring and the strips to the
-# buses. Drains run up for drain_dir 1, down for -1. The top gate bar is led
-# out past the dummy on gate_side to a via, which is returned.
-proc row {name x y drain_dir gate_side} {
+# One row centred on x y: fingers, dummies, tap ring and the strips that
+# reach the buses at reach from the centre. Drains run up for drain_dir 1,
+# down for -1. The top gate bar is led out past the dummy on gate_side to a
+# via, which is returned.
+#
+# On a fully contacted row the vias from each column up to Metal2 cover only
+# the 40 % of the column towards its own bus, so drain and source Metal2 never
+# run side by side. A partly contacted row has its vias in the middle.
+proc row {name x y reach drain_dir gate_side} {
     global fets
-    lassign $fets($name) kind fingers width length rows dummies
-    set count [expr {$fingers / $rows}]
+    lassign $fets($name) kind fingers width length dummies contacts
     set p [pitch $length]
     lassign [row_size $name] half_x half_y
     set bar [expr {$y + $width / 2.0 + 0.22}]
+    if {$contacts < 100} {
+        set toward 20
+        set away 20
+    } else {
+        set toward [expr {$drain_dir > 0 ? "+40" : "-40"}]
+        set away   [expr {$drain_dir > 0 ? "-40" : "+40"}]
+    }
 
-    device $kind $x $y w $width l $length nf $count guard 0 conn_gates 1 gate_ring 0 \
-        topc 1 botc [expr {$count > 1}] viagate 0 doports 0
+    device $kind $x $y w $width l $length nf $fingers guard 0 conn_gates 1 gate_ring 0 \
+        topc 1 botc [expr {$fingers > 1}] viagate 0 viasrc $toward viadrn $away diffcov $contacts doports 0
 
     # dummies, tied to the ring by Metal1 over all terminals
     if {$dummies} {
         foreach side {-1 1} {
-            set center [expr {$x + $side * ($count * $p / 2.0 + 1.5 * $p)}]
+            set center [expr {$x + $side * ($fingers * $p / 2.0 + 1.5 * $p)}]
             device $kind $center $y w $width l $length nf 1 guard 0 topc 0 botc 1 \
                 viagate 0 viasrc 0 viadrn 0 diffcov 50 doports 0
             rect m1 [expr {$center - $p / 2.0 - 0.13}] $y \
@@ -176,17 +202,17 @@ proc row {name x y drain_dir gate_side} {
     frame $contact $x $y [expr {$half_x + 0.23}] [expr {$half_y + 0.23}] 0.16
     if {$kind eq "sg13_lv_pmos"} { centred nwell $x $y [expr {$half_x + 0.7}] [expr {$half_y + 0.7}] }
 
-    # drain and source strips, over the ring into the buses
-    set reach [expr {$half_y + 0.8}]
-    for {set column 0} {$column <= $count} {incr column} {
-        set cx [expr {$x + ($column - $count / 2.0) * $p}]
+    # drain and source strips, from their vias over the ring into the buses
+    set start [expr {$width < 1.0 || $contacts < 100 ? 0.0 : 0.1 * $width}]
+    for {set column 0} {$column <= $fingers} {incr column} {
+        set cx [expr {$x + ($column - $fingers / 2.0) * $p}]
         set dir [expr {$column % 2 == 0 ? $drain_dir : -$drain_dir}]
-        rect m2 [expr {$cx - 0.1}] $y [expr {$cx + 0.1}] [expr {$y + $dir * $reach}]
+        rect m2 [expr {$cx - 0.1}] [expr {$y + $dir * $start}] [expr {$cx + 0.1}] [expr {$y + $dir * $reach}]
     }
 
     # gate
-    set bar_end [expr {$x + $gate_side * ($count - 1) * $p / 2.0}]
-    set via_x [expr {$x + $gate_side * ($count * $p / 2.0 + 2 * $p + 0.5)}]
+    set bar_end [expr {$x + $gate_side * ($fingers - 1) * $p / 2.0}]
+    set via_x [expr {$x + $gate_side * ($fingers * $p / 2.0 + 2 * $p + 0.5)}]
     rect m1 $bar_end [expr {$bar - 0.08}] $via_x [expr {$bar + 0.08}]
     centred via1 $via_x $bar 0.15 0.15
     return [list $via_x $bar]
@@ -195,80 +221,123 @@ proc row {name x y drain_dir gate_side} {
 # ------------------------------------------------------------------------------
 # Stacks
 # ------------------------------------------------------------------------------
-# A stack of rows and buses with its lower left corner at x0 y0. Every run of
-# rows with one kind of tap ring gets a Metal1 spine on each side, tied to
-# the buses of its net. Gate straps (Metal3) stand outside the spines, bus
-# straps (Metal3) over the rows. Returns the buses, straps and extents.
+# half width and half height of a band, tap rings included
+proc band_size {band} {
+    set width [expr {0.6 * ([llength $band] - 1)}]
+    set height 0
+    foreach name $band {
+        lassign [row_size $name] half_x half_y
+        set width [expr {$width + 2 * ($half_x + 0.3)}]
+        set height [expr {max($height, $half_y + 0.6)}]
+    }
+    return [list [expr {$width / 2.0}] $height]
+}
+
+# A stack of bands and buses with its lower left corner at x0 y0. Every run
+# of rows with one kind of tap ring gets a Metal1 spine on each side, tied to
+# the buses of its net. Side straps stand outside the spines. Returns the
+# buses, straps and extents.
 proc stack {style x0 y0 items} {
     global fets pins styles
-    lassign [dict get $styles $style] bus_height strap_width strap_nets gate_left gate_right
+    lassign [dict get $styles $style] bus_default bus_heights overlays left_straps right_straps
 
     set half 0
     foreach item $items {
-        if {[info exists fets($item)]} { set half [expr {max($half, [lindex [row_size $item] 0] + 0.3)}] }
+        if {![info exists fets([lindex $item 0])]} continue
+        set half [expr {max($half, [lindex [band_size $item] 0])}]
     }
     set spine [expr {$half + 1.1}]
-    set center [expr {$x0 + $spine + 0.6 + 1.6 * max([llength $gate_left], 1)}]
-    foreach nets [list $gate_left $gate_right] sign {-1 1} {
-        foreach net $nets {
-            set gate_x($net) [expr {$center + $sign * ($spine + 1.1 + 1.6 * [lsearch $nets $net])}]
-            set gate_side($net) $sign
+
+    # side straps, inner first
+    set reach_left [expr {$spine + 0.6}]
+    foreach {net width} $left_straps { set reach_left [expr {$reach_left + $width + 0.6}] }
+    set center [expr {$x0 + $reach_left}]
+    foreach straps [list $left_straps $right_straps] sign {-1 1} {
+        set edge [expr {$spine + 0.6}]
+        foreach {net width} $straps {
+            set strap_x($net) [expr {$center + $sign * ($edge + $width / 2.0)}]
+            set strap_width($net) $width
+            set strap_side($net) $sign
+            set edge [expr {$edge + $width + 0.6}]
         }
+        set extent($sign) [expr {$center + $sign * ($edge - 0.6)}]
     }
 
-    # rows and buses, bottom to top
+    # bands and buses, bottom to top
     set y $y0
     set buses {}
     set rings {}
-    set gates [dict create]
+    set points [dict create]
     foreach item $items index [lsearch -all $items *] {
-        if {![info exists fets($item)]} {
-            lappend buses [list $item $y [expr {$y + $bus_height}]]
-            set y [expr {$y + $bus_height}]
+        if {![info exists fets([lindex $item 0])]} {
+            set height [expr {[dict exists $bus_heights $item] ? [dict get $bus_heights $item] : $bus_default}]
+            lappend buses [list $item $y [expr {$y + $height}]]
+            set y [expr {$y + $height}]
             continue
         }
-        lassign [dict get $pins $item] drain gate source
         set below [lindex $items [expr {$index - 1}]]
         set above [lindex $items [expr {$index + 1}]]
-        if {[lsort [list $below $above]] ne [lsort [list $drain $source]]} {
-            error "$item lies between buses $below and $above, not $drain and $source"
+        lassign [band_size $item] band_half band_height
+        set row_y [expr {$y + $band_height}]
+        set reach [expr {$band_height + 0.5}]
+        set x [expr {[llength $item] == 1 ? $center : $center - $band_half}]
+        foreach name $item position [lsearch -all $item *] {
+            lassign [dict get $pins $name] drain gate source
+            if {[lsort [list $below $above]] ne [lsort [list $drain $source]]} {
+                error "$name lies between buses $below and $above, not $drain and $source"
+            }
+            lassign [row_size $name] half_x
+            if {[llength $item] > 1} { set x [expr {$x + $half_x + 0.3}] }
+            set drain_dir [expr {$below eq $drain ? -1 : 1}]
+
+            # a gate on a bus of its own band is tied to that bus
+            if {[info exists strap_side($gate)]} {
+                set side $strap_side($gate)
+            } elseif {$gate eq $below || $gate eq $above} {
+                set side [expr {$position == 0 ? -1 : 1}]
+            } else {
+                error "$name: gate net $gate has no strap in the $style stack"
+            }
+            lassign [row $name $x $row_y $reach $drain_dir $side] via_x via_y
+            if {[info exists strap_side($gate)]} {
+                dict lappend points $gate [list $via_x $via_y]
+            } else {
+                set tie [expr {$gate eq $above ? $row_y + $reach : $row_y - $reach}]
+                rect m2 [expr {$via_x - 0.2}] $via_y [expr {$via_x + 0.2}] $tie
+            }
+
+            set ring_net [expr {[lindex $fets($name) 0] eq "sg13_lv_pmos" ? "VDD" : "VSS"}]
+            set tie_side [expr {[llength $item] == 1 ? 0 : ($position == 0 ? -1 : 1)}]
+            lappend rings [list $ring_net $y [expr {$y + 2 * $band_height}] $x $half_x $row_y $tie_side]
+            if {[llength $item] > 1} { set x [expr {$x + $half_x + 0.3 + 0.6}] }
         }
-        set half_y [expr {[lindex [row_size $item] 1] + 0.3}]
-        set row_y [expr {$y + $half_y}]
-        set drain_dir [expr {$below eq $drain ? -1 : 1}]
-        dict lappend gates $gate [row $item $center $row_y $drain_dir $gate_side($gate)]
-        set ring_net [expr {[lindex $fets($item) 0] eq "sg13_lv_pmos" ? "VDD" : "VSS"}]
-        set half_x [expr {[lindex [row_size $item] 0] + 0.3}]
-        lappend rings [list $ring_net $y [expr {$y + 2 * $half_y}] $half_x $row_y]
-        set y [expr {$y + 2 * $half_y}]
-    }
-    foreach name [array names fets] {
-        set drawn [llength [lsearch -all $items $name]]
-        if {$drawn && $drawn != [lindex $fets($name) 4]} {
-            error "$name has [lindex $fets($name) 4] rows in the table and $drawn in the $style stack"
-        }
+        set y [expr {$y + 2 * $band_height}]
     }
 
-    # buses, from spine to spine or on to a gate strap of their own net
+    # buses, from spine to spine or on to the strap of their own net
     foreach bus $buses {
         lassign $bus net y1 y2
         set x1 [expr {$center - $spine}]
         set x2 [expr {$center + $spine}]
-        if {[info exists gate_x($net)]} {
-            set end [expr {$gate_x($net) + $gate_side($net) * 0.5}]
-            if {$gate_side($net) < 0} { set x1 $end } else { set x2 $end }
-            rect via2 [expr {$gate_x($net) - 0.5}] $y1 [expr {$gate_x($net) + 0.5}] $y2
-            dict lappend gates $net [list $gate_x($net) $y1] [list $gate_x($net) $y2]
+        if {[info exists strap_x($net)]} {
+            set end [expr {$strap_x($net) + $strap_side($net) * $strap_width($net) / 2.0}]
+            if {$strap_side($net) < 0} { set x1 $end } else { set x2 $end }
+            set hw [expr {$strap_width($net) / 2.0}]
+            rect via2 [expr {$strap_x($net) - $hw}] $y1 [expr {$strap_x($net) + $hw}] $y2
+            dict lappend points $net [list $strap_x($net) $y1] [list $strap_x($net) $y2]
         }
         rect m2 $x1 $y1 $x2 $y2
+        if {$net in $overlays} {
+            rect via2 [expr {$center - $half + 0.5}] $y1 [expr {$center + $half - 0.5}] $y2
+        }
     }
 
     # tap spines
     set runs {}
     foreach ring $rings {
         lassign $ring net y1 y2
-        if {[llength $runs] && [lindex $runs end 0] eq $net} {
-            lset runs end 2 $y2
+        if {[llength $runs] && [lindex $runs end 0] eq $net && [lindex $runs end 2] >= $y1 - 3.0} {
+            lset runs end 2 [expr {max([lindex $runs end 2], $y2)}]
             lset runs end 3 [concat [lindex $runs end 3] [list $ring]]
         } else {
             lappend runs [list $net $y1 $y2 [list $ring]]
@@ -288,8 +357,9 @@ proc stack {style x0 y0 items} {
         foreach sign {-1 1} {
             rect m1 [expr {$center + $sign * ($half + 0.5)}] $y1 [expr {$center + $sign * $spine}] $y2
             foreach ring $members {
-                lassign $ring - - - half_x row_y
-                rect m1 [expr {$center + $sign * ($half_x - 0.3)}] [expr {$row_y - 0.3}] \
+                lassign $ring - - - x half_x row_y tie_side
+                if {$tie_side != 0 && $tie_side != $sign} continue
+                rect m1 [expr {$x + $sign * $half_x}] [expr {$row_y - 0.3}] \
                     [expr {$center + $sign * ($half + 0.5)}] [expr {$row_y + 0.3}]
             }
         }
@@ -299,60 +369,57 @@ proc stack {style x0 y0 items} {
         }
     }
 
-    # gate straps, fed from each row's gate via
+    # side straps, fed from the gate vias and buses of their net
     set straps [dict create]
-    foreach {net points} $gates {
-        set x $gate_x($net)
+    foreach {net list} $points {
+        set x $strap_x($net)
+        set hw [expr {$strap_width($net) / 2.0}]
         set low 1e9
         set high -1e9
-        foreach point $points {
+        foreach point $list {
             lassign $point px py
             if {$px != $x} {
-                rect m2 $px [expr {$py - 0.2}] [expr {$x + $gate_side($net) * 0.5}] [expr {$py + 0.2}]
-                rect via2 [expr {$x - 0.4}] [expr {$py - 0.2}] [expr {$x + 0.4}] [expr {$py + 0.2}]
+                rect m2 $px [expr {$py - 0.2}] [expr {$x + $strap_side($net) * $hw}] [expr {$py + 0.2}]
+                rect via2 [expr {$x - $hw + 0.1}] [expr {$py - 0.2}] [expr {$x + $hw - 0.1}] [expr {$py + 0.2}]
             }
             set low [expr {min($low, $py - 0.5)}]
             set high [expr {max($high, $py + 0.5)}]
         }
-        rect m3 [expr {$x - 0.5}] $low [expr {$x + 0.5}] $high
-        dict set straps $net [list $x $low $high]
+        rect m3 [expr {$x - $hw}] $low [expr {$x + $hw}] $high
+        dict set straps $net [list $x $low $high $strap_width($net)]
     }
 
-    # bus straps, nets in turn across the rows
-    set slots {}
-    for {set turn 0} {$turn < 10} {incr turn} {
-        foreach {net count} $strap_nets { if {$turn < $count} { lappend slots $net } }
-    }
-    set step [expr {2.0 * ($half - 1.0) / [llength $slots]}]
-    set columns [dict create]
-    foreach net $slots slot [lsearch -all $slots *] {
-        set x [expr {$center - $half + 1.0 + ($slot + 0.5) * $step}]
-        set x1 [expr {$x - $strap_width / 2.0}]
-        set x2 [expr {$x + $strap_width / 2.0}]
-        set low 1e9
-        set high -1e9
-        foreach bus $buses {
-            lassign $bus bus_net b1 b2
-            if {$bus_net ne $net} continue
-            rect via2 $x1 $b1 $x2 $b2
-            set low [expr {min($low, $b1)}]
-            set high [expr {max($high, $b2)}]
+    return [dict create buses $buses straps $straps center $center spine $spine half $half \
+        left $extent(-1) right $extent(1) bottom $y0 top $y]
+}
+
+# height of the middle of a bus above the foot of its stack
+proc offset {style items net} {
+    global fets styles
+    lassign [dict get $styles $style] bus_default bus_heights
+    set y 0
+    foreach item $items {
+        if {[info exists fets([lindex $item 0])]} {
+            set y [expr {$y + 2 * [lindex [band_size $item] 1]}]
+            continue
         }
-        rect m3 $x1 $low $x2 $high
-        dict lappend columns $net [list $x $low $high]
+        set height [expr {[dict exists $bus_heights $item] ? [dict get $bus_heights $item] : $bus_default}]
+        if {$item eq $net} { return [expr {$y + $height / 2.0}] }
+        set y [expr {$y + $height}]
     }
-
-    return [dict create buses $buses straps $straps columns $columns center $center \
-        right [expr {2 * $center - $x0}] top $y]
+    error "no bus $net in the $style stack"
 }
 
 proc middle {low high} { return [expr {($low + $high) / 2.0}] }
 proc strap {stack net} { return [dict get $stack straps $net] }
-proc columns {stack net} { return [dict get $stack columns $net] }
 proc bus {stack net} {
     foreach bus [dict get $stack buses] {
         if {[lindex $bus 0] eq $net} { return [lrange $bus 1 2] }
     }
+    error "no bus $net"
+}
+proc spine_edge {stack sign} {
+    return [expr {[dict get $stack center] + $sign * [dict get $stack spine]}]
 }
 
 # ------------------------------------------------------------------------------
@@ -360,8 +427,9 @@ proc bus {stack net} {
 # ------------------------------------------------------------------------------
 # The kit joins the units of a column. Here a Metal5 bar along the bottom edge
 # joins the bottom plates, and TopMetal1 bars across the unit rows join the top
-# plates to a spine on the left, which ends in a TopVia1 to a Metal5 foot
-# below the array.
+# plates to a spine on one side, which ends in a TopVia1 to a Metal5 foot
+# below the array. The generator stops at 30 um a side, the kit's rules at
+# 5625 um2 a MIM, so its limits are raised to 75 um.
 proc cap_size {name} {
     global capacitor
     lassign $capacitor($name) unit columns rows
@@ -369,193 +437,225 @@ proc cap_size {name} {
     return [list [expr {($columns * $pitch - 0.6) / 2.0}] [expr {($rows * $pitch - 0.6) / 2.0}] $pitch]
 }
 
-# array with the left edge of its spine at x0 and its bottom edge at y0
-proc cap_array {name x0 y0} {
+# array with its left edge at x0 (spine included) and its bottom edge at y0,
+# spine on side "left" or "right"
+proc cap_array {name x0 y0 side} {
     global capacitor
     lassign $capacitor($name) unit columns rows
     lassign [cap_size $name] half_w half_h pitch
-    set spine [expr {$x0 + 1.0}]
-    set x [expr {$spine + 2.0 + $half_w}]
+    if {$side eq "left"} {
+        set spine [expr {$x0 + 1.0}]
+        set x [expr {$spine + 2.0 + $half_w}]
+        set near [expr {$x + $half_w - 1.0}]
+    } else {
+        set x [expr {$x0 + $half_w}]
+        set spine [expr {$x + $half_w + 2.0}]
+        set near [expr {$x - $half_w + 1.0}]
+    }
     set y [expr {$y0 + $half_h}]
-    device cap_cmim $x $y w $unit l $unit nx $columns ny $rows doports 0
+    device cap_cmim $x $y w $unit l $unit nx $columns ny $rows wmax 75.0 lmax 75.0 doports 0
 
     rect m5 [expr {$x - $half_w}] $y0 [expr {$x + $half_w}] [expr {$y0 + 0.5}]
     for {set row 0} {$row < $rows} {incr row} {
         set row_y [expr {$y + ($row - ($rows - 1) / 2.0) * $pitch}]
-        rect m6 [expr {$spine - 1.0}] [expr {$row_y - 1.0}] [expr {$x + $half_w - 1.0}] [expr {$row_y + 1.0}]
+        rect m6 [expr {$spine + ($side eq "left" ? -1.0 : 1.0)}] [expr {$row_y - 1.0}] $near [expr {$row_y + 1.0}]
     }
     set foot [expr {$y0 - 3.0}]
     rect m6 [expr {$spine - 1.0}] [expr {$foot - 1.0}] [expr {$spine + 1.0}] [expr {$y0 + $pitch / 2.0}]
     centred m5 $spine $foot 1.0 1.0
     vias $spine $foot 5 6
-    set bottom [list [expr {$x - $half_w}] [expr {$x + $half_w}] [expr {$y0 + 0.25}]]
-    return [dict create foot [list $spine $foot] bottom $bottom right [expr {$x + $half_w}] top [expr {$y0 + 2 * $half_h}]]
+    return [dict create foot [list $spine $foot] bar [list [expr {$x - $half_w}] [expr {$x + $half_w}] [expr {$y0 + 0.25}]] \
+        left [expr {min($spine - 1.45, $x - $half_w)}] right [expr {max($spine + 1.45, $x + $half_w)}] \
+        bottom [expr {$foot - 1.45}] top [expr {$y0 + 2 * $half_h}]]
+}
+
+# width of an array with its spine
+proc cap_width {name} {
+    return [expr {2 * [lindex [cap_size $name] 0] + 3.45}]
 }
 
 # ------------------------------------------------------------------------------
 # Tables
 # ------------------------------------------------------------------------------
-foreach {name kind fingers width length rows dummies} $mos {
-    if {$fingers % $rows} { error "$name: $fingers fingers do not split into $rows rows" }
-    set fets($name) [list $kind $fingers $width $length $rows $dummies]
+foreach {name kind fingers width length dummies contacts} $mos {
+    set fets($name) [list $kind $fingers $width $length $dummies $contacts]
 }
 set pins [dict create]
 foreach {name drain gate source} $connections { dict set pins $name [list $drain $gate $source] }
 foreach {name kind width length} $resistors { set resistor($name) [list $kind $width $length] }
 foreach {name unit columns rows} $caps { set capacitor($name) [list $unit $columns $rows] }
-set styles [dict create {*}[concat {*}[lmap {name bus strap nets left right} $styles {
-    list $name [list $bus $strap $nets $left $right]
+set styles [dict create {*}[concat {*}[lmap {name bus heights overlays left right} $styles {
+    list $name [list $bus $heights $overlays $left $right]
 }]]]
-if {[lindex $fets(M1) 4] != [lindex $fets(M2) 4]} { error "M1 and M2 need the same number of rows" }
-set output_stack RFOUT
-for {set row 0} {$row < [lindex $fets(M1) 4]} {incr row} {
-    lappend output_stack {*}[expr {$row % 2 ? {M1 X M2 RFOUT} : {M2 X M1 VSS}}]
+
+# The kit's resistor cells have their contact heads at +-(l/2 + 0.24) um on
+# Metal2.
+proc head {name} {
+    global resistor
+    return [expr {[lindex $resistor($name) 2] / 2.0 + 0.24}]
+}
+proc resistor {name x y} {
+    global resistor
+    lassign $resistor($name) kind width length
+    return [device $kind $x $y w $width l $length bar 0]
 }
 
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-# Driver stack, a column of Cin, Rfb and Rg, the output stack, and the MIM
-# arrays in a row above them.
+# Left to right: Cin over Cp, Rbp and Rfb beside the driver's gate straps,
+# the driver under Cdec, Cc, and the output stack under Ccas. The driver
+# output leaves its stack on its own bus at both ends, to Rfb and to Cc,
+# and the core's ground runs on Metal4 below Cc.
 random seed 1
 drc off
 cellname rename (UNNAMED) kerpa_core
 load kerpa_core
 
 set driver [stack driver 0 0 $driver_stack]
-set parts_x [expr {[dict get $driver right] + 4.0}]
-lassign [cap_size CIN] cin_half_w cin_half_h
-set output [stack output [expr {$parts_x + 2 * $cin_half_w + 9.0}] 0 $output_stack]
-set ground_y [middle {*}[bus $output VSS]]
+set out_y [middle {*}[bus $driver out]]
+set ground_y [expr {$out_y - 3.5}]
 
-set rfb_x [expr {$parts_x + 3.0 + $cin_half_w}]
-set rfb_y [expr {$ground_y + 9.0}]
-set cin [cap_array CIN $parts_x [expr {$rfb_y + 8.0}]]
-
-lassign [strap $output VG] vg_x vg_low
-set rg_x [expr {$vg_x - 8.0}]
-set rg_y [expr {$vg_low - 4.0}]
-
-set cap_y [expr {max([dict get $driver top], [dict get $output top], [dict get $cin top]) + 8.0}]
-set cdec [cap_array CDEC 0 $cap_y]
-set cc   [cap_array CC [expr {[dict get $cdec right] + 4.0}] $cap_y]
-set ccas [cap_array Ccas [expr {max([dict get $cc right] + 4.0, [dict get $output right] + 2.0)}] $cap_y]
-set out_y [expr {$cap_y - 5.0}]
-set vh_y  [expr {$cap_y - 7.0}]
+set cc [cap_array CC [expr {[dict get $driver right] + 3.0}] [expr {$out_y + 3.0}] left]
+set output_x [expr {[dict get $cc right] + 3.0}]
+set output [stack output $output_x [expr {$ground_y - [offset output $output_stack VSS]}] $output_stack]
 
 # ------------------------------------------------------------------------------
-# Resistors
-# ------------------------------------------------------------------------------
-# The kit's cells have their contact heads at +-(l/2 + 0.28) um on Metal2.
-foreach {name x y} [list RFB $rfb_x $rfb_y  Rg $rg_x $rg_y] {
-    lassign $resistor($name) kind width length
-    device $kind $x $y w $width l $length bar 0
-    set head($name) [expr {$length / 2.0 + 0.28}]
-}
-
-# ------------------------------------------------------------------------------
-# Driver output: inverter drains, Rfb, Cc top plate
-# ------------------------------------------------------------------------------
-lassign [dict get $cc foot] foot_x foot_y
-foreach column [columns $driver out] {
-    lassign $column x low high
-    wire m3 1.5 $x $high $x $out_y
-    vias $x $out_y 3 4
-}
-wire m4 1.0 [lindex [columns $driver out] 0 0] $out_y $foot_x $out_y $foot_x $foot_y
-vias $foot_x $foot_y 4 5
-set rfb_top [expr {$rfb_y + $head(RFB)}]
-vias $rfb_x $rfb_top 2 4
-wire m4 1.0 $rfb_x $rfb_top $rfb_x $out_y $foot_x $out_y
-
-# ------------------------------------------------------------------------------
-# Driver input: Cin bottom plate, Rfb, inverter gates
+# Driver input, feedback and pMOS gate bias
 # ------------------------------------------------------------------------------
 lassign [strap $driver in] in_x in_low in_high
-lassign [dict get $cin bottom] x1 x2 in_y
-vias [expr {$x1 + 1.0}] $in_y 4 5
-wire m4 1.0 [expr {$x1 + 1.0}] $in_y $in_x $in_y
-vias $in_x $in_y 3 4
-set rfb_bottom [expr {$rfb_y - $head(RFB)}]
-vias $rfb_x $rfb_bottom 2 4
-wire m4 1.0 $rfb_x $rfb_bottom $in_x $rfb_bottom
-vias $in_x $rfb_bottom 3 4
-wire m3 1.0 $in_x [expr {min($in_low, $in_y, $rfb_bottom)}] $in_x [expr {max($in_high, $in_y, $rfb_bottom)}]
+lassign [strap $driver pg] pg_x pg_low pg_high
+set rfb_x [expr {$pg_x - 0.5 - 1.0 - 3.02}]
+set rfb_y [expr {$out_y - [head RFB]}]
+resistor RFB $rfb_x $rfb_y
+set rbp_x [expr {$rfb_x - 3.02 - 1.0 - 1.27}]
+set ibd_y [middle {*}[bus $driver IBD]]
+set rbp_y [expr {$ibd_y + [head RBP]}]
+resistor RBP $rbp_x $rbp_y
+
+set cp [cap_array CP [expr {$rbp_x - 1.27 - 2.0 - [cap_width CP]}] -1.5 right]
+set cin_x [expr {[lindex [dict get $cp foot] 0] - 6.0 - [cap_width CIN]}]
+set cin [cap_array CIN $cin_x [expr {[dict get $cp top] + 7.0}] left]
+
+# Rfb: out from the bus, in to its strap
+lassign [bus $driver out] y1 y2
+rect m2 [spine_edge $driver -1] $y1 [expr {$pg_x - 1.0}] $y2
+wire m2 1.0 [expr {$pg_x - 1.0}] $out_y $rfb_x $out_y
+set rfb_bottom [expr {$rfb_y - [head RFB]}]
+wire m2 0.5 $rfb_x $rfb_bottom $in_x $rfb_bottom
+centred via2 $in_x $rfb_bottom 0.4 0.2
+
+# Rbp: IBD from the bus, pg over Rfb on Metal4
+lassign [bus $driver IBD] y1 y2
+rect m2 [spine_edge $driver -1] $y1 [expr {$rbp_x + 1.0}] $y2
+wire m2 0.3 [expr {$rbp_x + 1.0}] $ibd_y $rbp_x $ibd_y
+set rbp_top [expr {$rbp_y + [head RBP]}]
+vias $rbp_x $rbp_top 2 4 0.4
+wire m4 0.5 $rbp_x $rbp_top $pg_x $rbp_top
+vias $pg_x $rbp_top 3 4 0.5
+
+# Cp: bottom plate on pg, top plate and Cin's bottom plate on in
+lassign [dict get $cp bar] x1 x2 cp_bar
+lassign [dict get $cp foot] cp_spine cp_foot
+wire m3 1.0 $pg_x [expr {$cp_bar - 0.5}] $pg_x [expr {max($pg_high, $rbp_top + 0.5)}]
+vias $pg_x $cp_bar 3 5
+wire m5 0.5 $x1 $cp_bar $pg_x $cp_bar
+wire m3 1.0 $in_x [expr {$cp_foot - 0.5}] $in_x $in_high
+vias $in_x $cp_foot 3 4
+wire m4 1.0 $in_x $cp_foot $cp_spine $cp_foot
+vias $cp_spine $cp_foot 4 5 1.5
+lassign [dict get $cin bar] x1 x2 cin_bar
+wire m5 0.5 $x1 $cin_bar $cp_spine $cin_bar
+wire m6 2.0 $cp_spine $cp_foot $cp_spine $cin_bar
+vias $cp_spine $cin_bar 5 6
 
 # ------------------------------------------------------------------------------
-# Header supply: Cdec top plate
+# Driver output to Cc
 # ------------------------------------------------------------------------------
-lassign [dict get $cdec foot] foot_x foot_y
-wire m4 1.0 $foot_x $foot_y $foot_x $vh_y [lindex [columns $driver vh] end 0] $vh_y
-vias $foot_x $foot_y 4 5
-foreach column [columns $driver vh] {
-    lassign $column x low high
-    wire m3 1.5 $x $high $x $vh_y
-    vias $x $vh_y 3 4
-}
+lassign [dict get $cc foot] cc_spine cc_foot
+lassign [bus $driver out] y1 y2
+rect m2 [spine_edge $driver 1] $y1 $cc_spine $y2
+vias $cc_spine $out_y 2 5 2.0
 
 # ------------------------------------------------------------------------------
-# Ground: both stacks, Cdec and Ccas bottom plates
+# Supplies of the driver: Cdec over the stack
 # ------------------------------------------------------------------------------
-lassign [dict get $ccas foot] foot_x foot_y
-set ground_x [expr {$foot_x - 3.5}]
-wire m4 3.0 [lindex [columns $driver VSS] 0 0] $ground_y $ground_x $ground_y
-foreach column [concat [columns $driver VSS] [columns $output VSS]] {
-    vias [lindex $column 0] $ground_y 3 4 1.0
+lassign [strap $driver VDD] vdd_x vdd_low vdd_high vdd_width
+lassign [strap $driver VSS] vss_x vss_low vss_high vss_width
+set cdec_width [cap_width CDEC]
+set cdec [cap_array CDEC [expr {$vdd_x - $cdec_width + 1.45}] [expr {[dict get $driver top] + 4.0}] right]
+lassign [dict get $cdec foot] cdec_spine cdec_foot
+lassign [dict get $cdec bar] x1 x2 cdec_bar
+wire m3 $vdd_width $vdd_x $vdd_low $vdd_x $cdec_foot
+vias $vdd_x $cdec_foot 3 5 $vdd_width
+wire m3 $vss_width $vss_x [expr {$ground_y - 1.5}] $vss_x $cdec_bar
+vias $vss_x $cdec_bar 3 5 $vss_width
+
+# ------------------------------------------------------------------------------
+# Ground: driver VSS strap to the output stack's VSS bus, Ccas bottom plate
+# ------------------------------------------------------------------------------
+lassign [bus $output VSS] y1 y2
+set ground_right [expr {[spine_edge $output 1] - 1.0}]
+rect m4 [expr {$vss_x - $vss_width / 2.0}] [expr {$ground_y - 1.5}] [spine_edge $output -1] [expr {$ground_y + 1.5}]
+rect m4 [spine_edge $output -1] $y1 $ground_right $y2
+rect via3 [expr {[dict get $output center] - [dict get $output half] + 0.5}] $y1 \
+    [expr {[dict get $output center] + [dict get $output half] - 0.5}] $y2
+centred via3 $vss_x $ground_y [expr {$vss_width / 2.0}] 1.5
+
+lassign [strap $output VCAS] vcas_x vcas_low vcas_high
+set ccas [cap_array Ccas [expr {$vcas_x - [cap_width Ccas] + 1.45}] [expr {[dict get $output top] + 5.0}] right]
+lassign [dict get $ccas bar] x1 x2 ccas_bar
+foreach fraction {0.15 0.5 0.85} {
+    set x [expr {$x1 + $fraction * ($x2 - $x1)}]
+    wire m3 3.0 $x $y1 $x $ccas_bar
+    vias $x $ccas_bar 3 5 3.0
 }
-lassign [dict get $cdec bottom] x1 x2 bar_y
-foreach column [columns $driver VSS] {
-    lassign $column x low high
-    wire m3 1.5 $x [expr {min($low, $ground_y)}] $x $bar_y
-    vias $x $bar_y 3 5
-}
-lassign [dict get $ccas bottom] x1 x2 bar_y
-wire m5 0.5 $ground_x $bar_y $x1 $bar_y
-wire m4 3.0 $ground_x $ground_y $ground_x $bar_y
-vias $ground_x $bar_y 4 5 1.0
 
 # ------------------------------------------------------------------------------
 # Output gate: Cc bottom plate, Rg
 # ------------------------------------------------------------------------------
-lassign [strap $output VG] vg_x low high
-lassign [dict get $cc bottom] x1 x2 bar_y
-if {$vg_x < $x1 + 1.0 || $vg_x > $x2 - 1.0} { error "the VG strap at x $vg_x does not reach under Cc" }
-wire m3 1.0 $vg_x $high $vg_x $bar_y
-vias $vg_x $bar_y 3 5
-set rg_top [expr {$rg_y + $head(Rg)}]
-wire m2 0.5 $rg_x $rg_top $rg_x [expr {$low + 0.3}] $vg_x [expr {$low + 0.3}]
-vias $vg_x [expr {$low + 0.3}] 2 3
-set vbf_y [expr {$rg_y - $head(Rg) - 3.0}]
-wire m2 0.5 $rg_x [expr {$rg_y - $head(Rg)}] $rg_x $vbf_y
+lassign [strap $output VG] vg_x vg_low vg_high
+lassign [dict get $cc bar] x1 x2 cc_bar
+wire m3 1.0 $vg_x $vg_low $vg_x $cc_bar
+vias $vg_x $cc_bar 3 5
+wire m5 0.5 $x2 $cc_bar $vg_x $cc_bar
+
+set gate_y [expr {$vg_high - 0.5}]
+set rg_x [expr {$vg_x - 0.5 - 1.0 - 1.52}]
+set rg_y [expr {$gate_y - [head Rg]}]
+resistor Rg $rg_x $rg_y
+wire m2 0.4 $rg_x $gate_y $vg_x $gate_y
+set vbf_y [expr {$rg_y - [head Rg] - 3.0}]
+wire m2 0.5 $rg_x [expr {$rg_y - [head Rg]}] $rg_x $vbf_y
 
 # ------------------------------------------------------------------------------
 # Cascode gate: Ccas top plate
 # ------------------------------------------------------------------------------
-lassign [strap $output VCAS] vcas_x low high
 lassign [dict get $ccas foot] foot_x foot_y
-wire m3 1.0 $vcas_x $high $vcas_x $foot_y $foot_x $foot_y
-vias $foot_x $foot_y 3 5
+wire m3 1.0 $vcas_x $vcas_low $vcas_x $foot_y
+vias $vcas_x $foot_y 3 5
 
 # ------------------------------------------------------------------------------
 # Ports and inner nets
 # ------------------------------------------------------------------------------
 # Inner nets carry the names of the flat schematic (xpa_x for xpa/X), which the
 # project's own extraction keeps.
+set output_center [dict get $output center]
 text RFIN  m5 {*}[dict get $cin foot] 1
-text RFOUT m3 [lindex [columns $output RFOUT] 0 0] 1.0 1
-text VG    m3 $vg_x [expr {$high + 2.0}] 1
+text RFOUT m3 $output_center [middle {*}[bus $output RFOUT]] 1
+text VG    m3 $vg_x [expr {$cc_bar - 1.0}] 1
 text VBF   m2 $rg_x $vbf_y 1
-text VCAS  m3 $vcas_x $foot_y 1
-text IBD   m3 [lindex [strap $driver IBD] 0] [middle {*}[lrange [strap $driver IBD] 1 2]] 1
+text VCAS  m3 $vcas_x [expr {$foot_y - 2.0}] 1
+text IBD   m2 [dict get $driver center] $ibd_y 1
 text EN    m3 [lindex [strap $driver EN] 0] [middle {*}[lrange [strap $driver EN] 1 2]] 1
-text VDD   m3 [lindex [columns $driver VDD] 0 0] 1.0 1
-text VSS   m3 [lindex [columns $output VSS] 0 0] $ground_y 1
+text VDD   m3 $vdd_x [middle $vdd_low $vdd_high] 1
+text VSS   m3 $output_center [middle {*}[bus $output VSS]] 1
 
-set inner [list $output X xpa_x  $driver out xdriver_out  $driver vh xdriver_vh  $driver enb xdriver_enb]
-foreach {stack net name} $inner {
-    text $name m2 [dict get $stack center] [middle {*}[bus $stack $net]]
-}
-text xdriver_in m3 $in_x $in_y
+text xpa_x        m2 $output_center [middle {*}[bus $output X]]
+text xdriver_out  m2 [dict get $driver center] $out_y
+text xdriver_enb  m2 [dict get $driver center] [middle {*}[bus $driver enb]]
+text xdriver_in   m3 $in_x [middle $in_low $in_high]
+text xdriver_pg   m3 $pg_x [middle $pg_low $pg_high]
 
 # ------------------------------------------------------------------------------
 # Write
