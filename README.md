@@ -49,15 +49,34 @@ Rows not met, and parts of the specification not built yet, are listed in `signo
 
 The drawn core (`kerpa_core`, the driver and the output stage) is placed by one Magic Tcl script,
 `layout/kerpa_core.tcl`, from the kit's device generators. Every size is taken from the tables at
-the top of the script: fingers, finger width, length and rows of each transistor, resistor sizes,
-and the unit side and array of each MIM capacitor. A resize is a change of those tables followed by
-`make layout`. Each transistor is drawn as rows of unit fingers with a dummy finger at each end and
-a tap ring, and the rows are stacked between horizontal Metal2 buses that collect their drains and
-sources. In the output stack each M2 row sits over an M1 row, so the two share the X bus. RFOUT, X
-and the VSS source bus are 4 µm wide and are joined by 3 µm Metal3 straps. The header MH, its diode
-MD and the inverter share one stack and one unit finger (2 µm by 0.3 µm for MH and MD). Cc, Cin,
-Ccas and Cdec are arrays of square cap_cmim units, because the generator draws no unit over 30 µm
-and the kit's rules allow no MIM over 5625 µm² (Ccas is 82 µm square).
+the top of the script: fingers, finger width, length and contact coverage of each transistor,
+resistor sizes, and the unit side and array of each MIM capacitor. A resize is a change of those
+tables followed by `make layout`.
+
+Each transistor is one row of unit fingers with a dummy finger at each end and its own tap ring.
+The rows lie in bands between horizontal Metal2 buses that collect their drains and sources, and
+gates and supplies are led to Metal3 straps beside the rows. The driver stack holds, from the
+bottom, MD beside MOFF, the pMOS MP, the output bus `out`, MN beside the clamp MCLAMP, and the
+enable inverter. MD is one finger of MP's unit (2 µm by 0.13 µm) in the band next to MP. Cp, Rbp
+and Rfb stand at the driver's gate straps, Cin above Cp, and Cdec over the stack. The driver output
+leaves its stack on its own bus at both ends, to Rfb and to the top plate of Cc, and crosses no
+other bus.
+
+The output stack is one row of M2 over one row of M1, which share the X bus, so the stage current
+crosses X vertically and needs no strap. RFOUT and the VSS source bus are 4.5 µm of Metal2 with
+Metal3 along their length (VSS also Metal4). At the DC current density of the kit's technology LEF
+(2 mA/µm on Metal2 to Metal5) they carry 18 mA. The ports sit at the middle of the buses, so each
+half carries at most 12.5 mA of the 25 mA peak. Ccas stands over the stack and Cc between the
+driver and the stack.
+
+The large devices (M1, M2, MP, MN) and MD are contacted over a third of each finger's width. Metal1
+columns 0.21 µm apart couple about 0.19 fF/µm, and with full contacts the extraction gave 146 fF on
+`out` and 208 fF on X. The silicided diffusion carries the current along the rest of the finger.
+Extraction has no resistance, so the added source and drain resistance is not simulated.
+
+The capacitor arrays are those of the schematics: Cc 9 units of 23.33 µm, Ccas 9 of 27.33 µm, Cdec
+4 of 29 µm, Cin one of 18 µm and Cp one of 40 µm. Magic's generator stops at 30 µm a side, while
+the kit's rules allow up to 5625 µm² a MIM, so the script raises the generator's limit for Cp.
 
     make layout        # build/layout/kerpa_core.gds and .mag
     make pex           # build/pex/kerpa_core.spice, the netlist that the sign-off simulates
@@ -66,10 +85,27 @@ and the kit's rules allow no MIM over 5625 µm² (Ccas is 82 µm square).
 Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so `make layout` adds those
 layers to the GDS with `layout/resistor_layers.py`. The sign-off simulates the project's own
 extraction (`extracted` in `signoff/kerpa_core.toml`): Magic's capacitance-only extraction of the
-flattened GDS with the parallel fingers of each device merged into one instance. Its capacitance
-equals that of the sign-off's own extraction, but it has 39 devices where one device a finger gives
-756. With one device a finger, `signoff sim signoff/kerpa_core.toml pa --corner typ --samples 0`
-took 571 CPU seconds against 49 with the merged netlist, for output powers within 0.01 dB.
+flattened GDS, with the fingers of each transistor merged into one instance as the schematic writes
+it (w the sum, ng the count, junction areas and perimeters summed on each net) and the shorted
+dummies left out. Copies made with m would share one mismatch draw, and the kit's model applies its
+gate resistance and fringe per instance. The MOS instances keep the kit's default pre_layout=1,
+because Magic does not extract the fringe from gate to contacts that it estimates (77 fF gate to
+drain and 92 fF gate to source on M1 at typ with 0.6 V on gate and drain). With pre_layout=0 the extracted core gave 8.82 dBm at typ
+instead of 8.37 dBm.
+
+The extracted capacitance of the signal nets, each summed over all its coupling, is given below
+(`make pex`). The first drawing of the core, for the earlier circuit, had 176 fF on `out`, 70 fF on
+`in`, 99 fF on VG and 67 fF from X to RFOUT.
+
+| Net                  | Total (fF) | Largest parts (fF)                        |
+|----------------------|------------|-------------------------------------------|
+| out (driver output)  | 99.7       | VDD 34.1, VSS 33.7, VG 22.3 (across Cc)   |
+| in (driver input)    | 40.8       | VSS 29.6, pg 5.7 (across Cp)              |
+| pg (MP gate)         | 64.9       | VDD 33.2, VSS 19.5                        |
+| VG                   | 135.1      | VSS 103.5, out 22.3                       |
+| X                    | 119.6      | VSS 70.2, RFOUT 26.9, VCAS 13.6           |
+| RFOUT                | 74.4       | VSS 32.8, X 26.9                          |
+| VCAS                 | 137.9      | VSS 109.5 (across Ccas)                   |
 
 The drawn core passed these checks in `signoff run signoff/kerpa_core.toml`.
 
@@ -78,22 +114,28 @@ The drawn core passed these checks in `signoff run signoff/kerpa_core.toml`.
 | DRC, the kit's KLayout deck            | 0 errors      |
 | LVS, Magic and netgen                  | match         |
 | Planted fault (unconnected column)     | caught by LVS |
-| Area (µm²)                             | 38435         |
-| Extracted wiring capacitance (fF)      | 1142          |
+| Size (µm)                              | 377 by 115    |
+| Area (µm²)                             | 43469         |
+| Extracted wiring capacitance (fF)      | 656           |
 
 The same run's pa bench (`bench/pa_core.sp`) simulates the extracted core with the schematic bias
-and power-down network, and gave the figures below. The CPU time is that of one ngspice run of the
-deck that the run leaves.
+and power-down network. The schematic column is the same bench on the schematics with their wire
+loads (`signoff sim signoff/kerpa_core.toml pa --corner CORNER` at commit 81e1ec3).
 
-| Figure                                 | typ    | slow_cold | slow_hot | fast_hot |
-|----------------------------------------|--------|-----------|----------|----------|
-| Output power (dBm), limit ≥ 6          | 6.76   | 2.70      | 2.55     | 6.71     |
-| Power-added efficiency (%)             | 25.5   | 16.3      | 14.9     | 22.2     |
-| Second harmonic (dBc)                  | -29.6  | -28.2     | -28.0    | -28.4    |
-| DC power, both rails (mW)              | 17.5   | 9.8       | 10.3     | 20.2     |
-| CPU of one pa run (s)                  | 47     | 45        | 47       | 46       |
+| Figure                          | typ    | slow_cold | slow_hot | fast_hot |
+|---------------------------------|--------|-----------|----------|----------|
+| Output power (dBm), limit ≥ 6   | 8.37   | 7.82      | 6.47     | 8.37     |
+| Same, schematic                 | 8.39   | 7.79      | 6.44     | 8.43     |
+| Power-added efficiency (%)      | 24.7   | 25.3      | 20.6     | 23.0     |
+| Same, schematic                 | 24.3   | 24.7      | 20.1     | 22.9     |
+| Second harmonic (dBc)           | -38.0  | -38.4     | -38.8    | -32.3    |
+| Same, schematic                 | -36.8  | -36.7     | -37.2    | -32.5    |
+| DC power, both rails (mW)       | 26.3   | 22.3      | 19.6     | 28.4     |
+| Same, schematic                 | 26.7   | 22.8      | 20.0     | 28.9     |
 
-The slow corners miss the output power row, as the schematic does (`signoff/pending`).
+One ngspice run of the typ deck that the run leaves took 43 CPU seconds, and 57 in a second timing
+on a busier machine. The whole-macro configuration (`signoff/kerpa.toml`) still simulates the
+driver and output stage as schematics, now without their wire loads (`signoff/pending`).
 
 ![Drawn core](doc/kerpa_core_layout.png)
 
