@@ -247,3 +247,90 @@ Figures name the deck and corner that showed them.
     VVP simulation has already run and can not be reused' at each reset and READY never rose.
     The settled reference now shares the one transient. It is driven from t = 0, settles through
     Rf before EN rises at 150 ns and is switched off after.
+
+5. Cascode-gate regulator
+=========================
+
+The replica loop of 1.5 is now the reference of a regulator that drives VCAS. The reference loop
+keeps the former topology at 20 uA (MHSRC of four fingers, MFB 0.6/1 um) and gives VCASREF and
+XREF, which follow the former VCASR and XR at typ and fast_hot and sit 55 to 60 mV under VPA at the
+slow corners, where MHSRC runs in triode as before. A second replica (MREPLV, and MREPHV on VCASFB)
+gives XR, and an lv pMOS pair compares it with XREF. Through lv nMOS mirrors, MSINK pulls the pass
+gate DRIVE down with twice the XR side's current and MPUSH lifts it with the XREF side's, so the
+difference flows in the diode MDRIVE, and MPASS (40 fingers, five times MDRIVE) sources VCASR.
+MSENSE returns a copy of the drive current to the pair's tail, so the tail grows while VCAS charges
+and the pass sources a few mA, and it falls back to 20 uA at rest. MBLEED draws the pass's rest
+current of 35 uA. CC (5 pF behind RZ, about 800 ohm) is the only load while REL is low, and the
+zero of RZ and CC keeps that loop's margin. The release switch has 64 pMOS and 16 nMOS fingers
+(40 to 52 ohm at rest) behind its own gate drivers. The layout must give the pair its own n-well on
+TAIL and MRELP its own n-well on VCASR.
+
+5.1 Attempts
+    The attempts were run on a release deck under build/ (kerpa_analog with bias_on held, REL
+    stepped through a kit buffer 1 us after start, VCAS judged 250 ns later) and on the biasloop
+    deck, also in a copy with REL held low. The table gives the worst settling time to 15 mV over
+    typ, slow_cold, slow_hot and fast_hot with 10 pF and 96 M2 fingers and with 20 pF and 200, and
+    the least phase margin with REL high and low.
+
+    ================================================  ======  ======  =====  =====
+    Change                                            Settle (ns)     Margin (deg)
+    ------------------------------------------------  --------------  ------------
+    \                                                 10 pF   20 pF   high   low
+    ================================================  ======  ======  =====  =====
+    lv nMOS pair, 48-finger pass, 36 um switch        100             85     46
+    switch of 40 + 16 fingers, 80-finger pass         39      64      58     25
+    lv pMOS pair, nMOS mirrors, CC 5 pF               46      88      65     39
+    RZ in series with CC, pair of 6 x 4/0.2 um        27      47      62     64
+    mirror cascodes on a bias stack, 20 uA reference  24      38      61     61
+    MSENSE 9/8 of MDRIVE                              21      34      57     57
+    MBLEED of 35 uA instead of 40 uA (as built)       21      35      58     56
+    ================================================  ======  ======  =====  =====
+
+    The first cut had an 861 ohm switch and a pass gate that fell only to 0.87 V. In the second,
+    the nMOS pair's tail collapsed at slow_cold, where XR is 0.63 V, so the drive stopped near
+    100 uA, and a faster pair overshot by 34 mV at fast_hot. A pMOS pair gains headroom as XR falls.
+    The slow corners were then limited by the loop's bandwidth, because the pass has only 55 to
+    70 mV across it. RZ raised the margin with REL low from 42 to 66 degrees at typ, which let the
+    pair's gain double. With the mirrors' drains at different voltages VCAS sat 25 mV high at
+    fast_hot, and hv mirrors of 1 um brought that to 14 mV but took 86 ns to settle. Cascodes
+    whose gate bias (MCASP, MCASH, MCASL) repeats one hv and one lv gate-source voltage hold both
+    mirror drains near the same level, and the same step moved 15 uA out of the reference loop.
+
+5.2 Figures of the built design
+    These figures come from ``signoff sim signoff/kerpa.toml biasloop --corner C`` and
+    ``wakeup --corner C``, the two supply crossings with ``--at vdd=1.32 --at vpa=1.62`` and
+    ``--at vdd=1.08 --at vpa=1.98``. The 20 pF rows were run with a copy of the kerpa_pa netlist
+    under build/ (Ccas 116 x 116 um, M2 of 200 fingers). The wakeup bench was not run at the
+    crossings, so their settling times and overshoot are from the release deck of 5.1.
+
+    =========================  =====  =====  =====  =====  =====  =====
+    Figure                     typ    s.c.   s.h.   f.h.   x1     x2
+    =========================  =====  =====  =====  =====  =====  =====
+    VCAS at rest (V)           1.580  1.567  1.565  1.498  1.521  1.586
+    Former VCASR (V)           1.572  1.559  1.554  1.492  1.510  1.589
+    Phase margin (deg)         60.8   71.7   82.2   58.1   64.1   60.1
+    Crossover (MHz)            18.5   16.5   10.9   18.0   17.6   18.5
+    Loop gain at DC (dB)       48.5   19.9   14.0   54.5   30.1   54.6
+    vcas_settle_ns, 10 pF      11.9   15.8   21.8   11.9   13.6   11.4
+    vcas_settle_ns, 20 pF      21.0   26.2   35.1   20.5   22.9   20.2
+    Overshoot, 10 pF (mV)      1.4    0.4    0.7    2.4    1.1    1.3
+    ivpa_clamped_ua            131.2  110.5  120.7  145.3
+    =========================  =====  =====  =====  =====  =====  =====
+
+    The crossings are x1 (VDD 1.32 V, VPA 1.62 V) and x2 (VDD 1.08 V, VPA 1.98 V) at typ process.
+    The greatest overshoot is 4.1 mV (fast_hot, 20 pF). With REL held low the margin is 56.5 to
+    84.5 degrees at crossovers of 25 to 49 MHz. The regulator draws nothing from VDD, so
+    ivpa_clamped_ua is its whole current.
+    ``signoff sim signoff/kerpa.toml pa --corner typ --samples 0`` gives 6.643 dBm and -31.4 dBc
+    (6.58 dBm before), and at fast_hot the sg13_lv drain peaks at 0.946 V. In a copy of the pa
+    deck the mean of VCAS under drive is 1.5789 V at typ against 1.5795 V at rest. With EN low the
+    pdn bench reads 2.65 uA at fast_hot, 0.25 uA of it on VPA, against 2.46 and 0.06 uA for the
+    former circuit run the same way.
+
+5.3 Bias kick at the release
+    When VCAS rises, X charges to its rest level, and the gate-drain capacitance of M1 lifts VG and,
+    through Rg, VBF by about 1.3 %. Behind the former 300 kohm Rf this took microseconds to remove,
+    and with the release in RELEASE bias_error_pct read 1.19, 0.66, 0.86 and 1.81 % at typ,
+    slow_cold, slow_hot and fast_hot, and 1.96 % at fast_hot with 20 pF and 200 fingers. With the
+    3.6 kohm Rf and the larger replica of 4.7 the kick decays in about 45 ns, and with the resized
+    stage the wakeup bench reads 0.75, 0.81, 0.69 and 0.64 % at READY.
