@@ -90,8 +90,8 @@ it (w the sum, ng the count, junction areas and perimeters summed on each net) a
 dummies left out. Copies made with m would share one mismatch draw, and the kit's model applies its
 gate resistance and fringe per instance. The MOS instances keep the kit's default pre_layout=1,
 because Magic does not extract the fringe from gate to contacts that it estimates (77 fF gate to
-drain and 92 fF gate to source on M1 at typ with 0.6 V on gate and drain). With pre_layout=0 the extracted core gave 8.82 dBm at typ
-instead of 8.37 dBm.
+drain and 92 fF gate to source on M1 at typ with 0.6 V on gate and drain). In the typ deck of the
+whole run, pre_layout=0 gave 8.82 dBm instead of 8.37 dBm.
 
 The extracted capacitance of the signal nets, each summed over all its coupling, is given below
 (`make pex`). The first drawing of the core, for the earlier circuit, had 176 fF on `out`, 70 fF on
@@ -107,7 +107,8 @@ The extracted capacitance of the signal nets, each summed over all its coupling,
 | RFOUT                | 74.4       | VSS 32.8, X 26.9                          |
 | VCAS                 | 137.9      | VSS 109.5 (across Ccas)                   |
 
-The drawn core passed these checks in `signoff run signoff/kerpa_core.toml`.
+The drawn core passed these checks in `signoff run signoff/kerpa_core.toml`, and again with
+`--only drc,lvs,pex,faults` after the VCAS regulator was merged.
 
 | Check or figure                        | Result        |
 |----------------------------------------|---------------|
@@ -118,24 +119,26 @@ The drawn core passed these checks in `signoff run signoff/kerpa_core.toml`.
 | Area (µm²)                             | 43469         |
 | Extracted wiring capacitance (fF)      | 656           |
 
-The same run's pa bench (`bench/pa_core.sp`) simulates the extracted core with the schematic bias
-and power-down network. The schematic column is the same bench on the schematics with their wire
-loads (`signoff sim signoff/kerpa_core.toml pa --corner CORNER` at commit 81e1ec3).
+The pa bench (`bench/pa_core.sp`) simulates the extracted core with the schematic bias and
+power-down network. The figures below are from `signoff sim signoff/kerpa_core.toml pa --corner
+CORNER --samples 0` after the regulator was merged. The schematic rows are the same bench on the
+schematics with their wire loads, at commit 85bd782. The whole run before that merge gave 8.37,
+7.82, 6.47 and 8.37 dBm.
 
 | Figure                          | typ    | slow_cold | slow_hot | fast_hot |
 |---------------------------------|--------|-----------|----------|----------|
-| Output power (dBm), limit ≥ 6   | 8.37   | 7.82      | 6.47     | 8.37     |
-| Same, schematic                 | 8.39   | 7.79      | 6.44     | 8.43     |
-| Power-added efficiency (%)      | 24.7   | 25.3      | 20.6     | 23.0     |
-| Same, schematic                 | 24.3   | 24.7      | 20.1     | 22.9     |
-| Second harmonic (dBc)           | -38.0  | -38.4     | -38.8    | -32.3    |
-| Same, schematic                 | -36.8  | -36.7     | -37.2    | -32.5    |
-| DC power, both rails (mW)       | 26.3   | 22.3      | 19.6     | 28.4     |
-| Same, schematic                 | 26.7   | 22.8      | 20.0     | 28.9     |
+| Output power (dBm), limit ≥ 6   | 8.41   | 7.85      | 6.54     | 8.42     |
+| Same, schematic                 | 8.43   | 7.82      | 6.51     | 8.48     |
+| Power-added efficiency (%)      | 24.6   | 25.2      | 20.6     | 22.9     |
+| Same, schematic                 | 24.2   | 24.5      | 20.1     | 22.8     |
+| Second harmonic (dBc)           | -37.3  | -37.3     | -38.7    | -32.5    |
+| Same, schematic                 | -36.0  | -35.8     | -36.9    | -32.7    |
+| DC power, both rails (mW)       | 26.7   | 22.6      | 20.0     | 28.8     |
+| Same, schematic                 | 27.1   | 23.1      | 20.3     | 29.3     |
 
-One ngspice run of the typ deck that the run leaves took 43 CPU seconds, and 57 in a second timing
-on a busier machine. The whole-macro configuration (`signoff/kerpa.toml`) still simulates the
-driver and output stage as schematics, now without their wire loads (`signoff/pending`).
+One ngspice run of the typ deck that the whole run left took 43 CPU seconds, and 57 in a second
+timing on a busier machine. The whole-macro configuration (`signoff/kerpa.toml`) still simulates
+the driver and output stage as schematics, now without their wire loads (`signoff/pending`).
 
 ![Drawn core](doc/kerpa_core_layout.png)
 
