@@ -1,6 +1,5 @@
 * biasloop.sp -- loop gain of the cascode-gate regulator, Tian's probe
 * ------------------------------------------------------------------------------
-.include netlist/kerpa_core.spice
 .include netlist/kerpa.spice
 .include bench/inc/sources.inc
 .include bench/inc/network.inc

@@ -1,6 +1,5 @@
 * loop.sp -- gain from the 50 ohm source to the driver output
 * ------------------------------------------------------------------------------
-.include netlist/kerpa_core.spice
 .include netlist/kerpa.spice
 .include bench/inc/sources.inc
 .include bench/inc/network.inc

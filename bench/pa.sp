@@ -1,6 +1,5 @@
 * pa.sp -- output stage at 2.44 GHz, 0 dBm drive, bias held on
 * ------------------------------------------------------------------------------
-.include netlist/kerpa_core.spice
 .include netlist/kerpa.spice
 .include bench/inc/sources.inc
 .include bench/inc/network.inc

@@ -1,6 +1,5 @@
 * pdn.sp -- power-down current, EN low, CLK running, reference off
 * ------------------------------------------------------------------------------
-.include netlist/kerpa_core.spice
 .include netlist/kerpa.spice
 .include bench/inc/sources.inc
 .include bench/inc/network.inc

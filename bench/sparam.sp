@@ -1,6 +1,5 @@
 * sparam.sp -- two-port from RFIN to the 50 ohm load at quiescent bias
 * ------------------------------------------------------------------------------
-.include netlist/kerpa_core.spice
 .include netlist/kerpa.spice
 .include bench/inc/sources.inc
 .include bench/inc/network.inc

@@ -1,6 +1,5 @@
 * top.sp -- whole macro from EN rising, RF from SETTLE on
 * ------------------------------------------------------------------------------
-.include netlist/kerpa_core.spice
 .include netlist/kerpa.spice
 .include bench/inc/sources.inc
 .include bench/inc/network.inc

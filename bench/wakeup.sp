@@ -1,6 +1,5 @@
 * wakeup.sp -- whole macro from EN rising, no RF drive
 * ------------------------------------------------------------------------------
-.include netlist/kerpa_core.spice
 .include netlist/kerpa.spice
 .include bench/inc/sources.inc
 .include bench/inc/network.inc
