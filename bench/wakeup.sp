@@ -16,6 +16,9 @@ iref  VDD IREF pwl(0 0 100n 0 120n 10u)
 * macro with its network, RF source idle
 xrf   RFIN 0 kerpa_rf_source pin_dbm=-200
 xdut  RFIN RFOUT EN CLK IREF READY VDD VPA 0 kerpa
+
+* zero-volt probe joining the schematic's and the extracted core's names
+vprobe_in xdut.xanalog.xcore.xdriver.in xdut.xanalog.xcore.xdriver_in 0
 xnet  VPA RFOUT LOAD 0 kerpa_network
 rload LOAD 0 50
 
