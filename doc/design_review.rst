@@ -108,12 +108,69 @@ eased. The last column gives what has been run so far for each finding, with its
      - A 10 pF cap_cmim on VCAS inside kerpa_pa. The replica's 35 uA needs about 0.5 us to charge it, more than the 62 ns of the planned RELEASE state, so the cascode gate is now released with bias_on at the start of CHARGE and the sequencer drives bias_on, fast_charge and ready only. SETTLE lasts 10 cycles so READY keeps its time.
      - pa, wakeup, top; sequencer bench
      - pa typ: +6.58 dBm, top typ: +6.44 dBm. wakeup: READY at 1.654 us at every corner. Sequencer bench: 0 failures on the RTL and on the synthesised netlist.
+   * - V1
+     - The wake-up was not the specification's: every clamp opened with bias_on at the start of CHARGE, and on top at typ the load carried full RF 0.25 us before READY. A clamp that grounds the driver output or VG would put about 0.5 V on Cc at release.
+     - serious
+     - The sequencer has a clamp_release output (CHARGE 40, SETTLE 6, RELEASE 4 cycles, then READY). VCAS stays clamped at 0 V until release, so the driver, Cc, VG and VBF run at their working levels with RF on, and the regulator of V2 charges VCAS in 12 to 23 ns. A drive clamp across Rfb was tried first and let the RF through (design notes 4.6). The release kick of M1's gate-drain capacitance on VBF is absorbed by Rf of 0.9 kohm and a replica of eight fingers (notes 4.7, 5.3). top judges rf_settle against a settled reference in its own run (notes 4.9), and prints the leakage before release and VBF 20 ns after READY, held by the project's rows clamp_leak (-20 dBc) and release_bias (2 mV).
+     - top and wakeup at four corners; sequencer bench
+     - top, extracted core: load power before release -43.2, -42.5, -41.5 and -44.2 dBc at typ, slow_cold, slow_hot and fast_hot; VBF 20 ns after READY 0.20, 1.21, 0.60 and -0.11 mV from its settled level; rf_settle 0.001 to 0.005 dB; READY 1.635 us after EN. wakeup: bias error at READY 0.036, 0.105, 0.056 and 0.008 %, VCAS within 15 mV 12.5, 16.6, 22.8 and 12.5 ns after release. Sequencer bench: 0 failures on the RTL and on the synthesised netlist.
+   * - V2
+     - The cascode-gate replica loop had no stability shown, and at the slow corners VCAS sat 61 to 66 mV under VPA with MHSRC in triode, so the loop gain stayed under 0 dB.
+     - serious
+     - MREPHV's gate is the port VCASFB, joined to VCASR in kerpa_analog, where the biasloop bench opens the loop with Tian's probe. The replica loop is now the reference of a regulator: an error amplifier drives an hv pMOS pass device, which keeps gain near VPA and sources milliamperes while VCAS charges (design notes 5). pa prints VPA less VCASR as vcas_headroom_mv.
+     - biasloop at four corners and both crossings
+     - biasloop, extracted core: 61.5, 76.2, 88.3 and 58.7 degrees at typ, slow_cold, slow_hot and fast_hot, crossing at 10 to 18 MHz. pa: VPA less VCASR 196, 48, 50 and 449 mV.
+   * - V3
+     - At slow_hot the stack's knee bound the swing and the driver swung VG only 0.35 V; a larger stack then needed more swing at VDD 1.08 V than the driver gave.
+     - serious
+     - M1 220 and M2 160 fingers, 15 uA a finger, 110 ohm load. The header of the driver was removed: MP mirrors 2.8 mA from a unit-finger diode through an AC-coupled gate, so the driver has the same current at every corner (design notes 2.6, 3.6).
+     - pa at four corners and both crossings
+     - pa, extracted core: +8.40, +7.83, +6.53 and +8.42 dBm, PAE 24.6, 25.2, 20.6 and 22.9 % at typ, slow_cold, slow_hot and fast_hot. sg13_lv drain peak 1.07 V at fast_hot.
+   * - V4
+     - H2 rested on one operating point: -31 dBc at typ, -29.1 to -29.6 dBc elsewhere, and ten samples from -33.7 to -29.6 dBc.
+     - serious
+     - The shape of the drive sets I2/I1, and the stack moves it by under 0.5 dB (calc_check 3.1). A higher bias density, a higher VCAS and a 110 ohm load lower it, and eight replica fingers in place of one narrow the spread over samples (design notes 3.7).
+     - pa at four corners, both crossings and ten samples
+     - pa, extracted core: -37.3, -37.7, -38.5 and -32.6 dBc at typ, slow_cold, slow_hot and fast_hot; at typ -36.3 and -38.4 dBc at the two crossings; ten samples at typ -38.1 to -36.4 dBc.
+   * - V5
+     - The split of efficiency between the stage and the network was not printed.
+     - moderate
+     - pa prints p_drain_dbm (fundamental power into the network at RFOUT, from a probe current), drain_eff_pct and network_eff_pct.
+     - pa
+     - pa, extracted core: drain efficiency 42.0, 42.4, 36.6 and 40.5 % at typ, slow_cold, slow_hot and fast_hot, network efficiency 75.2 % at each.
+   * - V6
+     - The calculator was 1.5 to 3.0 dB optimistic at the load and missed I2/I1 by 5 to 18 dB.
+     - serious
+     - The calculator integrates node X, M2's gate and body and Ccas over a period, takes the gate waveform from driver tables and the drain voltage from the network's element values.
+     - make calc-check
+     - make calc-check: pout_error_db 0.25, i2_error_db 2.3 over its 19 rows; the built design within 0.15 dB at its six supply points (doc/calc_check.rst).
+   * - V7
+     - bias_step failed at typ and fast_hot, because the preset left charge on Cc.
+     - moderate
+     - The estimate passes find the driver's driven mean first and then the shortfall of VBF, and the read pass starts VBF higher by it. The row now holds VBF against the replica's VB in the read window (vbf_error_mv); the limit stays 2 mV.
+     - pa
+     - pa, extracted core: -0.47, -0.68, -0.48 and -0.18 mV at typ, slow_cold, slow_hot and fast_hot.
+   * - V8
+     - Output power spanned 3.0 dB from typ to slow_hot, so +6.5 dBm at slow_hot would have cost about 36 mW at typ.
+     - moderate
+     - The driver's current is set by the mirror at every corner and the stack is sized at slow_hot, so typ carries 1.9 dB more than slow_hot.
+     - pa at typ
+     - pa, extracted core: 26.6 mW at typ (target 27 mW); +8.40 dBm at typ against +6.53 dBm at slow_hot.
+   * - V9
+     - Magic extracts one device a finger, which made the pa bench more than ten times slower.
+     - moderate
+     - The project's extraction merges the fingers of each transistor into one instance as the schematic writes it (w the sum, ng the count), through the ``extracted`` key (README, Layout).
+     - CPU of each bench
+     - @@CPU@@
 
 Rows R1 to R10 come from the review of the plan. S1 to S3 come from a second reading of the plan,
-and S4 from the first simulation of the whole circuit, which changed the wake-up sequence. The
+and S4 from the first simulation of the whole circuit, which changed the wake-up sequence. V1 to V9
+come from the review of the first circuit and of the plan to close it at every corner and draw the
+core; V1 replaces the release of S4. The
 change was checked against the cases that the first review found sound: READY still rises 1.59 to
 1.66 us after EN, EN falling in CHARGE or SETTLE still clears every output at once, and the
 quiescent current now ramps with VBF during CHARGE instead of starting at RELEASE.
 
-Every run in the last column is a schematic run of 2026-12-22 with ``signoff sim``, unless it names
-another command.
+The runs of R1 to S4 are schematic runs of 2026-12-22 with ``signoff sim``. The runs of V1 to V9 are
+runs of 2026-12-23 with ``signoff sim signoff/kerpa.toml BENCH --corner CORNER``, which simulate the
+extracted core and the schematics of kerpa_bias and kerpa_pdn, unless they name another command.
