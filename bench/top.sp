@@ -38,7 +38,7 @@ rload_ref LOADR 0 50
 .control
 set num_threads=1
 save v(EN) v(READY) v(VDD) v(LOAD) v(xdut.release) v(xdut.xanalog.vbf) v(LOADR) v(xref.vbf)
-tran 5p 2.02u 0 40p
+tran 5p 1.95u 0 250p
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
