@@ -11,16 +11,19 @@ kerpa 2.4 GHz switchable PA macro
 
 kerpa is a power-switchable 2.4 GHz power-amplifier macro for IHP SG13G2. It delivers at least
 +6 dBm into 50 ohm from a 0 dBm drive as the transmit output of an IEEE 802.15.4 radio that sleeps
-between packets. A resistive-feedback CMOS inverter turns the drive into a near-square gate swing,
-which is AC-coupled to a common-source sg13_lv device (M1) under an sg13_hv cascode (M2) biased near
-class B. The drain reaches the load through an off-core drain-feed inductor and a lumped L-match. A
-replica of one M1 finger sets the gate bias from a 10 uA reference, a second replica on VPA sets
-the cascode gate, and a power-down network clamps both gates while the macro sleeps. A
-SystemVerilog sequencer on the 32 MHz clock raises READY once the bias has settled.
+between packets. A resistive-feedback CMOS inverter, whose pMOS is biased by a mirror from the
+bias block, turns the drive into a near-square gate swing, which is AC-coupled to a common-source
+sg13_lv device (M1) under an sg13_hv cascode (M2) biased near class B. The drain reaches the load
+through an off-core drain-feed inductor and a lumped L-match. A replica of eight M1 unit fingers
+sets the gate bias from a 10 uA reference through an RC filter, a regulator on VPA holds the
+cascode gate, and a power-down network clamps both gates while the macro sleeps and until the
+sequencer releases the output. A SystemVerilog sequencer on the 32 MHz clock raises READY once
+the bias has settled.
 
-Every figure in this datasheet comes from the schematic: leaf cells netlisted from xschem, every
-block as transistors, with junction areas and estimated wire loads. No figure comes from the model
-or from an extracted layout yet, because neither exists.
+Each figure below says whether it comes from the schematic (leaf cells netlisted from xschem,
+every block as transistors) or from the extracted layout (the drawn core, kerpa_driver and
+kerpa_pa, extracted by ``make pex``, with the schematics of the other blocks), and names its run.
+No figure comes from a model yet.
 
 2. Ports
 ========
@@ -49,83 +52,88 @@ The sequencer does not check IREF. READY follows a fixed count, so IREF must mee
 EN low resets the sequencer at once and stops the clock at its input. The release of reset is
 synchronised to CLK by two flops. The states are listed below.
 
-=======  ===================  =======  ===========  =====  ===============================================
-State    Length               bias_on  fast_charge  READY  Action
-=======  ===================  =======  ===========  =====  ===============================================
-OFF      while EN is low      0        0            0      VG and VCAS clamped, driver and replicas off
-CHARGE   40 cycles (1.25 us)  1        1            0      clamps open, Rf bypassed, VCAS bypass charges
-SETTLE   10 cycles (0.31 us)  1        0            0      filter holds, switch charge decays
-ON       until EN falls       1        0            1      RF reaches the load
-=======  ===================  =======  ===========  =====  ===============================================
+=======  ===================  =======  ===========  =======  =====  =============================================
+State    Length               bias_on  fast_charge  release  READY  Action
+=======  ===================  =======  ===========  =======  =====  =============================================
+OFF      while EN is low      0        0            0        0      VG and VCAS clamped, driver and bias off
+CHARGE   40 cycles (1.25 us)  1        1            0        0      bias on, Rf bypassed, output still clamped
+SETTLE   6 cycles (0.19 us)   1        0            0        0      filter holds, switch charge decays
+RELEASE  4 cycles (0.13 us)   1        0            1        0      VCAS clamp opens, the stage conducts
+ON       until EN falls       1        0            1        1      RF reaches the load at full level
+=======  ===================  =======  ===========  =======  =====  =============================================
 
-READY rises 1.59 to 1.66 us after EN. The cascode gate carries a 10 pF RF bypass capacitor, which
-the VCAS replica charges during CHARGE, so quiescent current ramps up with VBF before READY. RF
-drive may be present from CHARGE on.
+READY rises 1.654 us after EN (wakeup, every corner, both netlists). Until release the VCAS clamp
+holds the cascode off, so with RF present from SETTLE the load sees at most -41.5 dBc of its
+final level (top, extracted); VG, VBF and both plates of Cc sit at their working levels under the
+clamp, so the release moves no bias. RF drive may be present from CHARGE on.
 
 4. Electrical characteristics
 =============================
 
 The table gives each row of the specification at the four corners (typ: tt, 1.20 V, VPA 1.80 V,
 25 C; slow_cold: ss, 1.08 V, 1.62 V, -40 C; slow_hot: ss, 1.08 V, 1.62 V, 85 C; fast_hot: ff,
-1.32 V, 1.98 V, 85 C). Every figure is from the schematic, run on 2026-12-22 with
-``signoff sim signoff/kerpa.toml BENCH --corner CORNER``. A blank cell was not run for that row.
+1.32 V, 1.98 V, 85 C). Each cell gives the schematic figure, then the extracted one, from
+``signoff sim signoff/kerpa.toml BENCH --corner CORNER`` with and without ``--schematic``, run on
+2026-12-23 on the circuit of this revision. Margin is that of the worst extracted figure.
 
-=====================================  ==========  =======  =========  ========  ========  ========
-Figure                                 Limit       typ      slow_cold  slow_hot  fast_hot  Bench
-=====================================  ==========  =======  =========  ========  ========  ========
-Output power, whole circuit (dBm)      >= 6        6.44     4.46       3.24      6.09      top
-Deviation from 20 ns after READY (dB)  <= 1        0.015    0.016      0.019     0.016     top
-Output power, bias held on (dBm)       >= 6        6.58     4.88       3.61      6.12      pa
-Power-added efficiency (%)             >= 18       24.2     22.0       17.0      19.9      pa
-Second harmonic (dBc)                  <= -30      -31.2    -29.6      -29.4     -29.1     pa
-Active power, both rails (mW)          <= 30       17.7     12.6       11.7      19.6      pa
-VDD rail power (mW)                                2.51     1.58       1.76      4.01      pa
-VPA rail power (mW)                                15.16    11.03      9.90      15.55     pa
-sg13_lv drain peak (V)                 <= 1.2      0.93     0.80       0.84      0.94      pa
-sg13_hv drain-source peak (V)          <= 3.3      2.02     1.75       1.59      2.13      pa
-Least Rollett K, 0.1 to 10 GHz         > 1         21.7     41.6       31.8      24.0      sparam
-Greatest abs(Delta), 0.1 to 10 GHz     < 1         0.997    0.997      0.997     0.997     sparam
-Driver peaking (dB)                    <= 2        0.02     2.68       1.14      0.55      loop
-Enable to READY (us)                   <= 2        1.654    1.654      1.654     1.654     wakeup
-Bias error at READY (%)                <= 2        0.063    0.026      0.045     0.086     wakeup
-Bias error at the end of CHARGE (%)                0.109    0.087      0.083     0.187     wakeup
-Driver start-up (us)                   <= 2        0.181    0.163      0.169     0.204     wakeup
-Power-down current, both rails (uA)    <= 10                                     2.33      pdn
-VCAS replica loop phase margin (deg)   >= 45       100.0    none       none      92.6      biasloop
-VCAS replica loop gain at DC (dB)                  16.7     -7.1       -10.6     36.4      biasloop
-VCASR at rest (V)                                  1.572    1.559      1.554     1.492     biasloop
-=====================================  ==========  =======  =========  ========  ========  ========
+=====================================  ==========  =============  =============  =============  =============  ========  =======
+Figure (schematic / extracted)         Limit       typ            slow_cold      slow_hot       fast_hot       Margin    Bench
+=====================================  ==========  =============  =============  =============  =============  ========  =======
+Output power, whole circuit (dBm)      >= 6        8.72 / 8.42    8.18 / 7.84    6.92 / 6.54    8.73 / 8.43    0.54 dB   top
+Deviation from settled level (dB)      <= 1        0.001 / 0.001  0.006 / 0.005  0.002 / 0.002  0.002 / 0.003  0.995 dB  top
+Load power before release (dBc)        <= -20      -45.1 / -43.2  -44.2 / -42.5  -43.3 / -41.5  -46.5 / -44.2  21.5 dB   top
+VBF 20 ns after READY (mV)             +-2         0.19 / 0.20    1.23 / 1.21    0.60 / 0.60    -0.13 / -0.11  0.79      top
+Output power, bias held on (dBm)       >= 6        8.71 / 8.40    8.16 / 7.83    6.90 / 6.53    8.73 / 8.42    0.53 dB   pa
+Power-added efficiency (%)             >= 18       26.4 / 24.6    26.9 / 25.2    22.3 / 20.6    24.6 / 22.9    2.6       pa
+Second harmonic (dBc)                  <= -30      -47.0 / -37.3  -34.1 / -37.7  -67.2 / -38.5  -33.6 / -32.6  2.6 dB    pa
+Active power, both rails (mW)          <= 30 typ   26.7 / 26.6    22.8 / 22.6    20.1 / 19.9    28.8 / 28.8    3.4       pa
+sg13_lv drain peak (V)                 <= 1.2      1.08 / 1.06    0.95 / 0.95    0.93 / 0.94    1.07 / 1.07    0.13 V    pa
+sg13_hv drain-source peak (V)          <= 3.3      2.10 / 1.98    1.96 / 1.87    1.76 / 1.75    2.26 / 2.15    1.15 V    pa
+VBF against VB when read (mV)          +-2         -0.51 / -0.47  -0.75 / -0.68  -0.51 / -0.48  -0.20 / -0.18  1.32      pa
+Least Rollett K, 0.1 to 10 GHz         > 1         8.95 / 9.31    8.69 / 9.13    11.2 / 11.7    9.66 / 9.91    8.1       sparam
+Greatest abs(Delta), 0.1 to 10 GHz     < 1         0.992 / 0.992  0.992 / 0.992  0.992 / 0.991  0.992 / 0.992  0.008     sparam
+Driver peaking (dB)                    <= 2        0.13 / 0.52    0.42 / 1.06    0.50 / 1.19    0.01 / 0.19    0.81 dB   loop
+VCAS regulator phase margin (deg)      >= 45       61.4 / 61.5    76.1 / 76.2    88.2 / 88.3    58.5 / 58.7    13.7      biasloop
+Enable to READY (us)                   <= 2        1.654 / 1.654  1.654 / 1.654  1.654 / 1.654  1.654 / 1.654  0.346 us  wakeup
+Bias error at READY (%)                <= 2        0.033 / 0.036  0.098 / 0.105  0.052 / 0.056  0.007 / 0.008  1.90      wakeup
+Driver start-up (us)                   <= 2        0.87 / 0.88    1.27 / 1.29    0.99 / 1.01    0.59 / 0.60    0.71 us   wakeup
+Power-down current, both rails (uA)    <= 10                                                    3.40 / 3.40    6.6 uA    pdn
+=====================================  ==========  =============  =============  =============  =============  ========  =======
 
-With ten mismatch samples at typ the pa bench gives 6.24 to 6.91 dBm, 23.4 to 24.8 % PAE and
--33.7 to -29.6 dBc. At the supply crossings (typ process) it gives -33.5 dBc at VDD 1.32 V with
-VPA 1.62 V, and -28.6 dBc with +6.25 dBm at VDD 1.08 V with VPA 1.98 V.
+With ten mismatch samples on the extracted core the pa bench gives, at typ, slow_cold, slow_hot
+and fast_hot: 8.35 to 8.47, 7.80 to 7.88, 6.47 to 6.62 and 8.32 to 8.54 dBm; 24.4 to 24.7, 25.0
+to 25.3, 20.4 to 20.7 and 22.6 to 23.3 % PAE; -38.1 to -36.4, -38.2 to -35.9, -39.2 to -38.1 and
+-33.5 to -32.0 dBc. On the schematic at typ the samples give 8.62 to 8.80 dBm, 26.2 to 26.6 % and
+-69.3 to -40.3 dBc.
 
-The VCAS replica's loop is opened at VCASFB with Tian's probe, at quiescent bias with the 10 pF
-bypass behind the release switch (biasloop). At slow_cold and slow_hot its gain stays below 0 dB at
-every frequency, so it has no crossover and no phase margin, and VCAS follows VPA 61 and 66 mV below
-it. At the supply crossings (typ process) the margin is 93.0 degrees with a crossover at 1.13 MHz
-at VDD 1.08 V with VPA 1.98 V, and VDD 1.32 V with VPA 1.62 V gives no crossover (-2.5 dB at DC).
+At the supply crossings (typ process) the pa bench gives, schematic / extracted, -44.5 / -36.3 dBc
+at VDD 1.32 V with VPA 1.62 V, and -46.9 / -38.4 dBc with 9.34 / 8.98 dBm at VDD 1.08 V with VPA
+1.98 V.
 
-Output power, second harmonic and PAE miss their limits at the slow corners, the second harmonic
-at every corner but typ, and the driver's peaking at slow_cold. The replica loop's phase margin
-has no value at the slow corners. These rows stand in ``signoff/pending`` with their figures.
+On the schematic the second harmonic at typ and slow_hot lies near a cancellation and moves far
+with small changes, as its mismatch samples show; the extracted figures are the ones signed off.
+The stretch goals at typ, +9 dBm and 30 % PAE, are not reached (8.40 dBm and 24.6 %, extracted).
 
-The whole circuit at typ is shown below from EN rising, with RF from SETTLE on (top bench).
+The VCAS regulator's loop is opened at VCASFB with Tian's probe, at quiescent bias with the 10 pF
+bypass behind the release switch (biasloop).
+
+The pa bench presets the driven bias before it reads: two estimate passes find the driven mean of
+the driver output and the shortfall of VBF, and the read pass starts Cc, VG and VBF at those
+levels. VBF then stays within 0.8 mV of the replica's VB (row bias_step, 2 mV). The top bench
+finds its settled level in a reference instance of the analog part that runs driven from the
+start, and judges the whole circuit against it.
+
+The whole circuit at typ is shown below from EN rising at 150 ns, with RF from SETTLE on (top,
+extracted core, ``signoff sim signoff/kerpa.toml top --corner typ`` of 2026-12-23). The load stays
+at -43 dBc until release, and READY rises 125 ns later.
 
 .. image:: top_typ.png
 
-Two periods of the output stage at typ follow (pa bench). M1 turns on with VG near 0.45 V and its
-drain X falls near ground while RFOUT swings from 0.4 to 2.9 V.
+Two periods of the output stage at typ follow (pa, extracted core, same date). M1 turns on with VG
+near 0.5 V and its drain X falls near ground while RFOUT swings from 0.25 to 3.0 V. Both plots are
+drawn by ``make plots TOP_TYP=... PA_TYP=...`` (``doc/plots.gp``) from the runs' waveform files.
 
 .. image:: pa_typ.png
-
-The pa bench presets the driven bias before it reads. When the drive starts, the mean level of the
-driver output shifts and Cc draws the difference from Cf, which then recovers through Rf in about
-4 us. Two short passes of 30 ns find the driven mean of the driver output and the replica's level,
-and the read pass starts with Cc, VG and VBF at those levels. VBF then stays within 1.4 to 2.4 mV
-of its start (row bias_step, 2 mV, listed as open at typ and fast_hot). Without the preset the same
-bench read VBF 14.5 mV low at typ and 0.18 dB less output power. The top bench starts RF in SETTLE
-and reads the bias as it is, so its final level lies within about 0.2 dB of the settled one.
 
 5. Blocks
 =========
@@ -136,45 +144,48 @@ above in ``netlist/``.
 =============  ===================================================================================
 Block          Contents
 =============  ===================================================================================
-kerpa_driver   lv inverter (pMOS 180/0.13 um, nMOS 72/0.13 um), Rfb 297 ohm (rppd), Cin 0.29 pF,
-               Cc 7.35 pF (cap_cmim), header 640/0.3 um mirrored 320:1 from IBD, 5 pF on the header
-kerpa_pa       M1 160 fingers of 2/0.13 um (sg13_lv), M2 96 fingers of 4/0.45 um (sg13_hv),
-               Rg 2.1 kohm (rhigh), 10 pF RF bypass on VCAS
-kerpa_bias     IREF mirrors, replica of one M1 finger at 10 uA, Rf 296 kohm (rhigh) and Cf 5.8 pF,
-               VCAS replica on VPA holding its sg13_lv drain near 0.68 V, with its loop closed
-               outside the cell (port VCASFB joined to VCASR in kerpa_analog)
+kerpa_driver   lv inverter (pMOS MP 280/0.13 um in 140 fingers, nMOS MN 92/0.13 um in 46), Rfb
+               277 ohm (rppd 4/4 um), Cin 0.49 pF, Cc 7.4 pF (cap_cmim, 9 units), MP's gate biased by
+               the diode MD (2/0.13 um at 20 uA from IBD) through Rbp 30 kohm and AC-coupled to the
+               input by Cp 2.4 pF, 5.1 pF of VDD decoupling
+kerpa_pa       M1 220 fingers of 2/0.13 um (sg13_lv), M2 160 fingers of 4/0.45 um (sg13_hv), Rg
+               2.1 kohm (rhigh), 10 pF RF bypass on VCAS (Ccas)
+kerpa_bias     IREF mirrors, replica of eight M1 unit fingers at 15 uA each, Rf 0.9 kohm (rhigh) and
+               Cf 5.8 pF, VCAS regulator on VPA (reference loop, error amplifier and hv pass device)
+               with its loop closed outside the cell (port VCASFB joined to VCASR in kerpa_analog)
 kerpa_pdn      sg13_hv clamps on VG and VCAS, transmission gate across Rf, VCAS release switch with a
                level shifter to VPA
-kerpa_core     kerpa_driver and kerpa_pa (netlist/kerpa_core.spice)
+kerpa_core     kerpa_driver and kerpa_pa (netlist/kerpa_core.spice), drawn by layout/kerpa_core.tcl
 kerpa          core, bias, power-down network, sequencer and kit input and output cells
 =============  ===================================================================================
 
-The off-core network (``bench/inc/network.inc``) is LD 7.5 nH from VPA to RFOUT, CM 1.0 pF to
-ground, and LM 7.2 nH in series with CB 1.6 pF to the load. Inductors have Q = 10 and capacitors
-Q = 50 at 2.44 GHz. With the stack's 0.20 pF on RFOUT the calculator gives 115 ohm in series with
--25 ohm at RFOUT, 69.5 % network efficiency and 17.4 dB of 2f0 rejection for it
-(``tclsh tcl/calculator.tcl design``).
+The off-core network (``bench/inc/network.inc``) is LD 8.5 nH from VPA to RFOUT, CM 0.9 pF to
+ground, and LM 5.5 nH in series with CB 3.0 pF to the load. Inductors have Q = 10 and capacitors
+Q = 50 at 2.44 GHz. It presents about 110 ohm at RFOUT with 14 dB of 2f0 rejection, and the pa
+bench reads 75 % network efficiency at every corner (doc/design_notes.rst, 3.8).
 
 6. Verification
 ===============
 
 Each row has one bench, a plain ngspice deck in ``bench/``, and ``tcl/post.tcl`` measures the
 waveforms that it writes. The sequencer runs as its RTL through d_cosim with Icarus in wakeup and
-top, and as its Yosys netlist of sg13g2 cells, simulated as transistors, in pdn. CPU times are for
-one run at typ on one core.
+top, and as its Yosys netlist of sg13g2 cells, simulated as transistors, in pdn.
 
-========  ==========================================================  ======
-Bench     Circuit and stimulus                                        CPU
-========  ==========================================================  ======
-pa        core, bias and network held on, 0 dBm, bias preset          40 s
-sparam    same without drive, two-port .sp from 0.1 to 10 GHz         1.3 s
-loop      same, AC from the 50 ohm source to the driver output        1.3 s
-biasloop  same, VCAS replica loop opened at VCASFB, 1 Hz to 10 GHz    0.5 s
-wakeup    whole macro, EN step, no RF, 10 us                          45 s
-top       whole macro, RF from 1.4 us after EN to 0.2 us after READY  294 s
-pdn       whole macro, gate-level sequencer, EN low, CLK running      41 s
-logic     sequencer bench on the RTL and on the Yosys netlist         1 s
-========  ==========================================================  ======
+========  ==========================================================  ==========
+Bench     Circuit and stimulus                                        CPU a run
+========  ==========================================================  ==========
+pa        core, bias and network held on, 0 dBm, bias preset          67 s
+sparam    same without drive, two-port .sp from 0.1 to 10 GHz         2.7 s
+loop      same, AC from the 50 ohm source to the driver output        2.6 s
+biasloop  same, VCAS regulator loop opened at VCASFB, 1 Hz to 10 GHz  2.9 s
+wakeup    whole macro, EN step, no RF, 10 us                          75 s
+top       whole macro and a driven reference, RF from SETTLE          831 s
+pdn       whole macro, gate-level sequencer, EN low, CLK running      71 s
+logic     sequencer bench on the RTL and on the Yosys netlist         0.1 s
+========  ==========================================================  ==========
+
+The CPU times are user time of ``/usr/bin/time -v signoff sim signoff/kerpa.toml BENCH --corner
+typ`` on the extracted core (2026-12-23), divided by the number of ngspice runs (13 for pa).
 
 The sizing method of the output stage follows "Normalized Nonlinear Semiempirical MOST Model Used
 in Monolithic RF Class A-to-C PAs" (Circuits, Systems, and Signal Processing, 2020). Its tables,

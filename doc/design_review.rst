@@ -161,7 +161,7 @@ eased. The last column gives what has been run so far for each finding, with its
      - moderate
      - The project's extraction merges the fingers of each transistor into one instance as the schematic writes it (w the sum, ng the count), through the ``extracted`` key (README, Layout).
      - CPU of each bench
-     - @@CPU@@
+     - ``/usr/bin/time -v signoff sim signoff/kerpa.toml BENCH --corner typ`` on the extracted core: pa 875 s of CPU for its 13 runs (67 s a run, budget 180 s), top 831 s (budget 900 s), wakeup 75 s, pdn 71 s, sparam, loop and biasloop under 3 s each.
 
 Rows R1 to R10 come from the review of the plan. S1 to S3 come from a second reading of the plan,
 and S4 from the first simulation of the whole circuit, which changed the wake-up sequence. V1 to V9

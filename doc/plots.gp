@@ -12,12 +12,13 @@ set key top left
 # Whole circuit from EN
 # ------------------------------------------------------------------------------
 set output "doc/top_typ.png"
-set key at 1.2,1.0
-set title "Whole circuit at typ: load voltage, EN and READY (top bench)"
+set key at 1.0,1.0
+set title "Whole circuit at typ: load voltage, EN, release and READY (top bench, extracted core)"
 set xlabel "time (us)"
 set ylabel "V"
 plot top using ($1*1e6):5 with lines lw 0.5 title "v(LOAD)", \
      top using ($1*1e6):2 with lines lw 2 title "EN", \
+     top using ($1*1e6):6 with lines lw 2 title "release", \
      top using ($1*1e6):3 with lines lw 2 title "READY"
 
 # ------------------------------------------------------------------------------
@@ -26,7 +27,7 @@ plot top using ($1*1e6):5 with lines lw 0.5 title "v(LOAD)", \
 set output "doc/pa_typ.png"
 set key default
 set key top right noenhanced
-set title "Output stage at typ, 0 dBm drive: two periods of the read window (pa bench)"
+set title "Output stage at typ, 0 dBm drive: two periods of the read window (pa bench, extracted core)"
 set xlabel "time (ns)"
 set ylabel "V"
 set xrange [37.38:38.2]

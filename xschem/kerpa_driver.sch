@@ -120,7 +120,7 @@ m=4
 spiceprefix=X}
 C {lab_pin.sym} 940 10 0 1 {name=l_CDEC_t lab=VDD}
 C {lab_pin.sym} 940 70 0 1 {name=l_CDEC_b lab=VSS}
-T {3.4 pF: local charge for the edges} 1010 30 0 0 0.25 0.25 {}
+T {5.1 pF: local charge for the edges} 1010 30 0 0 0.25 0.25 {}
 T {Enable} 1400 -820 0 0 0.45 0.45 {}
 L 4 1400 -785 1780 -785 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -700 0 0 {name=MOFF

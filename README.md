@@ -5,45 +5,65 @@
 
 kerpa is a power-switchable 2.4 GHz power-amplifier macro for IHP SG13G2. It delivers +6 dBm into
 50 Ω from a 0 dBm drive as the transmit output of an IEEE 802.15.4 radio that sleeps between
-packets. A resistive-feedback inverter drives a cascode output stage (sg13_lv under sg13_hv) near
-class B, a replica bias generator mirrors a 10 µA reference, a power-down network clamps the gates
-while the macro sleeps, and a SystemVerilog sequencer on the 32 MHz clock raises READY once the
-bias has settled.
+packets. A resistive-feedback inverter, its pMOS biased by a mirror from the bias block, drives a
+cascode output stage (sg13_lv under sg13_hv) near class B. A replica bias generator mirrors a 10 µA
+reference to the output device's gate through an RC filter, a regulator on VPA holds the cascode
+gate, a power-down network clamps the gates while the macro sleeps and until release, and a
+SystemVerilog sequencer on the 32 MHz clock releases the output and raises READY once the bias has
+settled.
 
 ```
           VDD 1.08-1.32 V                        VPA 1.62-1.98 V --------------+
             |                                      |                           |
-RFIN --Cin-[driver: inverter, Rfb, IREF header]-Cc-+-VG-[M1 lv]-X-[M2 hv]-RFOUT-LD (off-core)
- 50 ohm             ^ bias_on                      |          ^ VCAS   |
-                                                   Rg         | Ccas   +-CM-LM-CB-50 ohm (off-core)
-IREF --[replica bias]--VB--Rf--VBF-----------------+    [VCAS replica on VPA]
-            ^ bias_on        |Cf  ^ fast_charge                ^ bias_on
-EN, CLK --[sequencer]------------------------------------------------------- READY
+RFIN --Cin-[driver: inverter, Rfb, pMOS mirror]-Cc-+-VG-[M1 lv]-X-[M2 hv]-RFOUT-LD (off-core)
+ 50 ohm        ^ IBD        ^ bias_on              |          ^ VCAS   |
+               |                                   Rg         | Ccas   +-CM-LM-CB-50 ohm (off-core)
+IREF --[replica bias]--VB--Rf--VBF-----------------+   [VCAS regulator on VPA]
+            ^ bias_on        |Cf  ^ fast_charge               ^ bias_on
+[power-down network: VG and VCAS clamps, Rf bypass, VCAS release switch] <- bias_on, fast, release
+EN, CLK --[sequencer]--- bias_on, fast_charge, clamp_release ------------------------ READY
 ```
 
 ## Results
 
-The figures below come from the schematic (leaf cells netlisted from xschem, every block as
-transistors) with `signoff sim signoff/kerpa.toml BENCH --corner CORNER`, run on 2026-12-22. Each
-bench is one plain ngspice deck in `bench/`. The datasheet (`doc/datasheet.rst`) has every row.
+Each bench is one plain ngspice deck in `bench/`, run on 2026-12-23 with
+`signoff sim signoff/kerpa.toml BENCH --corner CORNER` on the circuit of this commit. Each cell
+gives two figures: the schematic (`--schematic`: every leaf netlisted from xschem, kerpa_bias and
+kerpa_pdn with their estimated wire loads, kerpa_core without) and then the extracted core (the
+drawn kerpa_driver and kerpa_pa from `make pex`, with the schematics of kerpa_bias and kerpa_pdn).
+The pa runs include ten mismatch samples at each corner on the extracted core and at typ on the
+schematic. The datasheet (`doc/datasheet.rst`) gives every row.
 
-| Figure                                   | Limit      | typ    | slow_cold | slow_hot | fast_hot | Bench    |
-|------------------------------------------|------------|--------|-----------|----------|----------|----------|
-| Output power, whole circuit (dBm)        | ≥ 6        | 6.44   | 4.46      | 3.24     | 6.09     | top      |
-| Output power, bias held on (dBm)         | ≥ 6        | 6.58   | 4.88      | 3.61     | 6.12     | pa       |
-| Power-added efficiency (%)               | ≥ 18       | 24.2   | 22.0      | 17.0     | 19.9     | pa       |
-| Second harmonic (dBc)                    | ≤ -30      | -31.2  | -29.6     | -29.4    | -29.1    | pa       |
-| Active power, both rails (mW)            | ≤ 30 (typ) | 17.7   |           |          |          | pa       |
-| Least Rollett K, 0.1 to 10 GHz           | > 1        | 21.7   | 41.6      | 31.8     | 24.0     | sparam   |
-| Driver peaking (dB)                      | ≤ 2        | 0.02   | 2.68      | 1.14     | 0.55     | loop     |
-| Enable to READY (µs)                     | ≤ 2        | 1.654  | 1.654     | 1.654    | 1.654    | wakeup   |
-| Bias error at READY (%)                  | ≤ 2        | 0.063  | 0.026     | 0.045    | 0.086    | wakeup   |
-| Power-down current (µA)                  | ≤ 10       |        |           |          | 2.33     | pdn      |
-| VCAS replica loop phase margin (°)       | ≥ 45       | 100.0  | none      | none     | 92.6     | biasloop |
+| Figure (schematic / extracted)         | Limit    | typ           | slow_cold     | slow_hot      | fast_hot      | Bench    |
+|----------------------------------------|----------|---------------|---------------|---------------|---------------|----------|
+| Output power, whole circuit (dBm)      | ≥ 6      | 8.72 / 8.42   | 8.18 / 7.84   | 6.92 / 6.54   | 8.73 / 8.43   | top      |
+| Deviation from the settled level (dB)  | ≤ 1      | 0.001 / 0.001 | 0.006 / 0.005 | 0.002 / 0.002 | 0.002 / 0.003 | top      |
+| Load power before release (dBc)        | ≤ -20    | -45.1 / -43.2 | -44.2 / -42.5 | -43.3 / -41.5 | -46.5 / -44.2 | top      |
+| VBF 20 ns after READY, vs settled (mV) | ±2       | 0.19 / 0.20   | 1.23 / 1.21   | 0.60 / 0.60   | -0.13 / -0.11 | top      |
+| Output power, bias held on (dBm)       | ≥ 6      | 8.71 / 8.40   | 8.16 / 7.83   | 6.90 / 6.53   | 8.73 / 8.42   | pa       |
+| Power-added efficiency (%)             | ≥ 18     | 26.4 / 24.6   | 26.9 / 25.2   | 22.3 / 20.6   | 24.6 / 22.9   | pa       |
+| Second harmonic (dBc)                  | ≤ -30    | -47.0 / -37.3 | -34.1 / -37.7 | -67.2 / -38.5 | -33.6 / -32.6 | pa       |
+| Second harmonic, worst of ten samples  | ≤ -30    | -40.3 / -36.4 | — / -35.9     | — / -38.1     | — / -32.0     | pa       |
+| Active power, both rails (mW)          | ≤ 30 typ | 26.7 / 26.6   | 22.8 / 22.6   | 20.1 / 19.9   | 28.8 / 28.8   | pa       |
+| sg13_lv drain peak (V)                 | ≤ 1.2    | 1.08 / 1.06   | 0.95 / 0.95   | 0.93 / 0.94   | 1.07 / 1.07   | pa       |
+| sg13_hv drain-source peak (V)          | ≤ 3.3    | 2.10 / 1.98   | 1.96 / 1.87   | 1.76 / 1.75   | 2.26 / 2.15   | pa       |
+| VBF against VB when read (mV)          | ±2       | -0.51 / -0.47 | -0.75 / -0.68 | -0.51 / -0.48 | -0.20 / -0.18 | pa       |
+| Least Rollett K, 0.1 to 10 GHz         | > 1      | 8.95 / 9.31   | 8.69 / 9.13   | 11.2 / 11.7   | 9.66 / 9.91   | sparam   |
+| Driver peaking (dB)                    | ≤ 2      | 0.13 / 0.52   | 0.42 / 1.06   | 0.50 / 1.19   | 0.01 / 0.19   | loop     |
+| VCAS regulator phase margin (°)        | ≥ 45     | 61.4 / 61.5   | 76.1 / 76.2   | 88.2 / 88.3   | 58.5 / 58.7   | biasloop |
+| Enable to READY (µs)                   | ≤ 2      | 1.654 / 1.654 | 1.654 / 1.654 | 1.654 / 1.654 | 1.654 / 1.654 | wakeup   |
+| Bias error at READY (%)                | ≤ 2      | 0.033 / 0.036 | 0.098 / 0.105 | 0.052 / 0.056 | 0.007 / 0.008 | wakeup   |
+| Driver start-up (µs)                   | ≤ 2      | 0.87 / 0.88   | 1.27 / 1.29   | 0.99 / 1.01   | 0.59 / 0.60   | wakeup   |
+| Power-down current (µA)                | ≤ 10     |               |               |               | 3.40 / 3.40   | pdn      |
 
-At slow_cold and slow_hot the VCAS replica's loop gain stays below 0 dB at every frequency
-(-7.1 and -10.6 dB at DC), so it has no phase margin there (`doc/design_notes.rst`, 1.5).
-Rows not met, and parts of the specification not built yet, are listed in `signoff/pending`.
+At the supply crossings (typ process, `--at vdd=1.32 --at vpa=1.62` and `--at vdd=1.08 --at
+vpa=1.98`) the pa bench gives -44.5 / -36.3 dBc at VDD 1.32 V with VPA 1.62 V, and -46.9 / -38.4
+dBc with 9.34 / 8.98 dBm at VDD 1.08 V with VPA 1.98 V. On the schematic the second harmonic at
+typ and slow_hot (-47.0 and -67.2 dBc) lies 10 and 29 dB below the extracted figure: there it sits
+near a cancellation and moves far with small changes, as the ten mismatch samples at typ show
+(-69.3 to -40.3 dBc on the schematic, -38.1 to -36.4 dBc extracted). The stretch goals
+at typ (+9 dBm, 30 % PAE) are not reached. Parts of the specification not built yet are listed in
+`signoff/pending`.
 
 ## Layout
 
@@ -119,34 +139,35 @@ The drawn core passed these checks in `signoff run signoff/kerpa_core.toml`, and
 | Area (µm²)                             | 43469         |
 | Extracted wiring capacitance (fF)      | 656           |
 
-The pa bench (`bench/pa_core.sp`) simulates the extracted core with the schematic bias and
-power-down network. The figures below are from `signoff sim signoff/kerpa_core.toml pa --corner
-CORNER --samples 0` after the regulator was merged. The schematic rows are the same bench on the
-schematics with their wire loads, at commit 85bd782. The whole run before that merge gave 8.37,
-7.82, 6.47 and 8.37 dBm.
+Both configurations simulate the extracted core. `signoff/kerpa_core.toml` holds the drawn checks
+and core_pout on its own pa deck (`bench/pa_core.sp`); `signoff/kerpa.toml` simulates
+`build/pex/kerpa_core.spice` in every bench of the macro, with the schematics of kerpa_bias,
+kerpa_pdn and the kit's logic cells. Its figures are in the Results table above. Merged as above,
+Merged as above, the benches of `signoff/kerpa.toml` take the CPU below on the extracted core at
+typ (`/usr/bin/time -v signoff sim signoff/kerpa.toml BENCH --corner typ`, 2026-12-23, user time
+of the whole command; one thread per ngspice run).
 
-| Figure                          | typ    | slow_cold | slow_hot | fast_hot |
-|---------------------------------|--------|-----------|----------|----------|
-| Output power (dBm), limit ≥ 6   | 8.41   | 7.85      | 6.54     | 8.42     |
-| Same, schematic                 | 8.43   | 7.82      | 6.51     | 8.48     |
-| Power-added efficiency (%)      | 24.6   | 25.2      | 20.6     | 22.9     |
-| Same, schematic                 | 24.2   | 24.5      | 20.1     | 22.8     |
-| Second harmonic (dBc)           | -37.3  | -37.3     | -38.7    | -32.5    |
-| Same, schematic                 | -36.0  | -35.8     | -36.9    | -32.7    |
-| DC power, both rails (mW)       | 26.7   | 22.6      | 20.0     | 28.8     |
-| Same, schematic                 | 27.1   | 23.1      | 20.3     | 29.3     |
+| Bench    | ngspice runs                          | CPU (s) | CPU a run (s) | Budget a run |
+|----------|---------------------------------------|---------|---------------|--------------|
+| pa       | 13: nominal, 10 samples, 2 crossings  | 875     | 67            | 180          |
+| sparam   | 1                                     | 2.7     | 2.7           |              |
+| loop     | 1                                     | 2.6     | 2.6           |              |
+| biasloop | 1                                     | 2.9     | 2.9           |              |
+| wakeup   | 1                                     | 75      | 75            |              |
+| pdn      | 1 (fast_hot only)                     | 71      | 71            |              |
+| top      | 1                                     | 831     | 831           | 900          |
 
-One ngspice run of the typ deck that the whole run left took 43 CPU seconds, and 57 in a second
-timing on a busier machine. The whole-macro configuration (`signoff/kerpa.toml`) still simulates
-the driver and output stage as schematics, now without their wire loads (`signoff/pending`).
+The pa runs shared the machine with the top run, seven at a time. Four top runs at once with four
+schematic top runs beside them took 841 to 949 s each.
 
 ![Drawn core](doc/kerpa_core_layout.png)
 
 ## Use
 
-Required tools: ngspice 45, xschem, Icarus Verilog, Yosys, Tcl 8.6 with tcllib, GNU make, the IHP
-SG13G2 0.3.0 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
-`signoff run` whose last line is `SIGNOFF PASS` is signed off.
+Required tools: ngspice 45, xschem, Icarus Verilog, Yosys, Magic, netgen, KLayout with its Python
+module, Tcl 8.6 with tcllib, GNU make, the IHP SG13G2 0.3.0 PDK under `$PDK_ROOT`, and `signoff`,
+the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
+off.
 
 Run the whole circuit at the typical corner and print its figures:
 
