@@ -48,6 +48,27 @@ module kerpa_seq_tb;
         end
     endtask
 
+    // -------------------------------------------------------------------------
+    // Reset test
+    // -------------------------------------------------------------------------
+    // From power-up until the first EN every output must be known, at both
+    // clock edges of every cycle and whenever an output moves.
+    logic first_en_seen = 1'b0;
+    int   reset_edges   = 0;
+
+    always @(posedge en) first_en_seen = 1'b1;
+
+    always @(posedge clk or negedge clk) begin
+        if (!first_en_seen) begin
+            reset_edges++;
+            #0.01 expect_known($sformatf("reset, clock edge %0d", reset_edges));
+        end
+    end
+
+    always @(bias_on or fast_charge or clamp_release or ready) begin
+        if (!first_en_seen && $realtime > 0) expect_known("reset, output change");
+    end
+
     // Times of each output's rising edge after the last EN rise
     realtime en_rise, bias_rise, fast_fall, release_rise, ready_rise;
 
@@ -88,13 +109,18 @@ module kerpa_seq_tb;
     // Sequence
     // -------------------------------------------------------------------------
     initial begin
-        // reset test: EN goes low from unknown at power-up, clock running
+        // power-up with EN low and the clock running for 16 cycles
         en = 1'b0;
         #1;
         expect_known("reset with EN low");
         expect_outputs(4'b0000, "OFF after reset");
-        repeat (5) @(posedge clk);
+        repeat (16) @(posedge clk);
         expect_outputs(4'b0000, "OFF with the clock running");
+        checks++;
+        if (reset_edges < 30) begin
+            failures++;
+            $display("FAIL reset test saw %0d clock edges, expected at least 30", reset_edges);
+        end
 
         wake_up(3.0);
         wake_up_from_off(10.0);
