@@ -13,7 +13,7 @@ NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists seq layout pex layout-png tables test logic calc-check calc-grid typ plots signoff clean
+.PHONY: all netlists seq layout pex layout-png tables test logic flow calc-check calc-grid typ plots signoff clean
 
 all: netlists seq layout pex
 
@@ -79,6 +79,10 @@ build/seq/kerpa_seq_gates.json: rtl/kerpa_seq.sv flow/synth_seq.tcl
 
 build/seq/kerpa_seq_gates.spice: build/seq/kerpa_seq_gates.json tcl/gates_to_spice.tcl
 	tclsh tcl/gates_to_spice.tcl $< kerpa_seq $(STDCELLS) $@
+
+# the sequencer through the stock ORFS flow, in build/flow
+flow:
+	tclsh flow/run_flow.tcl
 
 # ------------------------------------------------------------------------------
 # Sizing tables and the calculator check

@@ -182,10 +182,12 @@ wakeup    whole macro, EN step, no RF, 10 us                          75 s
 top       whole macro and a driven reference, RF from SETTLE          831 s
 pdn       whole macro, gate-level sequencer, EN low, CLK running      71 s
 logic     sequencer bench on the RTL and on the Yosys netlist         0.1 s
+flow      sequencer placed and routed by the stock OpenROAD flow      66 s
 ========  ==========================================================  ==========
 
 The CPU times are user time of ``/usr/bin/time -v signoff sim signoff/kerpa.toml BENCH --corner
-typ`` on the extracted core (2026-12-23), divided by the number of ngspice runs (13 for pa).
+typ`` on the extracted core (2026-12-23), divided by the number of ngspice runs (13 for pa). The
+flow bench has no corner and was timed without ``--corner``.
 
 The sizing method of the output stage follows "Normalized Nonlinear Semiempirical MOST Model Used
 in Monolithic RF Class A-to-C PAs" (Circuits, Systems, and Signal Processing, 2020). Its tables,

@@ -334,3 +334,17 @@ TAIL and MRELP its own n-well on VCASR.
     slow_cold, slow_hot and fast_hot, and 1.96 % at fast_hot with 20 pF and 200 fingers. With the
     3.6 kohm Rf and the larger replica of 4.7 the kick decays in about 45 ns, and with the resized
     stage the wakeup bench reads 0.75, 0.81, 0.69 and 0.64 % at READY.
+
+6. Logic flow
+=============
+
+6.1 The flow's LVS compares nothing
+    ``make lvs`` of the stock flow, run on the routed sequencer in ``build/flow``, exited 0, but
+    the ihp-sg13g2 platform sets no KLayout LVS deck, so the step wrote only 'LVS not supported on
+    this platform' into 6_lvs.lvsdb. It is left out of ``flow/run_flow.tcl``, which runs the
+    ``finish`` target, and no LVS figure is claimed for the block.
+
+6.2 Redirection of the flow's output
+    The first ``make flow`` stopped before ORFS started, because Tcl's exec takes ``2>@1`` only as
+    its last word and the script had put the input redirection after it. The script exited 1 and
+    printed no figure. The input redirection now comes first.

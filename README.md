@@ -162,10 +162,47 @@ schematic top runs beside them took 841 to 949 s each.
 
 ![Drawn core](doc/kerpa_core_layout.png)
 
+## Logic
+
+The sequencer (`rtl/kerpa_seq.sv`) is synthesised, placed and routed by the stock
+OpenROAD-flow-scripts flow for ihp-sg13g2 under `$FLOW_HOME`, from `flow/config.mk` and
+`flow/constraint.sdc`. `make flow` runs `flow/run_flow.tcl`, which builds it afresh in `build/flow`
+on two threads. The slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners of the kit are
+timed together, with derates of 0.95 early and 1.05 late on cells and nets. The script reads the
+flow's final metrics and its slack table of each corner (`flow/corner_slack.tcl`) and the detailed
+router's violation count, and prints the worst over both corners. A missing report or a failed
+step prints no figure and fails. The `flow` bench of `signoff/kerpa.toml` runs the same command.
+
+The clock gate stays a latch and an AND gate in the RTL. Synthesis maps them to sg13g2_dllrq_1 and
+sg13g2_and2_1, and OpenSTA times the enable with its own clock-gating check. EN and the outputs
+have no timing relation to CLK, so each is held to 5 ns by set_max_delay, and EN has no hold
+check. The flow's `make lvs` is not run, because the platform names no LVS deck, so it writes
+"LVS not supported on this platform" and exits 0 without a comparison.
+
+`make flow` of 2026-12-23 gave the figures below on this commit, and `signoff sim signoff/kerpa.toml
+flow` the same worst figures. The setup slack is set by the 5 ns bound on EN and the outputs.
+
+| Figure                         | Limit | slow  | fast  |
+|--------------------------------|-------|-------|-------|
+| Worst setup slack (ns)         | ≥ 0   | 4.060 | 4.634 |
+| Worst hold slack (ns)          | ≥ 0   | 0.225 | 0.066 |
+
+The routed block is summarised below from the same run.
+
+| Figure                         | Result        |
+|--------------------------------|---------------|
+| Detailed routing violations    | 0 (limit 0)   |
+| Standard cells, fill aside     | 90            |
+| Flops and latch                | 13            |
+| Cell area (µm²)                | 1308          |
+| Die (µm)                       | 103 by 103    |
+| Wall time, user CPU (s)        | 71, 66        |
+
 ## Use
 
 Required tools: ngspice 45, xschem, Icarus Verilog, Yosys, Magic, netgen, KLayout with its Python
-module, Tcl 8.6 with tcllib, GNU make, the IHP SG13G2 0.3.0 PDK under `$PDK_ROOT`, and `signoff`,
+module, Tcl 8.6 with tcllib, GNU make and GNU time, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME` (and Python 3 with PyYAML), the IHP SG13G2 0.3.0 PDK under `$PDK_ROOT`, and `signoff`,
 the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
 off.
 
@@ -176,6 +213,10 @@ Run the whole circuit at the typical corner and print its figures:
 Run the tests (the command that CI calls):
 
     make test
+
+Run the sequencer through the stock OpenROAD flow and print its slack and violation figures:
+
+    make flow
 
 Build the sizing tables and compare the output-stage calculator with ngspice at the load (see
 `doc/calc_check.rst`); `make calc-grid` runs the calculator over its sizing grid:
