@@ -182,7 +182,7 @@ wakeup    whole macro, EN step, no RF, 10 us                          75 s
 top       whole macro and a driven reference, RF from SETTLE          831 s
 pdn       whole macro, gate-level sequencer, EN low, CLK running      71 s
 logic     sequencer bench on the RTL and on the Yosys netlist         0.1 s
-flow      sequencer placed and routed by the stock OpenROAD flow      66 s
+flow      sequencer placed and routed by the stock OpenROAD flow      70 s
 ========  ==========================================================  ==========
 
 The CPU times are user time of ``/usr/bin/time -v signoff sim signoff/kerpa.toml BENCH --corner

@@ -196,7 +196,7 @@ The routed block is summarised below from the same run.
 | Flops and latch                | 13            |
 | Cell area (µm²)                | 1308          |
 | Die (µm)                       | 103 by 103    |
-| Wall time, user CPU (s)        | 71, 66        |
+| signoff sim wall, user CPU (s) | 71, 70        |
 
 ## Use
 
