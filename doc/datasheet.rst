@@ -25,28 +25,50 @@ every block as transistors) or from the extracted layout (the drawn core, kerpa_
 kerpa_pa, extracted by ``make pex``, with the schematics of the other blocks), and names its run.
 No figure comes from a model yet.
 
-2. Ports
-========
+2. Pins
+=======
 
-The macro has the ports below. Every logic level is the core rail.
+The macro has the pins below. Logic levels are those of the kit's sg13g2_buf_1 input cells and
+sg13g2_buf_2 output cells on the core rail VDD.
 
-======  =========  ==================================================================
-Port    Direction  Description
-======  =========  ==================================================================
-RFIN    input      2.40 to 2.48 GHz drive from a 50 ohm source, 0 dBm, AC-coupled
-RFOUT   output     cascode drain, fed from VPA through the off-core inductor LD
-EN      input      enable, active high, asynchronous, low is power-down
-CLK     input      32 MHz clock, may run in power-down
-IREF    input      10 uA into the pin, present within 0.1 us of EN rising, 0 while EN is low
-READY   output     high once the bias has settled
-VDD     supply     core rail, 1.08 to 1.32 V (driver, bias, power-down network, logic)
-VPA     supply     output-stage rail, 1.62 to 1.98 V (VCAS replica; stage current through LD)
-VSS     ground     common ground and substrate
-======  =========  ==================================================================
+======  =========  ======================================  ==========================================
+Pin     Direction  Level                                   Timing and use
+======  =========  ======================================  ==========================================
+RFIN    input      0 dBm from 50 ohm, AC-coupled on chip   2.40 to 2.48 GHz, may be present from EN
+RFOUT   output     0.25 to 3.0 V swing at typ              cascode drain, fed from VPA through LD
+EN      input      CMOS on VDD                             asynchronous, high wakes the macro, low
+                                                           powers it down at once
+CLK     input      CMOS on VDD, 32 MHz                     may run in power-down, gated by EN
+IREF    input      10 uA into the pin                      within 0.1 us of EN rising, 0 while EN is
+                                                           low
+READY   output     CMOS on VDD (sg13g2_buf_2)              rises 1.654 us after EN, falls with EN
+VDD     supply     1.08 to 1.32 V                          driver, bias, power-down network, logic
+VPA     supply     1.62 to 1.98 V                          stage current through LD, VCAS regulator
+VSS     ground     0 V                                     common ground and substrate
+======  =========  ======================================  ==========================================
 
 The sequencer does not check IREF. READY follows a fixed count, so IREF must meet its timing.
 
-3. Operation
+3. Application
+==============
+
+RFOUT reaches the 50 ohm load through the off-core network below (``bench/inc/network.inc``), which
+every bench uses. It presents about 110 ohm at RFOUT with 14 dB of rejection at 2f0, and the pa
+bench reads 75 % network efficiency at every corner.
+
+=======  ====================  =========  ===============================
+Element  Place                 Value      Loss at 2.44 GHz
+=======  ====================  =========  ===============================
+LD       VPA to RFOUT          8.5 nH     Q = 10 (series resistance)
+CM       RFOUT to ground       0.9 pF     Q = 50
+LM       RFOUT to CB           5.5 nH     Q = 10
+CB       LM to the load        3.0 pF     Q = 50
+=======  ====================  =========  ===============================
+
+The drive comes from a 50 ohm source. VPA must be decoupled at LD's supply end, because the stage
+current of up to about 25 mA peak flows through LD.
+
+4. Operation
 ============
 
 EN low resets the sequencer at once and stops the clock at its input. The release of reset is
@@ -67,12 +89,43 @@ holds the cascode off, so with RF present from SETTLE the load sees at most -41.
 final level (top, extracted); VG, VBF and both plates of Cc sit at their working levels under the
 clamp, so the release moves no bias. RF drive may be present from CHARGE on.
 
-4. Electrical characteristics
+5. Electrical characteristics
 =============================
 
-The table gives each row of the specification at the four corners (typ: tt, 1.20 V, VPA 1.80 V,
-25 C; slow_cold: ss, 1.08 V, 1.62 V, -40 C; slow_hot: ss, 1.08 V, 1.62 V, 85 C; fast_hot: ff,
-1.32 V, 1.98 V, 85 C). Each cell gives the schematic figure, then the extracted one, from
+The table below gives each row of the specification as the least, typical and greatest figure over
+the four corners (typ: tt, 1.20 V, VPA 1.80 V, 25 C; slow_cold: ss, 1.08 V, 1.62 V, -40 C;
+slow_hot: ss, 1.08 V, 1.62 V, 85 C; fast_hot: ff, 1.32 V, 1.98 V, 85 C). Every figure is from the
+extracted layout of the core with the schematics of the other blocks, from ``signoff sim
+signoff/kerpa.toml BENCH --corner CORNER`` of 2026-12-23, and agrees with the CI run of ``signoff
+run`` on the same circuit. Margin is that of the worst corner.
+
+=======================================  ==========  ======  ======  ======  =========  ========
+Parameter                                Limit       Min     Typ     Max     Margin     Bench
+=======================================  ==========  ======  ======  ======  =========  ========
+Output power at 0 dBm drive (dBm)        >= 6        6.53    8.40    8.42    0.53 dB    pa
+Output power, whole circuit (dBm)        >= 6        6.54    8.42    8.43    0.54 dB    top
+Power-added efficiency (%)               >= 18       20.6    24.6    25.2    2.6        pa
+Second harmonic at the load (dBc)        <= -30      -38.5   -37.3   -32.6   2.6 dB     pa
+Active power, both rails (mW)            <= 30 typ   19.9    26.6    28.8    3.4        pa
+Least Rollett K, 0.1 to 10 GHz           > 1         9.13    9.31    11.66   8.1        sparam
+Greatest abs(Delta), 0.1 to 10 GHz       < 1         0.991   0.992   0.992   0.008      sparam
+Enable to READY (us)                     <= 2        1.654   1.654   1.654   0.346 us   wakeup
+Bias error at READY, no RF (%)           <= 2        0.008   0.036   0.105   1.90       wakeup
+Output from 20 ns after READY (dB)       <= 1        0.001   0.001   0.005   0.995 dB   top
+Power-down current, both rails (uA)      <= 10                       3.40    6.6 uA     pdn
+PAE, stretch (%)                         >= 30 typ           24.6                       pa
+Output power, stretch (dBm)              >= 9 typ            8.40                       pa
+=======================================  ==========  ======  ======  ======  =========  ========
+
+Power-down current is specified at the fast corner and 85 C only, and active power and the stretch
+rows at typ only. The stretch rows are not reached. The model's agreement and the sequencer's flow
+are given in sections 8 and 10.
+
+5.1 Corner detail
+-----------------
+
+The table below gives each row, and the project's own rows, at each corner. Each cell gives the
+schematic figure, then the extracted one, from
 ``signoff sim signoff/kerpa.toml BENCH --corner CORNER`` with and without ``--schematic``, run on
 2026-12-23 on the circuit of this revision. Margin is that of the worst extracted figure.
 
@@ -123,19 +176,78 @@ levels. VBF then stays within 0.8 mV of the replica's VB (row bias_step, 2 mV). 
 finds its settled level in a reference instance of the analog part that runs driven from the
 start, and judges the whole circuit against it.
 
-The whole circuit at typ is shown below from EN rising at 150 ns, with RF from SETTLE on (top,
-extracted core, ``signoff sim signoff/kerpa.toml top --corner typ`` of 2026-12-23). The load stays
-at -43 dBc until release, and READY rises 125 ns later.
-
-.. image:: top_typ.png
-
 Two periods of the output stage at typ follow (pa, extracted core, same date). M1 turns on with VG
 near 0.5 V and its drain X falls near ground while RFOUT swings from 0.25 to 3.0 V. Both plots are
 drawn by ``make plots TOP_TYP=... PA_TYP=...`` (``doc/plots.gp``) from the runs' waveform files.
 
 .. image:: pa_typ.png
 
-5. Blocks
+6. Power-down and wake-up timing
+================================
+
+The timing below is from the wakeup bench (no RF, extracted core, ``signoff sim
+signoff/kerpa.toml wakeup --corner CORNER`` of 2026-12-23) and the top bench (RF from SETTLE), with
+EN rising 3 ns after a clock edge. The sequencer's own bench (``make logic``) holds EN to READY
+between 1.59 and 1.66 us over the phase of EN against CLK.
+
+===========================================  ========  ========  ========  ========  ==========
+Figure                                       typ       slow_c.   slow_h.   fast_h.   Limit
+===========================================  ========  ========  ========  ========  ==========
+EN to READY (us)                             1.654     1.654     1.654     1.654     <= 2
+VBF at READY (V)                             0.5207    0.6043    0.5389    0.4350
+Bias error at the end of CHARGE (%)          0.077     0.015     0.036     0.154
+Bias error at READY (%)                      0.036     0.105     0.056     0.008     <= 2
+Driver start-up, input within 2 % (us)       0.88      1.29      1.01      0.60      <= 2
+VCAS within 15 mV after release (ns)         12.5      16.6      22.8      12.5
+VCAS overshoot after release (mV)            2.4       0.7       0.9       4.1
+Load before release, RF on (dBc)             -43.2     -42.5     -41.5     -44.2     <= -20
+VBF 20 ns after READY, RF on (mV)            0.20      1.21      0.60      -0.11     +-2
+===========================================  ========  ========  ========  ========  ==========
+
+EN falling clears bias_on, fast_charge, release and READY at once, without a clock edge, and the
+clamps pull VG and VCAS to ground. With EN low, CLK running and IREF off, both rails draw 3.40 uA
+at fast_hot (pdn bench, the sequencer as its synthesised netlist of kit cells).
+
+The whole circuit at typ is shown below from EN rising at 150 ns, with RF from SETTLE on (top,
+extracted core, ``signoff sim signoff/kerpa.toml top --corner typ`` of 2026-12-23). The load stays
+at -43 dBc until release, and READY rises 125 ns later.
+
+.. image:: top_typ.png
+
+7. Layout
+=========
+
+The drawn core (kerpa_driver and kerpa_pa) is placed by ``layout/kerpa_core.tcl`` in Magic from
+the kit's device generators. It measures 376.8 by 115.4 um (43469 um2 by the sign-off's count),
+passes the kit's KLayout DRC deck with no error, and matches its schematic in netgen
+(``signoff run signoff/kerpa_core.toml``, 2026-12-23). kerpa_bias, kerpa_pdn and the sequencer are
+not drawn yet. The pins of the core are labelled in its top cell at the places below, measured from
+its lower left corner.
+
+=====  ===========  =========  =========
+Pin    Layer        x (um)     y (um)
+=====  ===========  =========  =========
+RFIN   TopMetal1    15.8       54.5
+RFOUT  Metal3       303.8      2.3
+VG     Metal3       232.2      26.8
+VBF    Metal2       229.2      12.9
+VCAS   Metal3       375.3      23.3
+IBD    Metal2       99.8       11.6
+EN     Metal3       141.6      27.4
+VDD    Metal3       146.3      29.7
+VSS    Metal4       303.8      21.1
+=====  ===========  =========  =========
+
+The core is shown below (``make layout-png``).
+
+.. image:: kerpa_core_layout.png
+
+8. Model
+========
+
+@@MODEL@@
+
+9. Blocks
 =========
 
 The macro contains the leaf cells below, each an xschem schematic in ``xschem/``, and the levels
@@ -159,13 +271,8 @@ kerpa_core     kerpa_driver and kerpa_pa (netlist/kerpa_core.spice), drawn by la
 kerpa          core, bias, power-down network, sequencer and kit input and output cells
 =============  ===================================================================================
 
-The off-core network (``bench/inc/network.inc``) is LD 8.5 nH from VPA to RFOUT, CM 0.9 pF to
-ground, and LM 5.5 nH in series with CB 3.0 pF to the load. Inductors have Q = 10 and capacitors
-Q = 50 at 2.44 GHz. It presents about 110 ohm at RFOUT with 14 dB of 2f0 rejection, and the pa
-bench reads 75 % network efficiency at every corner (doc/design_notes.rst, 3.8).
-
-6. Verification
-===============
+10. Verification
+================
 
 Each row has one bench, a plain ngspice deck in ``bench/``, and ``tcl/post.tcl`` measures the
 waveforms that it writes. The sequencer runs as its RTL through d_cosim with Icarus in wakeup and
