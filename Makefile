@@ -13,9 +13,9 @@ NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists seq layout pex layout-png tables test logic calc-check calc-grid typ plots signoff clean
+.PHONY: all netlists seq layout pex model layout-png tables test logic calc-check calc-grid typ plots signoff clean
 
-all: netlists seq layout pex
+all: netlists seq layout pex model
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -79,6 +79,15 @@ build/seq/kerpa_seq_gates.json: rtl/kerpa_seq.sv flow/synth_seq.tcl
 
 build/seq/kerpa_seq_gates.spice: build/seq/kerpa_seq_gates.json tcl/gates_to_spice.tcl
 	tclsh tcl/gates_to_spice.tcl $< kerpa_seq $(STDCELLS) $@
+
+# ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+model: build/model/kerpa_pa.osdi
+
+build/model/kerpa_pa.osdi: model/kerpa_pa.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 # Sizing tables and the calculator check

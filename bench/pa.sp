@@ -3,5 +3,7 @@
 .include netlist/kerpa.spice
 .include bench/inc/sources.inc
 .include bench/inc/network.inc
+
+.param drive_dbm=0
 .include bench/inc/pa_body.inc
 .end

@@ -23,7 +23,8 @@ the bias has settled.
 Each figure below says whether it comes from the schematic (leaf cells netlisted from xschem,
 every block as transistors) or from the extracted layout (the drawn core, kerpa_driver and
 kerpa_pa, extracted by ``make pex``, with the schematics of the other blocks), and names its run.
-No figure comes from a model yet.
+The model bench compares the behavioural model ``model/kerpa_pa.va``, fitted in the same run, with
+the extracted core (README, Behavioural model).
 
 2. Ports
 ========
@@ -98,6 +99,8 @@ Enable to READY (us)                   <= 2        1.654 / 1.654  1.654 / 1.654 
 Bias error at READY (%)                <= 2        0.033 / 0.036  0.098 / 0.105  0.052 / 0.056  0.007 / 0.008  1.90      wakeup
 Driver start-up (us)                   <= 2        0.87 / 0.88    1.27 / 1.29    0.99 / 1.01    0.59 / 0.60    0.71 us   wakeup
 Power-down current, both rails (uA)    <= 10                                                    3.40 / 3.40    6.6 uA    pdn
+Model output-power error (dB)          <= 0.5      — / 0.096      — / 0.118      — / 0.093      — / 0.075      0.38 dB   model
+Model output drop, 3 dB less (dB)      <= 0.8 typ  — / 0.39                                                    0.41 dB   model
 =====================================  ==========  =============  =============  =============  =============  ========  =======
 
 With ten mismatch samples on the extracted core the pa bench gives, at typ, slow_cold, slow_hot
@@ -181,11 +184,17 @@ biasloop  same, VCAS regulator loop opened at VCASFB, 1 Hz to 10 GHz  2.9 s
 wakeup    whole macro, EN step, no RF, 10 us                          75 s
 top       whole macro and a driven reference, RF from SETTLE          831 s
 pdn       whole macro, gate-level sequencer, EN low, CLK running      71 s
+model     pa body at seven drive levels, wake-up, quiescent runs      47 s
 logic     sequencer bench on the RTL and on the Yosys netlist         0.1 s
 ========  ==========================================================  ==========
 
 The CPU times are user time of ``/usr/bin/time -v signoff sim signoff/kerpa.toml BENCH --corner
-typ`` on the extracted core (2026-12-23), divided by the number of ngspice runs (13 for pa).
+typ`` on the extracted core (2026-12-23), divided by the number of ngspice runs (13 for pa, and
+for model its nine transistor runs, with its ten short model runs in the total).
+
+The model bench fits the model at each corner to the pa body at -10, -6, -3 and 0 dBm and checks
+it there and at -8, -4.5 and -1.5 dBm, which are left out of the fit. Its rows are judged on the
+extracted core only, so their schematic cells hold a dash (—).
 
 The sizing method of the output stage follows "Normalized Nonlinear Semiempirical MOST Model Used
 in Monolithic RF Class A-to-C PAs" (Circuits, Systems, and Signal Processing, 2020). Its tables,

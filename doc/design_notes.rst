@@ -334,3 +334,69 @@ TAIL and MRELP its own n-well on VCASR.
     slow_cold, slow_hot and fast_hot, and 1.96 % at fast_hot with 20 pF and 200 fingers. With the
     3.6 kohm Rf and the larger replica of 4.7 the kick decays in about 45 ns, and with the resized
     stage the wakeup bench reads 0.75, 0.81, 0.69 and 0.64 % at READY.
+
+6. Behavioural model
+====================
+
+The Verilog-A model ``model/kerpa_pa.va`` is fitted to the extracted core at each corner by the
+model bench (``tcl/model_bench.tcl``). The entries below were met while it was built. The runs
+named are ``signoff sim signoff/kerpa.toml model --corner CORNER`` of 2026-12-23 unless stated.
+
+6.1 Reserved node name
+    OpenVAF stopped with "reserved keyword 'release' was used as an identifier" on the internal
+    node of the release lag, because ``release`` is a Verilog-AMS keyword. The node is now
+    ``opened``.
+
+6.2 Redirected pipe in Tcl
+    The first simulation pool opened each run as ``open |[list ngspice -b deck >& log] r``, and Tcl
+    refused it with "can't read output from command: standard output was redirected". The pool
+    now reads the run's output from the pipe and writes the log itself, so each run still ends in
+    an end-of-file event that the pool waits for.
+
+6.3 One point from a two-point AC sweep
+    ``ac lin 2 2.44e9 4.88e9`` gave one data row in ngspice 45, so the transfer at 2f0 was missing.
+    Each frequency now has its own ``ac lin 1`` run, and a deck that does not echo its last line
+    fails the bench.
+
+6.4 Charge fit outweighed by the rise
+    A single least-squares fit of two first-order lags to VBF from bias_on put w_fast on its bound
+    of 2 with lags of 61 and 92 ns, and the model came within 1 % of its final VBF 401 ns after
+    bias_on against 300 ns for the transistors (the bench script on the transistor runs of typ).
+    VBF starts about 20 ns late and then rises steeply, and that part outweighs the 1.6 % overshoot
+    of the replica, which decays over about 200 ns. The fast term is now two cascaded lags, and its
+    lag is fitted to the rise up to 95 % while w_fast and tau_slow are fitted to the tail, in turn.
+    The model then settles in 299 ns against 300 ns at typ.
+
+    At slow_cold VBF reaches 98.5 % in 150 ns, rises to 101.5 % at 300 ns and decays over about
+    0.8 us, which two terms cannot follow. The model settles in 143 ns against 434 ns, and its VBF
+    lies within 4.7 % of the transistors' from 100 ns after bias_on (1.5 % at typ). A third lag was
+    tried in a trial script on the same runs; its fit did not converge at typ and it was not kept.
+
+6.5 RF-start recovery run to its bound
+    With the envelope alone ahead of the recovery lag, the fit of tau_step reached its bound of
+    1 ms at slow_cold, and the model decks asked for 10 ms of transient before their read window.
+    The step there is 8.9 mV deep at 15 ns and has recovered only to 7.5 mV at 30 ns, where the
+    first estimate pass ends. The envelope's square-root rise is faster than the fall of VBF, so
+    the fit preferred a step that never recovers. A fall lag (tau_dip) now leads the recovery lag:
+    at slow_cold the fit gives 2.1 and 106 ns with 0.35 mV rms, at typ 1.1 and 32 ns with 0.14 mV
+    rms, from the second period of the pass on (6.6). A recovery beyond 500 ns is not resolved by
+    30 ns of samples and fails the bench.
+
+6.6 RF-start step of either sign
+    At fast_hot the bench stopped with "VBF rises when RF starts (step gain -0.0021)". There VBF
+    rises by 0.97 mV when the drive starts and then settles 0.44 mV under its rest level at
+    0 dBm. step_gain now takes either sign. The first period of the pass also holds a spike of
+    -1.4 to -1.5 mV, the first half-wave reaching VBF through Cc and Rg, which the envelope does
+    not follow and which read as a step of -1.48 mV at fast_hot. The fit and the step figures now
+    start one period after RF.
+
+6.7 Initial conditions on the model's states
+    An ``.ic`` on the internal nodes of the model (``v(ndut#held)``, ``v(ndut#mean_square)``) was
+    accepted by ngspice but the transient started from the operating point all the same (trial
+    deck under build/, typ). The model decks therefore run six tau_step before they read, so the
+    RF-start step has decayed to 0.25 % of itself.
+
+6.8 Figures read from a command's output
+    A probe command that printed its environment showed every ``NAME=value`` line as a figure of
+    its bench. The model bench writes its progress to standard error and prints its figures only
+    once every one of them has been computed.

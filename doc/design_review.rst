@@ -100,8 +100,8 @@ eased. The last column gives what has been run so far for each finding, with its
      - Second review: the model's agreement is taken at the drive levels used to fit it.
      - moderate
      - Transistor runs at two or more further levels between the fitted ones, kept out of the fit and counted in pout_error_db.
-     - model bench
-     - Not built yet. The rule is in the pending row of model_agreement.
+     - model bench at four corners
+     - model, extracted core: fitted at -10, -6, -3 and 0 dBm, held out at -8, -4.5 and -1.5 dBm. pout_error_db 0.096, 0.118, 0.093 and 0.075 dB at typ, slow_cold, slow_hot and fast_hot, the largest at -8 dBm, held out, at each.
    * - S4
      - The cascode gate had no RF ground. On the pa bench VCAS swung from 0.91 to 1.53 V at typ and the output fell to -10.7 dBm.
      - serious
@@ -171,6 +171,7 @@ change was checked against the cases that the first review found sound: READY st
 1.66 us after EN, EN falling in CHARGE or SETTLE still clears every output at once, and the
 quiescent current now ramps with VBF during CHARGE instead of starting at RELEASE.
 
-The runs of R1 to S4 are schematic runs of 2026-12-22 with ``signoff sim``. The runs of V1 to V9 are
+The runs of R1 to S4 are schematic runs of 2026-12-22 with ``signoff sim``, except the model runs of
+S3, which are runs of 2026-12-23 on the extracted core. The runs of V1 to V9 are
 runs of 2026-12-23 with ``signoff sim signoff/kerpa.toml BENCH --corner CORNER``, which simulate the
 extracted core and the schematics of kerpa_bias and kerpa_pdn, unless they name another command.

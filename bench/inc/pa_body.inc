@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* pa_body.inc -- output-stage bench at 2.44 GHz, 0 dBm drive
+* pa_body.inc -- output-stage bench at 2.44 GHz, drive_dbm from the deck
 * ------------------------------------------------------------------------------
 .option method=gear reltol=1e-4 rshunt=1e12
 
@@ -26,7 +26,7 @@ vprobe_x   xdut.xcore.xpa.x       xdut.xcore.xpa_x       0
 vprobe_out xdut.xcore.xdriver.out xdut.xcore.xdriver_out 0
 
 * amplifier, current probe and off-core network
-xrf    RFIN 0 kerpa_rf_source pin_dbm=0 freq=2.44e9
+xrf    RFIN 0 kerpa_rf_source pin_dbm={drive_dbm} freq=2.44e9
 xdut   RFIN RFOUT IREF bias_on fast release VDD VPA 0 kerpa_analog
 vdrain RFOUT RFOUT_NET 0
 xnet   VPA RFOUT_NET LOAD 0 kerpa_network

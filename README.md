@@ -156,15 +156,107 @@ of the whole command; one thread per ngspice run).
 | wakeup   | 1                                     | 75      | 75            |              |
 | pdn      | 1 (fast_hot only)                     | 71      | 71            |              |
 | top      | 1                                     | 831     | 831           | 900          |
+| model    | 9 transistor runs, 10 model runs      | 419     | 47            | 600 a corner |
 
 The pa runs shared the machine with the top run, seven at a time. Four top runs at once with four
 schematic top runs beside them took 841 to 949 s each.
 
 ![Drawn core](doc/kerpa_core_layout.png)
 
+## Behavioural model
+
+`model/kerpa_pa.va` is a Verilog-A model of the analog part (driver, output stage, bias and
+power-down network) for simulation of the radio around the macro. OpenVAF compiles it (`make
+model` writes `build/model/kerpa_pa.osdi`), and a deck loads it with `pre_osdi`. OpenVAF handles
+continuous time only, so every memory of the model is a `ddt` state of its own and every switch is
+a tanh step. The model carries the compression of the output against drive, the second harmonic,
+the supply currents that set PAE, the admittances of RFIN and RFOUT, the charge of the bias from
+bias_on, the turn-on of the stage at the release, and the move of VBF when RF starts.
+
+The model has the ports below.
+
+| Port  | Direction | Description                                                                  |
+|-------|-----------|------------------------------------------------------------------------------|
+| rfin  | input     | drive, loaded by rin in parallel with cin                                    |
+| rfout | output    | stage current to vss, with the stack's gout and cout at f0                   |
+| en    | input     | the sequencer's bias_on, a logic level on the VDD rail                       |
+| rel   | input     | the sequencer's clamp_release, a logic level on the VDD rail                 |
+| vbf   | output    | the modelled bias node VBF, a voltage from vss that carries no load current  |
+| vdd   | supply    | driver, bias and power-down network                                          |
+| vpa   | supply    | the cascode-gate regulator, while the stage current reaches VPA through LD   |
+| vss   | ground    | common ground                                                                |
+
+Each part of the model is one equation.
+
+- Input: rin in parallel with cin from rfin to vss.
+- Envelope: V(rfin)² is low-passed with tau_env (3 ns) into ms, and the drive amplitude is
+  a = sqrt(2 ms).
+- Bias charge: a tanh step of en at VDD/2 drives two cascaded lags of tau_fast and one lag of
+  tau_slow, which add as b = w_fast·fast + (1 − w_fast)·slow. A w_fast above 1 gives the
+  replica's overshoot.
+- Release: a tanh step of rel drives the lag r (tau_rel), and the lag k of r (tau_kick) leaves
+  the kick r − k.
+- VBF = vbf_final·b − step_gain·(d − h) − droop·h + rel_kick·(r − k), where d and h follow a with
+  tau_dip and tau_step. They are the charge that Cc draws when the drive starts and its recovery
+  through Rf and Rg.
+- Bias factor: q = (VBF − v_on)/(vbf_final − v_on), rounded at zero.
+- Fundamental: I1 = q·g0·a / (1 + (g0·a/i1_sat)^(2p))^(1/2p), the Rapp form.
+- Stage current, rfout to vss: r·[iq0·q² + dc1·I1 + dc2·I1² + I1·V(rfin)/a +
+  k2·exp(−k2_fall·a)·I1·(2V(rfin)²/a² − 1)]. The two carrier terms are clipped softly, because the
+  envelope lags the drive for a few tau_env when RF starts.
+- Rails: I(vdd) = b·(idd0 + idd1·a + idd2·a²) and I(vpa) = b·ipa0.
+
+The model bench (`tcl/model_bench.tcl`, with the procedures of `tcl/model_fit.tcl`) fits the
+model to the extracted core at each corner in its own run and then simulates both. It runs the pa
+body at seven drive levels, three at a time: −10, −6, −3 and 0 dBm are fitted, and −8, −4.5 and
+−1.5 dBm are held out. Operating points at IREF and 1.2·IREF give vbf_final, iq0, the rail
+currents and v_on, and an AC run at quiescent bias gives rin, cin, gout and cout. The compression
+is fitted in dB to the stage current that gives the transistors' output power through the model's
+own output network. The DC currents, the droop of VBF and the second harmonic are fitted by least
+squares at the same levels. The first estimate pass at 0 dBm starts RF from the rest levels and
+gives step_gain, tau_dip and tau_step. A wake-up from EN without RF (2 µs, as in the wakeup bench)
+gives the charge and release terms. The model is then run at all seven levels and measured as the
+pa bench measures, and `pout_error_db`, the largest error over all of them, is held to 0.5 dB
+(model_agreement). The project's row drive_margin holds the model's output drop for 3 dB less
+drive to 0.8 dB at typ.
+
+The table gives the figures of `/usr/bin/time -v signoff sim signoff/kerpa.toml model --corner
+CORNER`, run on 2026-12-23 on the circuit of this commit. Where a cell holds two figures, the first
+comes from the transistors (extracted core) and the second from the fitted model in the same run.
+
+| Figure                                              | Limit     | typ           | slow_cold     | slow_hot      | fast_hot    |
+|-----------------------------------------------------|-----------|---------------|---------------|---------------|-------------|
+| Largest output-power error, seven levels (dB)       | ≤ 0.5     | 0.096         | 0.118         | 0.093         | 0.075       |
+| Largest output-power error, held-out levels (dB)    |           | 0.096         | 0.118         | 0.093         | 0.075       |
+| Output power at 0 dBm (dBm)                         |           | 8.40 / 8.38   | 7.83 / 7.80   | 6.53 / 6.50   | 8.42 / 8.39 |
+| Output drop for 3 dB less drive, model (dB)         | ≤ 0.8 typ | 0.39          | 0.39          | 0.48          | 0.50        |
+| Saturated output, model (dBm)                       |           | 8.58          | 8.09          | 6.76          | 8.58        |
+| Largest PAE error (points)                          |           | 0.38          | 0.52          | 0.29          | 0.23        |
+| Largest second-harmonic error (dB)                  |           | 0.67          | 3.30          | 0.82          | 0.78        |
+| VBF move when RF starts at 0 dBm (mV)               |           | -3.02 / -2.99 | -8.90 / -8.70 | -6.94 / -6.84 | 0.97 / 0.96 |
+| VBF within 0.5 mV of its driven level, model (ns)   |           | 58            | 306           | 160           | 97          |
+| VBF within 1 % after bias_on (ns)                   |           | 300 / 299     | 434 / 143     | 387 / 380     | 227 / 232   |
+| Largest VBF error from 100 ns after bias_on (%)     |           | 1.5           | 4.7           | 3.4           | 1.8         |
+| Stage current within 2 % after release (ns)         |           | 78 / 60       | 136 / 128     | 86 / 25       | 54 / 48     |
+| Largest idle-current error from release + 20 ns (%) |           | 10.8          | 14.6          | 16.2          | 8.3         |
+| CPU of the bench (s)                                |           | 419           | 441           | 432           | 445         |
+| Wall time of the bench (s)                          |           | 178           | 189           | 189           | 190         |
+
+The worst level is −8 dBm, held out, at every corner. At slow_cold VBF reaches 98.5 % in 150 ns and
+then rises to 101.5 % at 300 ns before it decays over about 0.8 µs, which the two charge terms do
+not follow, so the model settles early there. After the release the transistors' idle current
+overshoots more than the model's, whose kick follows the move of VBF alone. The second harmonic is
+fitted as one exponential in the drive amplitude, which misses by 3.3 dB at slow_cold.
+`doc/design_notes.rst` (section 6) lists the failures met while the model was built.
+
+The planted fault `cc_small` (`tests/faults/cc_small.patch`) enters Cc as one unit of its 3 by 3
+array. On a copy of the tree with the fault, rebuilt with `make all`, the model bench at typ gave
+a drop of 1.17 dB (5.73 and 6.93 dBm at −3 and 0 dBm on the transistors), so drive_margin failed,
+while the output at 0 dBm still met the pout row's 6 dBm.
+
 ## Use
 
-Required tools: ngspice 45, xschem, Icarus Verilog, Yosys, Magic, netgen, KLayout with its Python
+Required tools: ngspice 45, OpenVAF, xschem, Icarus Verilog, Yosys, Magic, netgen, KLayout with its Python
 module, Tcl 8.6 with tcllib, GNU make, the IHP SG13G2 0.3.0 PDK under `$PDK_ROOT`, and `signoff`,
 the project's sign-off command. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed
 off.
@@ -176,6 +268,11 @@ Run the whole circuit at the typical corner and print its figures:
 Run the tests (the command that CI calls):
 
     make test
+
+Fit the behavioural model at one corner and compare it with the extracted core (`make all`
+first):
+
+    signoff sim signoff/kerpa.toml model --corner typ
 
 Build the sizing tables and compare the output-stage calculator with ngspice at the load (see
 `doc/calc_check.rst`); `make calc-grid` runs the calculator over its sizing grid:
