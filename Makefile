@@ -13,9 +13,9 @@ NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists seq layout pex layout-png tables test logic flow calc-check calc-grid typ plots signoff clean
+.PHONY: all netlists seq layout pex model layout-png tables test logic flow calc-check calc-grid typ plots signoff clean
 
-all: netlists seq layout pex
+all: netlists seq layout pex model
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
@@ -83,6 +83,15 @@ build/seq/kerpa_seq_gates.spice: build/seq/kerpa_seq_gates.json tcl/gates_to_spi
 # the sequencer through the stock ORFS flow, in build/flow
 flow:
 	tclsh flow/run_flow.tcl
+
+# ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+model: build/model/kerpa_pa.osdi
+
+build/model/kerpa_pa.osdi: model/kerpa_pa.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 # Sizing tables and the calculator check
