@@ -13,7 +13,7 @@ NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists seq layout pex model layout-png tables test logic flow calc-check calc-grid typ plots signoff clean
+.PHONY: all netlists seq layout pex model records wakeup-check layout-png tables test logic flow calc-check calc-grid typ plots signoff clean
 
 all: netlists seq layout pex model
 
@@ -92,6 +92,27 @@ model: build/model/kerpa_pa.osdi
 build/model/kerpa_pa.osdi: model/kerpa_pa.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# Long records on the model, fitted by one model bench run a corner: drive
+# from -20 to +3 dBm, the band, and the wake-up with RF to 10 us after EN
+RECORDS := build/records
+MODEL_RUN = $(RECORDS)/model_$(1)/spec/model/$(1)
+
+records: all
+	@for corner in $(CORNERS); do \
+	    signoff sim signoff/kerpa.toml model --corner $$corner --out $(RECORDS)/model_$$corner || exit 1; \
+	    tclsh tcl/model_records.tcl sweep $(RECORDS)/model_$$corner/spec/model/$$corner $(RECORDS)/$$corner || exit 1; \
+	done
+	tclsh tcl/model_records.tcl table $(RECORDS) $(CORNERS) > doc/records.rst
+	gnuplot -e "records='$(RECORDS)'" doc/records.gp
+
+# one transistor run of the same wake-up at typ against the model, to 2.6 us
+wakeup-check: all
+	@test -d $(call MODEL_RUN,typ) || signoff sim signoff/kerpa.toml model --corner typ --out $(RECORDS)/model_typ
+	tclsh tcl/wakeup_rf.tcl transistor $(call MODEL_RUN,typ) $(RECORDS)/wakeup_rf/transistor
+	tclsh tcl/wakeup_rf.tcl model $(call MODEL_RUN,typ) $(RECORDS)/wakeup_rf/model 10.15e-6
+	tclsh tcl/wakeup_rf.tcl compare $(RECORDS)/wakeup_rf | tee $(RECORDS)/wakeup_rf/figures.txt
+	gnuplot -e "wake='$(RECORDS)/wakeup_rf'" doc/wakeup_rf.gp
 
 # ------------------------------------------------------------------------------
 # Sizing tables and the calculator check

@@ -405,10 +405,19 @@ proc kerpa::measure::settle_band {times values final band start stop} {
 proc kerpa::measure::power_envelope {times values f0 start stop resistance} {
     set periods [expr {int(floor(($stop - $start) * $f0 + 1e-9))}]
     if {$periods < 1} { fail "window $start to $stop holds no whole period" }
+    if {[llength $times] != [llength $values]} { fail "time and value lists differ in length" }
+
+    # each period is measured on its own slice, so a long run is walked once
     set levels {}
+    set first 0
+    set last [expr {[llength $times] - 1}]
     for {set period 0} {$period < $periods} {incr period} {
         set at [expr {$start + $period / double($f0)}]
-        lassign [harmonic $times $values $f0 $at 1 1] amplitude
+        set to [expr {$at + 1.0 / $f0}]
+        while {$first < $last && [lindex $times [expr {$first + 1}]] <= $at} { incr first }
+        set end $first
+        while {$end < $last && [lindex $times $end] < $to} { incr end }
+        lassign [harmonic [lrange $times $first $end] [lrange $values $first $end] $f0 $at 1 1] amplitude
         lappend levels [dbm [sine_power $amplitude $resistance]]
     }
     return $levels

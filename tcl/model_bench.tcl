@@ -690,7 +690,10 @@ proc main {} {
     }
 }
 
+# The records and the sequencer's bench source this file for its decks and
+# measurements, and run only their own main.
 set figures {}
+if {[file normalize $argv0] ne [file normalize [info script]]} return
 if {[catch {main} message]} {
     puts stderr "model bench: $message"
     exit 1

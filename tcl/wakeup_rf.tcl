@@ -1,0 +1,265 @@
+# ------------------------------------------------------------------------------
+# wakeup_rf.tcl -- wake-up with RF, transistors against the model
+# ------------------------------------------------------------------------------
+# usage: tclsh tcl/wakeup_rf.tcl transistor RUN OUT
+#        tclsh tcl/wakeup_rf.tcl model RUN OUT STOP
+#        tclsh tcl/wakeup_rf.tcl compare OUT
+# RUN is a run folder of the model bench (header.spice, cells.spice and
+# model/kerpa_pa_fit.mod of one corner). OUT is the folder of this record.
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here measure.tcl]
+namespace import kerpa::measure::*
+
+set f0       2.44e9
+set load_ohm 50.0
+set en_at    150e-9
+
+# The transistor run stops 0.8 us after READY. RF costs about 25 CPU minutes
+# a microsecond once the stage is released, and the bias has settled there.
+set transistor_stop 2.6e-6
+
+proc fail_record {message} {
+    puts stderr "wakeup_rf: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {![file isfile $path]} { fail_record "missing $path" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# ngspice reads .spiceinit from its working folder
+proc spiceinit {folder} {
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set lines {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"}
+    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
+        set path [file join $osdi $model.osdi]
+        if {![file isfile $path]} { fail_record "missing kit model $path" }
+        lappend lines "osdi $path"
+    }
+    write_text [file join $folder .spiceinit] "[join $lines \n]\n"
+}
+
+# the sequencer's include with the RTL image's path written in
+proc sequencer_include {folder} {
+    global root
+    set image [file join $root build seq kerpa_seq.vvp]
+    if {![file isfile $image]} { fail_record "missing $image (make seq)" }
+    set text [read_text [file join $root bench inc seq_rtl.inc]]
+    if {[string first {$ROOT/build/seq/kerpa_seq.vvp} $text] < 0} {
+        fail_record "bench/inc/seq_rtl.inc no longer names \$ROOT/build/seq/kerpa_seq.vvp"
+    }
+    write_text [file join $folder seq_rtl.inc] [string map [list {$ROOT/build/seq/kerpa_seq.vvp} $image] $text]
+}
+
+# supplies, EN at 150 ns, IREF with EN, 0 dBm from t = 0
+proc stimulus {} {
+    return [join {
+        "vdd   VDD 0 {vdd}"
+        "vpa   VPA 0 {vpa}"
+        "xen   EN  0 kerpa_step at=150n level={vdd}"
+        "xclk  CLK 0 kerpa_clock level={vdd}"
+        "iref  VDD IREF pwl(0 0 150n 0 170n 10u)"
+        "xrf   RFIN 0 kerpa_rf_source pin_dbm=0 freq=2.44e9"
+    } \n]
+}
+
+proc run_ngspice {folder deck} {
+    set log [file join $folder [file rootname $deck].log]
+    if {[catch {exec sh -c "cd '$folder' && ngspice -b '$deck'" > $log 2>@1} message]} {
+        fail_record "ngspice failed on $folder/$deck: see $log"
+    }
+    if {[regexp -line {^(Error|.*simulation\(s\) aborted)} [read_text $log]]} {
+        fail_record "ngspice reported an error in $log"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Transistor run
+# ------------------------------------------------------------------------------
+proc transistor {run out} {
+    global root transistor_stop
+    file mkdir $out
+    foreach name {header.spice cells.spice} {
+        file copy -force [file join $run $name] [file join $out $name]
+    }
+    spiceinit $out
+    sequencer_include $out
+    set deck [join [list \
+        "* whole macro, RF from t = 0, EN at 150 ns" \
+        ".include header.spice" \
+        ".include cells.spice" \
+        ".include [file join $root netlist kerpa.spice]" \
+        ".include [file join $root bench inc sources.inc]" \
+        ".include [file join $root bench inc network.inc]" \
+        ".include seq_rtl.inc" \
+        [stimulus] \
+        "xdut  RFIN RFOUT EN CLK IREF READY VDD VPA 0 kerpa" \
+        "xnet  VPA RFOUT LOAD 0 kerpa_network" \
+        "rload LOAD 0 50" \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "save v(EN) v(READY) v(LOAD) v(xdut.release) v(xdut.xanalog.vbf)" \
+        "tran 5p $transistor_stop 0 250p" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option numdgt=9" \
+        "wrdata wave.txt v(EN) v(READY) v(LOAD) v(xdut.release) v(xdut.xanalog.vbf)" \
+        ".endc" \
+        ".end"] \n]
+    write_text [file join $out transistor.sp] "$deck\n"
+    run_ngspice $out transistor.sp
+}
+
+# ------------------------------------------------------------------------------
+# Model run: the sequencer's RTL drives the fitted model
+# ------------------------------------------------------------------------------
+proc model {run out stop} {
+    global root
+    file mkdir $out
+    file copy -force [file join $run model kerpa_pa_fit.mod] [file join $out kerpa_pa_fit.mod]
+    file copy -force [file join $run header.spice] [file join $out header.spice]
+    sequencer_include $out
+    set osdi [file join $root build model kerpa_pa.osdi]
+    if {![file isfile $osdi]} { fail_record "missing $osdi (make model)" }
+
+    # the corner's supplies, read from the header that fitted the model
+    set header [read_text [file join $run header.spice]]
+    foreach name {vdd vpa} {
+        if {![regexp -line "^\\.param $name=(\\S+)" $header -> value]} {
+            fail_record "no $name in [file join $run header.spice]"
+        }
+        set supply($name) $value
+    }
+    set deck [join [list \
+        "* fitted model, sequencer RTL, RF from t = 0, EN at 150 ns" \
+        ".param vdd=$supply(vdd) vpa=$supply(vpa)" \
+        ".include [file join $root bench inc sources.inc]" \
+        ".include [file join $root bench inc network.inc]" \
+        ".include seq_rtl.inc" \
+        ".include kerpa_pa_fit.mod" \
+        [stimulus] \
+        "xseq  CLK EN bias_on fast release READY VDD 0 kerpa_seq" \
+        "ndut  RFIN RFOUT bias_on release vbf VDD VPA 0 kerpa_pa_fit" \
+        "xnet  VPA RFOUT LOAD 0 kerpa_network" \
+        "rload LOAD 0 50" \
+        "" \
+        ".control" \
+        "pre_osdi $osdi" \
+        "set num_threads=1" \
+        "save v(EN) v(READY) v(LOAD) v(release) v(vbf)" \
+        "tran 5p $stop 0 20p" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option numdgt=9" \
+        "wrdata wave.txt v(EN) v(READY) v(LOAD) v(release) v(vbf)" \
+        ".endc" \
+        ".end"] \n]
+    write_text [file join $out model.sp] "$deck\n"
+    run_ngspice $out model.sp
+}
+
+# ------------------------------------------------------------------------------
+# Envelope, VBF and their comparison
+# ------------------------------------------------------------------------------
+# One row a period: time, load power (dBm), VBF (V). Each period is measured
+# on its own slice of the waveform, so the run is read once.
+proc envelope {folder names} {
+    global f0 load_ohm
+    set waves [read_waves [file join $folder wave.txt]]
+    set t [column $waves time]
+    lassign $names load_name vbf_name
+    set load [column $waves $load_name]
+    set vbf [column $waves $vbf_name]
+    set periods [expr {int(floor(([lindex $t end] - 1e-9) * $f0))}]
+    set rows {}
+    set first 0
+    set last [expr {[llength $t] - 1}]
+    for {set period 0} {$period < $periods} {incr period} {
+        set start [expr {$period / $f0}]
+        set stop [expr {($period + 1) / $f0}]
+        while {$first < $last && [lindex $t [expr {$first + 1}]] <= $start} { incr first }
+        set end $first
+        while {$end < $last && [lindex $t $end] < $stop} { incr end }
+        set times [lrange $t $first $end]
+        lassign [harmonic $times [lrange $load $first $end] $f0 $start 1 1] amplitude
+        set level [dbm [sine_power $amplitude $load_ohm]]
+        lappend rows [list [expr {$start + 0.5 / $f0}] $level [mean $times [lrange $vbf $first $end] $start $stop]]
+    }
+    set half [expr {0.5 * [lindex [column $waves v(en)] end]}]
+    set en_rise [crossing $t [column $waves v(en)] $half rise]
+    set ready_rise [crossing $t [column $waves v(ready)] $half rise $en_rise]
+    return [list $rows $en_rise $ready_rise]
+}
+
+proc write_rows {path rows} {
+    set channel [open $path w]
+    puts $channel "# time_s load_dbm vbf_v"
+    foreach row $rows { puts $channel [join $row " "] }
+    close $channel
+}
+
+proc compare {out} {
+    lassign [envelope [file join $out transistor] {v(load) v(xdut.xanalog.vbf)}] \
+        circuit en_rise ready_rise
+    lassign [envelope [file join $out model] {v(load) v(vbf)}] model model_en model_ready
+    write_rows [file join $out transistor.env] $circuit
+    write_rows [file join $out model.env] $model
+
+    # periods of both runs, from 20 ns after READY to the transistor run's end;
+    # VBF from the end of its charge (within 1 % of final) to the same end
+    set from [expr {$ready_rise + 20e-9}]
+    set vbf_final [lindex $circuit end 2]
+    set charged(circuit) ""
+    set charged(model) ""
+    set worst_db 0.0
+    set worst_mv 0.0
+    foreach row $circuit other $model {
+        if {$row eq "" || $other eq ""} break
+        lassign $row time level vbf
+        lassign $other - model_level model_vbf
+        if {$time < $en_rise} continue
+        foreach which {circuit model} value [list $vbf $model_vbf] {
+            if {abs($value - $vbf_final) > 0.01 * $vbf_final} { set charged($which) "" } \
+            elseif {$charged($which) eq ""} { set charged($which) $time }
+        }
+        if {$charged(circuit) ne ""} {
+            set worst_mv [expr {max($worst_mv, abs(1e3 * ($model_vbf - $vbf)))}]
+        }
+        if {$time < $from} continue
+        set worst_db [expr {max($worst_db, abs($model_level - $level))}]
+    }
+    foreach which {circuit model} {
+        if {$charged($which) eq ""} { fail_record "VBF of the $which run does not settle within 1 %" }
+    }
+    set final_circuit [lindex $circuit end 1]
+    set final_model [lindex $model [expr {[llength $circuit] - 1}] 1]
+    print_figure ready_us [expr {1e6 * ($ready_rise - $en_rise)}]
+    print_figure model_ready_us [expr {1e6 * ($model_ready - $model_en)}]
+    print_figure charge_ns [expr {1e9 * ($charged(circuit) - $en_rise)}]
+    print_figure model_charge_ns [expr {1e9 * ($charged(model) - $model_en)}]
+    print_figure circuit_final_dbm $final_circuit
+    print_figure model_final_dbm $final_model
+    print_figure envelope_error_db $worst_db
+    print_figure vbf_error_mv $worst_mv
+    print_figure model_10us_dbm [lindex $model end 1]
+}
+
+lassign $argv mode
+switch -- $mode {
+    transistor { transistor [lindex $argv 1] [lindex $argv 2] }
+    model      { model [lindex $argv 1] [lindex $argv 2] [lindex $argv 3] }
+    compare    { compare [lindex $argv 1] }
+    default    { fail_record "usage: wakeup_rf.tcl transistor|model|compare ..." }
+}
