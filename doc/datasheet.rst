@@ -248,7 +248,146 @@ The core is shown below (``make layout-png``).
 8. Model
 ========
 
-@@MODEL@@
+``model/kerpa_pa.va`` is a Verilog-A model of the macro's analog part for simulation of the radio
+around it. OpenVAF compiles it (``make model`` writes ``build/model/kerpa_pa.osdi``), a deck loads
+it with ``pre_osdi``, and it is instantiated from a model card of fitted parameters, as below. The
+off-core network and the 50 ohm load stay in the deck, so the model's output current sees the same
+network as the transistors.
+
+::
+
+    .control
+    pre_osdi build/model/kerpa_pa.osdi
+    .endc
+    .include kerpa_pa_fit.mod
+    ndut RFIN RFOUT bias_on release vbf VDD VPA 0 kerpa_pa_fit
+
+Its ports are listed below. The sequencer's bias_on and clamp_release drive en and rel.
+
+=====  =========  ============================================================================
+Port   Direction  Use
+=====  =========  ============================================================================
+rfin   input      drive, loaded by rin in parallel with cin
+rfout  output     stage current to vss, with the stack's output admittance at f0
+en     input      bias_on, a logic level on the VDD rail
+rel    input      clamp_release, a logic level on the VDD rail
+vbf    output     the modelled bias node VBF, a voltage that carries no load current
+vdd    supply     driver, bias and power-down network current
+vpa    supply     regulator current; the stage current reaches VPA through LD
+vss    ground     common ground
+=====  =========  ============================================================================
+
+The model carries the compression of the output against drive (a Rapp curve of the stage's
+fundamental current), the DC current on both rails against drive, so that PAE follows, the second
+harmonic, the charge of the bias from bias_on, the turn-on of the stage at the release, and the move
+of VBF when RF starts and its recovery. Every memory is a ddt state of its own, because OpenVAF
+handles continuous time only. The README gives its equations.
+
+The model bench (``signoff sim signoff/kerpa.toml model --corner CORNER``) fits the model to the
+extracted core at each corner in its own run and writes the card ``model/kerpa_pa_fit.mod`` in its
+run folder. It fits the drive terms at -10, -6, -3 and 0 dBm, holds out -8, -4.5 and -1.5 dBm, and
+prints the largest output-power error over all seven levels. The table below gives its errors
+(model less transistors) from the runs of 2026-12-23 on this circuit. Held-out levels are marked
+with an asterisk.
+
+==========================  ======  =========  ========  ========
+Drive (dBm)                 typ     slow_cold  slow_hot  fast_hot
+==========================  ======  =========  ========  ========
+-10                         +0.012  +0.010     +0.013    +0.021
+-8 *                        -0.096  -0.118     -0.093    -0.075
+-6                          -0.043  -0.043     -0.047    -0.058
+-4.5 *                      +0.034  +0.037     +0.029    +0.024
+-3                          +0.062  +0.063     +0.063    +0.069
+-1.5 *                      +0.035  +0.033     +0.038    +0.044
+0                           -0.029  -0.030     -0.028    -0.030
+Largest error (limit 0.5)   0.096   0.118      0.093     0.075
+Largest PAE error (points)  0.38    0.52       0.29      0.23
+Largest H2 error (dB)       0.67    3.30       0.82      0.78
+==========================  ======  =========  ========  ========
+
+The model's output drop for 3 dB less drive is 0.39, 0.39, 0.48 and 0.50 dB at the four corners
+(row drive_margin, at most 0.8 dB at typ). Its wake-up terms follow the transistors' VBF within
+1.5, 4.7, 3.4 and 1.8 % from 100 ns after bias_on. At slow_cold the replica's overshoot decays over
+about 0.8 us, which the model's two charge terms do not follow, so the model reaches 1 % of its
+final VBF at 143 ns against 434 ns on the transistors. The second harmonic is one exponential in
+the drive amplitude and misses by 3.3 dB at slow_cold.
+
+8.1 Records on the model
+------------------------
+
+The long records are made with the model, each corner fitted by its own model bench run
+(``make records``). The drive sweep runs from -20 to +3 dBm in 0.5 dB steps. The fit covers -10 to
+0 dBm, so the ends of the sweep are extrapolations. ``doc/records.rst`` holds the tables, and the
+plots below show output power and PAE against drive, with the transistor levels of each fit as
+points, and output power across the band.
+
+The table below summarises the records of ``make records`` of 2026-12-23 (model).
+
+=====================================  ======  =========  ========  ========
+Figure                                 typ     slow_cold  slow_hot  fast_hot
+=====================================  ======  =========  ========  ========
+Output power at -20 dBm drive (dBm)    -5.74   -5.40      -7.81     -6.71
+Output power at -10 dBm drive (dBm)    3.97    3.95       1.87      3.16
+Output power at 0 dBm drive (dBm)      8.38    7.80       6.50      8.39
+Output power at +3 dBm drive (dBm)     8.47    7.93       6.64      8.51
+Greatest PAE (%)                       24.7    25.5       20.7      22.8
+Drive of the greatest PAE (dBm)        -1.5    -2.0       -1.5      -1.0
+Output power at 2.40 GHz (dBm)         8.41    7.84       6.53      8.43
+Output power at 2.48 GHz (dBm)         8.31    7.73       6.44      8.33
+=====================================  ======  =========  ========  ========
+
+.. image:: drive.png
+
+.. image:: band.png
+
+8.2 Wake-up with RF
+-------------------
+
+The wake-up with 0 dBm present from t = 0 and EN at 150 ns is run on the model to 10 us after EN,
+with the sequencer's RTL driving en and rel (``make wakeup-check``). One transistor run of the same
+stimulus at typ, on the extracted core, checks the model's settling terms. It stops at 2.6 us, 0.8
+us after READY, because RF costs about 25 CPU minutes a microsecond once the stage is released; it
+took 1536 s. The figures below are from that run and the model fitted at typ.
+
+=========================================  ================  =======
+Figure                                     Extracted core    Model
+=========================================  ================  =======
+EN to READY (us)                           1.635             1.635
+EN to VBF within 1 % of final (ns)         373               342
+Load power at 2.6 us (dBm)                 8.41              8.29
+Load power 10 us after EN (dBm)            not run           8.29
+Largest load-power difference from 20 ns
+after READY to 2.6 us (dB)                 0.13
+Largest VBF difference once charged (mV)   17.8
+=========================================  ================  =======
+
+The VBF difference is largest where the charge ends, 30 ns apart between the two (373 and 342 ns).
+Before the release the transistors' load sees -43 dBc through the clamp, which the model does not
+carry.
+
+.. image:: wakeup_rf.png
+
+8.3 Sequencer on the model
+--------------------------
+
+The seqmodel bench runs the sequencer's RTL through d_cosim around the model, with 0 dBm present
+throughout. It fits the model's settling terms to its own 2 us transistor wake-up (no RF) at the
+corner, and keeps the drive terms at their defaults, because every output check is a ratio to the
+model's own settled level. Two wake-ups are checked, the second after 200 ns of EN low. READY must
+come within 2 us of EN, with VBF within 2 % of settled and the output within 1 dB of its final
+level from 20 ns after READY, the load must see less than -20 dBc before the release, and READY must
+fall with EN at once. ``signoff sim signoff/kerpa.toml seqmodel --corner CORNER`` of 2026-12-23
+gave the figures below.
+
+=====================================  ======  =========  ========  ========
+Figure                                 typ     slow_cold  slow_hot  fast_hot
+=====================================  ======  =========  ========  ========
+Failed checks of 11 (row, 0)           0       0          0         0
+VBF error at READY (%)                 0.065   0.216      0.082     0.029
+Output from 20 ns after READY (dB)     0.020   0.071      0.021     0.013
+VBF within 2 % before READY (ns)       1451    1425       1435      1472
+=====================================  ======  =========  ========  ========
+
 
 9. Blocks
 =========
@@ -277,9 +416,10 @@ kerpa          core, bias, power-down network, sequencer and kit input and outpu
 10. Verification
 ================
 
-Each row has one bench, a plain ngspice deck in ``bench/``, and ``tcl/post.tcl`` measures the
-waveforms that it writes. The sequencer runs as its RTL through d_cosim with Icarus in wakeup and
-top, and as its Yosys netlist of sg13g2 cells, simulated as transistors, in pdn.
+Each row has one bench, a plain ngspice deck in ``bench/`` that ``tcl/post.tcl`` measures, or a
+command (model, seqmodel, logic, flow). The sequencer runs as its RTL through d_cosim with Icarus
+in wakeup, top, model and seqmodel, and as its Yosys netlist of sg13g2 cells, simulated as
+transistors, in pdn. The benches and their CPU at typ are listed below.
 
 ========  ==========================================================  ==========
 Bench     Circuit and stimulus                                        CPU a run
@@ -292,14 +432,16 @@ wakeup    whole macro, EN step, no RF, 10 us                          75 s
 top       whole macro and a driven reference, RF from SETTLE          831 s
 pdn       whole macro, gate-level sequencer, EN low, CLK running      71 s
 model     pa body at seven drive levels, wake-up, quiescent runs      47 s
+seqmodel  sequencer RTL around the model, fitted to a short wake-up   17 s
 logic     sequencer bench on the RTL and on the Yosys netlist         0.1 s
 flow      sequencer placed and routed by the stock OpenROAD flow      70 s
 ========  ==========================================================  ==========
 
 The CPU times are user time of ``/usr/bin/time -v signoff sim signoff/kerpa.toml BENCH --corner
 typ`` on the extracted core (2026-12-23), divided by the number of ngspice runs (13 for pa, and
-for model its nine transistor runs, with its ten short model runs in the total). The flow bench has
-no corner and was timed without ``--corner``.
+for model its nine transistor runs, with its ten short model runs in the total, and for seqmodel
+its two transistor runs, with its model run in the total). The flow bench has no corner and was
+timed without ``--corner``.
 
 The model bench fits the model at each corner to the pa body at -10, -6, -3 and 0 dBm and checks
 it there and at -8, -4.5 and -1.5 dBm, which are left out of the fit. Its rows are judged on the

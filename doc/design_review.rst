@@ -175,3 +175,89 @@ The runs of R1 to S4 are schematic runs of 2026-12-22 with ``signoff sim``, exce
 S3, which are runs of 2026-12-23 on the extracted core. The runs of V1 to V9 are
 runs of 2026-12-23 with ``signoff sim signoff/kerpa.toml BENCH --corner CORNER``, which simulate the
 extracted core and the schematics of kerpa_bias and kerpa_pdn, unless they name another command.
+
+2. Cover at sign-off
+====================
+
+The table below gives, for every finding, the run of the built design that covers it and what that
+run showed. The runs are ``signoff sim signoff/kerpa.toml BENCH --corner CORNER`` of 2026-12-23 on
+the extracted core with the schematics of kerpa_bias and kerpa_pdn, at the four corners unless a
+corner is named, and the CI run of ``signoff run`` on the same circuit. The last column of section
+1 gives the runs made when each finding was first covered, several of them on earlier circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 50
+
+   * - #
+     - Run that covers it
+     - Result
+   * - R1
+     - pa at four corners
+     - VCAS from the regulator on VPA: +6.53 dBm at slow_hot, the least over the corners, and the sg13_lv drain at most 1.07 V (fast_hot).
+   * - R2
+     - pa at four corners
+     - PAE 24.6, 25.2, 20.6 and 22.9 % at typ, slow_cold, slow_hot and fast_hot, all rails counted.
+   * - R3
+     - pa at four corners, ten samples and both crossings; make calc-check
+     - H2 -32.6 dBc at worst (fast_hot), -32.0 dBc for the worst sample there, -36.3 and -38.4 dBc at the crossings; calc-check i2_error_db 2.3.
+   * - R4
+     - loop at four corners; fault rfb_long
+     - Peaking 0.52, 1.06, 1.19 and 0.19 dB. The planted long Rfb fails driver_stability (CI).
+   * - R5
+     - wakeup at four corners
+     - Bias error at READY 0.036, 0.105, 0.056 and 0.008 %.
+   * - R6
+     - top at typ, timed
+     - 831 s of CPU, with RF from SETTLE to 160 ns after READY.
+   * - R7
+     - pa at four corners
+     - The driver's current is mirrored from IBD at every corner; active power 19.9 to 28.8 mW over the corners, 26.6 mW at typ.
+   * - R8
+     - pdn at fast_hot
+     - 3.40 uA on both rails with the synthesised sequencer as transistors and CLK running.
+   * - R9
+     - wakeup and top
+     - Both start IREF with EN, ramped over 20 ns; the datasheet's pin table states IREF's timing.
+   * - R10
+     - pa at four corners
+     - sg13_hv drain-source peak 2.15 V at worst (fast_hot), limit 3.3 V.
+   * - S1
+     - pa (row bias_step) and top (rows rf_settle, release_bias)
+     - VBF within 0.68 mV of VB in the read window; output within 0.005 dB of the settled reference from 20 ns after READY.
+   * - S2
+     - pa at both crossings (typ process)
+     - -36.3 and -38.4 dBc, +8.98 dBm at VDD 1.08 V with VPA 1.98 V.
+   * - S3
+     - model at four corners
+     - pout_error_db 0.096, 0.118, 0.093 and 0.075 dB, the largest at -8 dBm, held out.
+   * - S4
+     - pa, top, wakeup
+     - Ccas of 10 pF on VCAS; the regulator charges it in 12.5 to 22.8 ns after release; READY 1.654 us after EN.
+   * - V1
+     - top and seqmodel at four corners; make logic
+     - Load before release -41.5 dBc at worst; release_bias 1.21 mV at worst; seqmodel 0 failed checks; sequencer bench 0 failures with its reset test.
+   * - V2
+     - biasloop at four corners
+     - Phase margin 58.7 degrees at worst (fast_hot).
+   * - V3
+     - pa at four corners
+     - +6.53 dBm and 20.6 % at slow_hot.
+   * - V4
+     - pa at four corners, ten samples and both crossings
+     - As R3.
+   * - V5
+     - pa at four corners
+     - Drain efficiency 36.6 to 42.4 %, network efficiency 75.2 %.
+   * - V6
+     - make calc-check
+     - pout_error_db 0.25, i2_error_db 2.3.
+   * - V7
+     - pa at four corners
+     - bias_step -0.68 mV at worst.
+   * - V8
+     - pa at typ and slow_hot
+     - 26.6 mW at typ; 1.87 dB from typ to slow_hot.
+   * - V9
+     - every bench at typ, timed; CI wall time
+     - pa 67 s a run, top 831 s, model 419 s a corner, seqmodel 35 s; the whole CI run on a clean clone is timed in its own log.

@@ -16,12 +16,12 @@ set multiplot layout 1,2 title "Fitted model (lines) and extracted core (points)
 set xlabel "drive (dBm)"
 set ylabel "output power (dBm)"
 set key bottom right
-plot for [c in corners] sprintf("%s/%s/drive.txt", records, c) using 1:2 with lines lw 2 title c, \
-     for [c in corners] sprintf("%s/%s/transistor.txt", records, c) using 1:2 with points pt 7 ps 0.6 notitle
+plot for [i=1:4] sprintf("%s/%s/drive.txt", records, word(corners, i)) using 1:2 with lines lw 2 lc i title word(corners, i), \
+     for [i=1:4] sprintf("%s/%s/transistor.txt", records, word(corners, i)) using 1:2 with points pt 7 ps 0.7 lc i notitle
 set ylabel "PAE (%)"
 set key top left
-plot for [c in corners] sprintf("%s/%s/drive.txt", records, c) using 1:3 with lines lw 2 title c, \
-     for [c in corners] sprintf("%s/%s/transistor.txt", records, c) using 1:3 with points pt 7 ps 0.6 notitle
+plot for [i=1:4] sprintf("%s/%s/drive.txt", records, word(corners, i)) using 1:3 with lines lw 2 lc i title word(corners, i), \
+     for [i=1:4] sprintf("%s/%s/transistor.txt", records, word(corners, i)) using 1:3 with points pt 7 ps 0.7 lc i notitle
 unset multiplot
 
 # ------------------------------------------------------------------------------

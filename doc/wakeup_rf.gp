@@ -12,8 +12,15 @@ set xrange [0:3]
 set ylabel "load power (dBm)"
 set yrange [-60:12]
 set key bottom right
-plot sprintf("%s/transistor.env", wake) using ($1*1e6):2 with lines lw 2 title "extracted core", \
-     sprintf("%s/model.env", wake) using ($1*1e6):2 with lines lw 1 dt 2 title "model"
+set y2label "EN, READY (V)"
+set y2range [0:1.5]
+set y2tics
+plot sprintf("%s/transistor.env", wake) using ($1*1e6):2 with lines lw 2 title "load, extracted core", \
+     sprintf("%s/model.env", wake) using ($1*1e6):2 with lines lw 1 dt 2 title "load, model", \
+     sprintf("%s/transistor.env", wake) using ($1*1e6):4 axes x1y2 with lines lw 1 title "EN", \
+     sprintf("%s/transistor.env", wake) using ($1*1e6):5 axes x1y2 with lines lw 1 title "READY"
+unset y2label
+unset y2tics
 set xlabel "time (us)"
 set ylabel "VBF (V)"
 set yrange [0:0.6]

@@ -182,6 +182,8 @@ proc envelope {folder names} {
     lassign $names load_name vbf_name
     set load [column $waves $load_name]
     set vbf [column $waves $vbf_name]
+    set en [column $waves v(en)]
+    set ready [column $waves v(ready)]
     set periods [expr {int(floor(([lindex $t end] - 1e-9) * $f0))}]
     set rows {}
     set first 0
@@ -195,17 +197,21 @@ proc envelope {folder names} {
         set times [lrange $t $first $end]
         lassign [harmonic $times [lrange $load $first $end] $f0 $start 1 1] amplitude
         set level [dbm [sine_power $amplitude $load_ohm]]
-        lappend rows [list [expr {$start + 0.5 / $f0}] $level [mean $times [lrange $vbf $first $end] $start $stop]]
+        set row [list [expr {$start + 0.5 / $f0}] $level]
+        foreach wave [list $vbf $en $ready] {
+            lappend row [mean $times [lrange $wave $first $end] $start $stop]
+        }
+        lappend rows $row
     }
-    set half [expr {0.5 * [lindex [column $waves v(en)] end]}]
-    set en_rise [crossing $t [column $waves v(en)] $half rise]
-    set ready_rise [crossing $t [column $waves v(ready)] $half rise $en_rise]
+    set half [expr {0.5 * [lindex $en end]}]
+    set en_rise [crossing $t $en $half rise]
+    set ready_rise [crossing $t $ready $half rise $en_rise]
     return [list $rows $en_rise $ready_rise]
 }
 
 proc write_rows {path rows} {
     set channel [open $path w]
-    puts $channel "# time_s load_dbm vbf_v"
+    puts $channel "# time_s load_dbm vbf_v en_v ready_v"
     foreach row $rows { puts $channel [join $row " "] }
     close $channel
 }

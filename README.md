@@ -157,6 +157,7 @@ of the whole command; one thread per ngspice run).
 | pdn      | 1 (fast_hot only)                     | 71      | 71            |              |
 | top      | 1                                     | 831     | 831           | 900          |
 | model    | 9 transistor runs, 10 model runs      | 419     | 47            | 600 a corner |
+| seqmodel | 2 transistor runs, 1 model run        | 35      | 17            |              |
 
 The pa runs shared the machine with the top run, seven at a time. Four top runs at once with four
 schematic top runs beside them took 841 to 949 s each.
@@ -254,7 +255,25 @@ array. On a copy of the tree with the fault, rebuilt with `make all`, the model 
 a drop of 1.17 dB (5.73 and 6.93 dBm at −3 and 0 dBm on the transistors), so drive_margin failed,
 while the output at 0 dBm still met the pout row's 6 dBm.
 
+The long records are made on the model, each corner fitted by its own model bench run: `make
+records` sweeps the drive from −20 to +3 dBm in 0.5 dB steps and the band from 2.40 to 2.48 GHz at
+every corner, and writes `doc/records.rst`, `doc/drive.png` and `doc/band.png`. `make
+wakeup-check` runs the wake-up with 0 dBm present from t = 0 on the model to 10 µs after EN, and
+one transistor run of the same stimulus at typ to 2.6 µs, and compares them. The datasheet
+(section 8) gives their figures.
+
+
 ## Logic
+
+The sequencer's own bench (`bench/kerpa_seq_tb.sv`, `make logic`) checks its states, their lengths
+and every EN edge on the RTL and on the Yosys netlist in Icarus. Its reset test checks every output
+at both clock edges of each of the 16 cycles from power-up to the first EN, and at each output
+change, and fails on any unknown value. The seqmodel bench (`tcl/seq_model_bench.tcl`) runs the RTL
+through d_cosim around the model, whose settling terms it fits to its own 2 µs transistor
+wake-up at the corner. It checks READY against the model's settled VBF and output over two
+wake-ups and prints its failed checks (row sequencer_on_model, 0 at every corner, 35 s of CPU at
+typ).
+
 
 The sequencer (`rtl/kerpa_seq.sv`) is synthesised, placed and routed by the stock
 OpenROAD-flow-scripts flow for ihp-sg13g2 under `$FLOW_HOME`, from `flow/config.mk` and
