@@ -329,7 +329,7 @@ Figure                                 typ     slow_cold  slow_hot  fast_hot
 Output power at -20 dBm drive (dBm)    -5.74   -5.40      -7.81     -6.71
 Output power at -10 dBm drive (dBm)    3.97    3.95       1.87      3.16
 Output power at 0 dBm drive (dBm)      8.38    7.80       6.50      8.39
-Output power at +3 dBm drive (dBm)     8.47    7.93       6.64      8.51
+Output power at +3 dBm drive (dBm)     8.47    7.92       6.64      8.51
 Greatest PAE (%)                       24.7    25.5       20.7      22.8
 Drive of the greatest PAE (dBm)        -1.5    -2.0       -1.5      -1.0
 Output power at 2.40 GHz (dBm)         8.41    7.84       6.53      8.43

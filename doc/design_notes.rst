@@ -401,6 +401,19 @@ named are ``signoff sim signoff/kerpa.toml model --corner CORNER`` of 2026-12-23
     its bench. The model bench writes its progress to standard error and prints its figures only
     once every one of them has been computed.
 
+6.9 Records read before the model settled
+    The first drive sweep of ``make records`` read every level 100 ns after the model started from
+    rest, and at slow_cold gave 7.57 dBm at 0 dBm drive against 7.80 dBm in the model bench of the
+    same fit, because tau_step is 106 ns there and the RF-start step had not decayed. The sweep now
+    takes the model bench's own settle rule (``model_settle`` in ``tcl/model_bench.tcl``) and gives
+    7.80 dBm.
+
+6.10 Envelope of a long run read period by period
+    The seqmodel bench first took 3 min 23 s at typ, of which about 3 min went into its Tcl
+    measurement after the simulations, because ``power_envelope`` resampled the whole run for each
+    carrier period. It now measures each period on its own slice of the waveform, and the bench
+    takes 39 s. The measurement tests pass unchanged.
+
 7. Logic flow
 =============
 

@@ -130,6 +130,26 @@ proc echoed {path prefix names} {
 }
 
 # ------------------------------------------------------------------------------
+# Transient and its waveform file, the end of every deck here
+# ------------------------------------------------------------------------------
+proc transient_output {output step stop tmax vectors {start 0}} {
+    return [join [list \
+        "save $vectors" \
+        "tran $step $stop $start $tmax" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "option numdgt=9" \
+        "wrdata $output $vectors" \
+        ".endc" ".end"] \n]\n
+}
+
+# Time from rest after which a model run may be read: the RF-start step has
+# decayed to e^-6 of itself and the envelope has settled
+proc model_settle {tau_step tau_env} {
+    return [expr {max(100e-9, 6.0 * $tau_step, 30.0 * $tau_env)}]
+}
+
+# ------------------------------------------------------------------------------
 # Transistor decks
 # ------------------------------------------------------------------------------
 proc transistor_head {title} {
@@ -235,15 +255,9 @@ proc wake_deck {} {
         ""
         ".control"
         "set num_threads=1"
-        "save v(vdd) v(xdut.bias_on) v(xdut.release) v(xdut.xanalog.vbf) i(vdrain)"
-        "tran 1n 2u 0 1n"
-        "set wr_singlescale"
-        "set wr_vecnames"
-        "option numdgt=9"
-        "wrdata wake.txt v(vdd) v(xdut.bias_on) v(xdut.release) v(xdut.xanalog.vbf) i(vdrain)"
-        ".endc"
-        ".end"
     } \n]\n
+    append text [transient_output wake.txt 1n 2u 1n \
+        "v(vdd) v(xdut.bias_on) v(xdut.release) v(xdut.xanalog.vbf) i(vdrain)"]
     return $text
 }
 
@@ -315,14 +329,8 @@ proc model_level_deck {dbm start stop} {
         "xnet   VPA RFOUT_NET LOAD 0 kerpa_network" \
         "rload  LOAD 0 50"] \n]\n
     append text [model_control]
-    append text [join [list \
-        "save v(load) v(rfin) v(vdd) v(vpa) v(vbf) i(vdd) i(vpa) i(v.xrf.vsig) i(vdrain)" \
-        "tran 2p $stop $start 2p" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option numdgt=9" \
-        "wrdata pa.txt v(load) v(rfin) v(vdd) v(vpa) v(vbf) i(vdd) i(vpa) i(v.xrf.vsig) i(vdrain)" \
-        ".endc" ".end"] \n]\n
+    append text [transient_output pa.txt 2p $stop 2p \
+        "v(load) v(rfin) v(vdd) v(vpa) v(vbf) i(vdd) i(vpa) i(v.xrf.vsig) i(vdrain)" $start]
     return $text
 }
 
@@ -337,14 +345,8 @@ proc model_start_deck {dbm stop} {
         "xnet   VPA RFOUT LOAD 0 kerpa_network" \
         "rload  LOAD 0 50"] \n]\n
     append text [model_control]
-    append text [join [list \
-        "save v(vbf)" \
-        "tran 5p $stop 0 5p" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option numdgt=9" \
-        "wrdata start.txt v(vbf)" \
-        ".endc" ".end"] \n]\n
+    append text [transient_output start.txt 5p $stop 5p \
+        "v(vbf)"]
     return $text
 }
 
@@ -360,14 +362,8 @@ proc model_wake_deck {bias_on release stop} {
         "xnet   VPA RFOUT_NET LOAD 0 kerpa_network" \
         "rload  LOAD 0 50"] \n]\n
     append text [model_control]
-    append text [join [list \
-        "save v(bias_on) v(release) v(vbf) i(vdrain)" \
-        "tran 1n $stop 0 1n" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option numdgt=9" \
-        "wrdata wake.txt v(bias_on) v(release) v(vbf) i(vdrain)" \
-        ".endc" ".end"] \n]\n
+    append text [transient_output wake.txt 1n $stop 1n \
+        "v(bias_on) v(release) v(vbf) i(vdrain)"]
     return $text
 }
 
@@ -583,8 +579,7 @@ proc main {} {
     # ------------------------------------------------------------------------------
     # Model runs
     # ------------------------------------------------------------------------------
-    # read once the RF-start step has decayed to e^-6 of itself
-    set settle [expr {max(100e-9, 6.0 * [dict get $p tau_step], 30.0 * [dict get $p tau_env])}]
+    set settle [model_settle [dict get $p tau_step] [dict get $p tau_env]]
     set model_start [expr {ceil($settle * $f0) / $f0}]
     set model_stop [expr {$model_start + ($read_periods + 0.5) / $f0}]
     set runs {}

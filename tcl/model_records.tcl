@@ -45,7 +45,7 @@ proc sweep {run out} {
         if {![regexp -line "^\\+ $name\\s*=\\s*(\\S+)" $text -> value]} { bench_fail "$card gives no $name" }
         set fitted($name) $value
     }
-    set settle [expr {max(100e-9, 10.0 * $fitted(tau_step), 30.0 * $fitted(tau_env))}]
+    set settle [model_settle $fitted(tau_step) $fitted(tau_env)]
     set start [expr {ceil($settle * $f0) / $f0}]
     set stop [expr {$start + ($read_periods + 0.5) / $f0}]
     set runs {}

@@ -39,14 +39,7 @@ proc sequencer_deck {} {
         "xnet   VPA RFOUT LOAD 0 kerpa_network" \
         "rload  LOAD 0 50"] \n]\n
     append text [model_control]
-    append text [join [list \
-        "save v(en) v(ready) v(release) v(vbf) v(load)" \
-        "tran 5p $stop 0 20p" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option numdgt=9" \
-        "wrdata seq.txt v(en) v(ready) v(release) v(vbf) v(load)" \
-        ".endc" ".end"] \n]\n
+    append text [transient_output seq.txt 5p $stop 20p "v(en) v(ready) v(release) v(vbf) v(load)"]
     return $text
 }
 

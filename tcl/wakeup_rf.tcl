@@ -7,59 +7,20 @@
 # RUN is a run folder of the model bench (header.spice, cells.spice and
 # model/kerpa_pa_fit.mod of one corner). OUT is the folder of this record.
 set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
-source [file join $here measure.tcl]
+source [file join $here model_bench.tcl]
 namespace import kerpa::measure::*
 
-set f0       2.44e9
-set load_ohm 50.0
 set en_at    150e-9
 
 # The transistor run stops 0.8 us after READY. RF costs about 25 CPU minutes
 # a microsecond once the stage is released, and the bias has settled there.
 set transistor_stop 2.6e-6
 
-proc fail_record {message} {
-    puts stderr "wakeup_rf: $message"
-    exit 1
-}
-
 proc read_text {path} {
-    if {![file isfile $path]} { fail_record "missing $path" }
-    set channel [open $path r]
+    set channel [open [require_file $path "input"] r]
     set text [read $channel]
     close $channel
     return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
-# ngspice reads .spiceinit from its working folder
-proc spiceinit {folder} {
-    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set lines {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"}
-    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
-        set path [file join $osdi $model.osdi]
-        if {![file isfile $path]} { fail_record "missing kit model $path" }
-        lappend lines "osdi $path"
-    }
-    write_text [file join $folder .spiceinit] "[join $lines \n]\n"
-}
-
-# the sequencer's include with the RTL image's path written in
-proc sequencer_include {folder} {
-    global root
-    set image [file join $root build seq kerpa_seq.vvp]
-    if {![file isfile $image]} { fail_record "missing $image (make seq)" }
-    set text [read_text [file join $root bench inc seq_rtl.inc]]
-    if {[string first {$ROOT/build/seq/kerpa_seq.vvp} $text] < 0} {
-        fail_record "bench/inc/seq_rtl.inc no longer names \$ROOT/build/seq/kerpa_seq.vvp"
-    }
-    write_text [file join $folder seq_rtl.inc] [string map [list {$ROOT/build/seq/kerpa_seq.vvp} $image] $text]
 }
 
 # supplies, EN at 150 ns, IREF with EN, 0 dBm from t = 0
@@ -74,26 +35,15 @@ proc stimulus {} {
     } \n]
 }
 
-proc run_ngspice {folder deck} {
-    set log [file join $folder [file rootname $deck].log]
-    if {[catch {exec sh -c "cd '$folder' && ngspice -b '$deck'" > $log 2>@1} message]} {
-        fail_record "ngspice failed on $folder/$deck: see $log"
-    }
-    if {[regexp -line {^(Error|.*simulation\(s\) aborted)} [read_text $log]]} {
-        fail_record "ngspice reported an error in $log"
-    }
-}
-
 # ------------------------------------------------------------------------------
 # Transistor run
 # ------------------------------------------------------------------------------
 proc transistor {run out} {
     global root transistor_stop
-    file mkdir $out
+    make_folder $out
     foreach name {header.spice cells.spice} {
-        file copy -force [file join $run $name] [file join $out $name]
+        file copy -force [require_file [file join $run $name] "model bench output"] [file join $out $name]
     }
-    spiceinit $out
     sequencer_include $out
     set deck [join [list \
         "* whole macro, RF from t = 0, EN at 150 ns" \
@@ -109,17 +59,11 @@ proc transistor {run out} {
         "rload LOAD 0 50" \
         "" \
         ".control" \
-        "set num_threads=1" \
-        "save v(EN) v(READY) v(LOAD) v(xdut.release) v(xdut.xanalog.vbf)" \
-        "tran 5p $transistor_stop 0 250p" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option numdgt=9" \
-        "wrdata wave.txt v(EN) v(READY) v(LOAD) v(xdut.release) v(xdut.xanalog.vbf)" \
-        ".endc" \
-        ".end"] \n]
-    write_text [file join $out transistor.sp] "$deck\n"
-    run_ngspice $out transistor.sp
+        "set num_threads=1"] \n]
+    append deck "\n[transient_output wave.txt 5p $transistor_stop 250p \
+        {v(EN) v(READY) v(LOAD) v(xdut.release) v(xdut.xanalog.vbf)}]"
+    write_file [file join $out transistor.sp] $deck
+    run_all [list [list $out transistor.sp wave.txt]] 1
 }
 
 # ------------------------------------------------------------------------------
@@ -128,17 +72,15 @@ proc transistor {run out} {
 proc model {run out stop} {
     global root
     file mkdir $out
-    file copy -force [file join $run model kerpa_pa_fit.mod] [file join $out kerpa_pa_fit.mod]
-    file copy -force [file join $run header.spice] [file join $out header.spice]
+    file copy -force [require_file [file join $run model kerpa_pa_fit.mod] "fitted model card"] $out
     sequencer_include $out
-    set osdi [file join $root build model kerpa_pa.osdi]
-    if {![file isfile $osdi]} { fail_record "missing $osdi (make model)" }
+    set osdi [require_file [file join $root build model kerpa_pa.osdi] "compiled model (make model)"]
 
     # the corner's supplies, read from the header that fitted the model
     set header [read_text [file join $run header.spice]]
     foreach name {vdd vpa} {
         if {![regexp -line "^\\.param $name=(\\S+)" $header -> value]} {
-            fail_record "no $name in [file join $run header.spice]"
+            bench_fail "no $name in [file join $run header.spice]"
         }
         set supply($name) $value
     }
@@ -157,17 +99,10 @@ proc model {run out stop} {
         "" \
         ".control" \
         "pre_osdi $osdi" \
-        "set num_threads=1" \
-        "save v(EN) v(READY) v(LOAD) v(release) v(vbf)" \
-        "tran 5p $stop 0 20p" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "option numdgt=9" \
-        "wrdata wave.txt v(EN) v(READY) v(LOAD) v(release) v(vbf)" \
-        ".endc" \
-        ".end"] \n]
-    write_text [file join $out model.sp] "$deck\n"
-    run_ngspice $out model.sp
+        "set num_threads=1"] \n]
+    append deck "\n[transient_output wave.txt 5p $stop 20p {v(EN) v(READY) v(LOAD) v(release) v(vbf)}]"
+    write_file [file join $out model.sp] $deck
+    run_all [list [list $out model.sp wave.txt]] 1
 }
 
 # ------------------------------------------------------------------------------
@@ -247,7 +182,7 @@ proc compare {out} {
         set worst_db [expr {max($worst_db, abs($model_level - $level))}]
     }
     foreach which {circuit model} {
-        if {$charged($which) eq ""} { fail_record "VBF of the $which run does not settle within 1 %" }
+        if {$charged($which) eq ""} { bench_fail "VBF of the $which run does not settle within 1 %" }
     }
     set final_circuit [lindex $circuit end 1]
     set final_model [lindex $model [expr {[llength $circuit] - 1}] 1]
@@ -262,10 +197,15 @@ proc compare {out} {
     print_figure model_10us_dbm [lindex $model end 1]
 }
 
-lassign $argv mode
-switch -- $mode {
-    transistor { transistor [lindex $argv 1] [lindex $argv 2] }
-    model      { model [lindex $argv 1] [lindex $argv 2] [lindex $argv 3] }
-    compare    { compare [lindex $argv 1] }
-    default    { fail_record "usage: wakeup_rf.tcl transistor|model|compare ..." }
+set mode [lindex $argv 0]
+if {[catch {
+    switch -- $mode {
+        transistor { transistor [lindex $argv 1] [lindex $argv 2] }
+        model      { model [lindex $argv 1] [lindex $argv 2] [lindex $argv 3] }
+        compare    { compare [lindex $argv 1] }
+        default    { bench_fail "usage: wakeup_rf.tcl transistor|model|compare ..." }
+    }
+} message]} {
+    puts stderr "wakeup_rf: $message"
+    exit 1
 }
