@@ -15,7 +15,7 @@ xrel  release VDD 0 kerpa_level level={vdd}
 * Analog part wired as kerpa_analog, except that VCASFB is its own net here.
 * These lines must follow kerpa_analog in netlist/kerpa.spice.
 xcore RFIN RFOUT VG VBF VCAS IBD bias_on VDD 0                  kerpa_core
-xbias IREF IBD VB VBF VCASR VCASFB bias_on fast VDD VPA 0       kerpa_bias
+xbias IREF IBD VB VBF VCASR VCASFB VCASREF bias_on fast VDD VPA 0  kerpa_bias
 xpdn  VG VB VBF VCASR VCAS bias_on fast release VDD VPA 0       kerpa_pdn
 
 * idle 50 ohm source, network and load

@@ -13,6 +13,7 @@ C {opin.sym} 0 -60 0 0 {name=p_VB lab=VB}
 C {opin.sym} 0 -30 0 0 {name=p_VBF lab=VBF}
 C {opin.sym} 0 0 0 0 {name=p_VCASR lab=VCASR}
 C {ipin.sym} 0 30 0 0 {name=p_VCASFB lab=VCASFB}
+C {iopin.sym} 0 210 0 0 {name=p_VCASREF lab=VCASREF}
 C {ipin.sym} 0 60 0 0 {name=p_EN lab=EN}
 C {ipin.sym} 0 90 0 0 {name=p_FAST lab=FAST}
 C {iopin.sym} 0 120 0 0 {name=p_VDD lab=VDD}

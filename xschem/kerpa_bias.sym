@@ -30,6 +30,9 @@ T {VCASR} 95 -6 0 1 0.2 0.2 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VCASFB dir=in}
 L 4 -120 0 -100 0 {}
 T {VCASFB} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=VCASREF dir=inout}
+L 4 -120 20 -100 20 {}
+T {VCASREF} -95 14 0 0 0.2 0.2 {}
 B 5 -122.5 -42.5 -117.5 -37.5 {name=EN dir=in}
 L 4 -120 -40 -100 -40 {}
 T {EN} -95 -46 0 0 0.2 0.2 {}

@@ -10,26 +10,74 @@ kerpa_pa.sch -- cascode output stage with gate feed
 ---------------------------------------------------------------} 40 -960 0 0 0.35 0.35 {}
 C {iopin.sym} 80 -700 0 0 {name=p_VG lab=VG}
 C {ipin.sym} 80 -660 0 0 {name=p_VBF lab=VBF}
-C {ipin.sym} 80 -620 0 0 {name=p_VCAS lab=VCAS}
-C {iopin.sym} 80 -580 0 0 {name=p_RFOUT lab=RFOUT}
-C {iopin.sym} 80 -540 0 0 {name=p_VSS lab=VSS}
+C {ipin.sym} 80 -620 0 0 {name=p_VCAS0 lab=VCAS0}
+C {ipin.sym} 80 -600 0 0 {name=p_VCAS1 lab=VCAS1}
+C {ipin.sym} 80 -580 0 0 {name=p_VCAS2 lab=VCAS2}
+C {ipin.sym} 80 -560 0 0 {name=p_VCAS3 lab=VCAS3}
+C {iopin.sym} 80 -540 0 0 {name=p_RFOUT lab=RFOUT}
+C {iopin.sym} 80 -520 0 0 {name=p_VSS lab=VSS}
 T {Output stack} 400 -820 0 0 0.45 0.45 {}
-L 4 400 -785 780 -785 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 -700 0 0 {name=M2
+L 4 400 -785 1340 -785 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 -700 0 0 {name=M2S0
 l=0.45u
-w=640u
-ng=160
+w=92u
+ng=23
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-as=122.8p ad=121.6p ps=709.4u pd=700.8u
+as=18.68p ad=17.48p ps=109.3u pd=100.7u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
-C {lab_pin.sym} 460 -730 0 1 {name=l_M2_t lab=RFOUT}
-C {lab_pin.sym} 460 -670 0 1 {name=l_M2_b lab=X}
-C {lab_pin.sym} 420 -700 0 0 {name=l_M2_g lab=VCAS}
-C {lab_pin.sym} 460 -700 2 0 {name=l_M2_k lab=VSS}
-T {160 x 4u: knee at slow_hot, node X charge} 510 -710 0 0 0.25 0.25 {}
+C {lab_pin.sym} 460 -730 0 1 {name=l_M2S0_t lab=RFOUT}
+C {lab_pin.sym} 460 -670 0 1 {name=l_M2S0_b lab=X}
+C {lab_pin.sym} 420 -700 0 0 {name=l_M2S0_g lab=VCAS0}
+C {lab_pin.sym} 460 -700 2 0 {name=l_M2S0_k lab=VSS}
+T {23 x 4u: on at every code, step of code 0} 400 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -700 0 0 {name=M2S1
+l=0.45u
+w=44u
+ng=11
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+as=9.56p ad=8.36p ps=56.78u pd=48.18u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 720 -730 0 1 {name=l_M2S1_t lab=RFOUT}
+C {lab_pin.sym} 720 -670 0 1 {name=l_M2S1_b lab=X}
+C {lab_pin.sym} 680 -700 0 0 {name=l_M2S1_g lab=VCAS1}
+C {lab_pin.sym} 720 -700 2 0 {name=l_M2S1_k lab=VSS}
+T {11 x 4u: joins at code 1} 660 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 -700 0 0 {name=M2S2
+l=0.45u
+w=80u
+ng=20
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+as=16.4p ad=15.2p ps=96.2u pd=87.6u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 980 -730 0 1 {name=l_M2S2_t lab=RFOUT}
+C {lab_pin.sym} 980 -670 0 1 {name=l_M2S2_b lab=X}
+C {lab_pin.sym} 940 -700 0 0 {name=l_M2S2_g lab=VCAS2}
+C {lab_pin.sym} 980 -700 2 0 {name=l_M2S2_k lab=VSS}
+T {20 x 4u: joins at code 2} 920 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1220 -700 0 0 {name=M2S3
+l=0.45u
+w=424u
+ng=106
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+as=81.76p ad=80.56p ps=472.9u pd=464.3u
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 1240 -730 0 1 {name=l_M2S3_t lab=RFOUT}
+C {lab_pin.sym} 1240 -670 0 1 {name=l_M2S3_b lab=X}
+C {lab_pin.sym} 1200 -700 0 0 {name=l_M2S3_g lab=VCAS3}
+C {lab_pin.sym} 1240 -700 2 0 {name=l_M2S3_k lab=VSS}
+T {106 x 4u: joins at code 3, 160 in all} 1180 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -540 0 0 {name=M1
 l=0.13u
 w=440u
@@ -45,9 +93,9 @@ C {lab_pin.sym} 460 -510 0 1 {name=l_M1_b lab=VSS}
 C {lab_pin.sym} 420 -540 0 0 {name=l_M1_g lab=VG}
 C {lab_pin.sym} 460 -540 2 0 {name=l_M1_k lab=VSS}
 T {220 x 2u: gate load the driver swings at 1.08 V} 510 -550 0 0 0.25 0.25 {}
-T {Gate feed and cascode bypass} 900 -820 0 0 0.45 0.45 {}
-L 4 900 -785 1280 -785 {}
-C {sg13g2_pr/rhigh.sym} 940 -700 0 0 {name=Rg
+T {Gate feed and cascode bypass} 1500 -820 0 0 0.45 0.45 {}
+L 4 1500 -785 2400 -785 {}
+C {sg13g2_pr/rhigh.sym} 1540 -700 0 0 {name=Rg
 w=1.0e-6
 l=1.35e-6
 model=rhigh
@@ -56,15 +104,43 @@ spiceprefix=X
 b=0
 m=1
 value=2.1k}
-C {lab_pin.sym} 940 -730 0 1 {name=l_Rg_t lab=VBF}
-C {lab_pin.sym} 940 -670 0 1 {name=l_Rg_b lab=VG}
-T {2.1 kohm: 15x gate reactance} 1010 -710 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 940 -540 0 0 {name=Ccas
+C {lab_pin.sym} 1540 -730 0 1 {name=l_Rg_t lab=VBF}
+C {lab_pin.sym} 1540 -670 0 1 {name=l_Rg_b lab=VG}
+T {2.1 kohm: 15x gate reactance} 1610 -710 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1540 -540 0 0 {name=Ccas0
+model=cap_cmim
+w=31.08e-6
+l=31.08e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1540 -570 0 1 {name=l_Ccas0_t lab=VCAS0}
+C {lab_pin.sym} 1540 -510 0 1 {name=l_Ccas0_b lab=VSS}
+T {966 um2: 23/160 of the 10 pF} 1500 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1780 -540 0 0 {name=Ccas1
+model=cap_cmim
+w=21.5e-6
+l=21.5e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1780 -570 0 1 {name=l_Ccas1_t lab=VCAS1}
+C {lab_pin.sym} 1780 -510 0 1 {name=l_Ccas1_b lab=VSS}
+T {462 um2: 11/160} 1740 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2020 -540 0 0 {name=Ccas2
+model=cap_cmim
+w=29e-6
+l=29e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2020 -570 0 1 {name=l_Ccas2_t lab=VCAS2}
+C {lab_pin.sym} 2020 -510 0 1 {name=l_Ccas2_b lab=VSS}
+T {841 um2: 20/160} 1980 -480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2260 -540 0 0 {name=Ccas3
 model=cap_cmim
 w=27.33e-6
 l=27.33e-6
-m=9
+m=6
 spiceprefix=X}
-C {lab_pin.sym} 940 -570 0 1 {name=l_Ccas_t lab=VCAS}
-C {lab_pin.sym} 940 -510 0 1 {name=l_Ccas_b lab=VSS}
-T {10 pF: RF ground for the cascode gate} 1010 -550 0 0 0.25 0.25 {}
+C {lab_pin.sym} 2260 -570 0 1 {name=l_Ccas3_t lab=VCAS3}
+C {lab_pin.sym} 2260 -510 0 1 {name=l_Ccas3_b lab=VSS}
+T {4482 um2: 106/160} 2220 -480 0 0 0.2 0.2 {}
+T {Each segment's share of the 10 pF RF ground in proportion to its width, so every segment gate has the same release time constant} 1500 -440 0 0 0.25 0.25 {}
