@@ -28,6 +28,12 @@ set_load 0.010 [all_outputs]
 set_max_delay 5.0 -from [get_ports en] -ignore_clock_latency
 set_false_path -hold -from [get_ports en]
 
+# PWR may change at any time. Each bit enters a two-flop synchroniser, and the
+# segment register waits for two equal synchronised codes, so a bit that misses
+# an edge costs one cycle and needs no hold check.
+set_max_delay 5.0 -from [get_ports {pwr0 pwr1}] -ignore_clock_latency
+set_false_path -hold -from [get_ports {pwr0 pwr1}]
+
 # The outputs drive the switches of the analog blocks, which sample nothing,
-# so each is bounded from its state flop's clock pin.
+# so each is bounded from its flop's clock pin.
 set_max_delay 5.0 -to [all_outputs] -ignore_clock_latency
