@@ -10,13 +10,17 @@ vpa   VPA 0 {vpa}
 iref  VDD IREF 10u
 xon   bias_on VDD 0 kerpa_level level={vdd}
 xfast fast    VDD 0 kerpa_level level=0
-xrel  release VDD 0 kerpa_level level={vdd}
+xseg0 seg0 VDD 0 kerpa_level level={vdd}
+xseg1 seg1 VDD 0 kerpa_level level={vdd}
+xseg2 seg2 VDD 0 kerpa_level level={vdd}
+xseg3 seg3 VDD 0 kerpa_level level={vdd}
 
 * Analog part wired as kerpa_analog, except that VCASFB is its own net here.
 * These lines must follow kerpa_analog in netlist/kerpa.spice.
-xcore RFIN RFOUT VG VBF VCAS IBD bias_on VDD 0                  kerpa_core
+xcore RFIN RFOUT VG VBF VCAS0 VCAS1 VCAS2 VCAS3 IBD bias_on VDD 0    kerpa_core
 xbias IREF IBD VB VBF VCASR VCASFB VCASREF bias_on fast VDD VPA 0  kerpa_bias
-xpdn  VG VB VBF VCASR VCAS bias_on fast release VDD VPA 0       kerpa_pdn
+xpdn  VG VB VBF VCASR VCASREF VCAS0 VCAS1 VCAS2 VCAS3 bias_on fast
++     seg0 seg1 seg2 seg3 VDD VPA 0                                   kerpa_pdn
 
 * idle 50 ohm source, network and load
 xrf   RFIN 0 kerpa_rf_source pin_dbm=-200

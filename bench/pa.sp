@@ -4,6 +4,6 @@
 .include bench/inc/sources.inc
 .include bench/inc/network.inc
 
-.param drive_dbm=0
+.param drive_dbm=0 code=3
 .include bench/inc/pa_body.inc
 .end

@@ -12,10 +12,13 @@ vpa   VPA 0 {vpa}
 ren   EN  0 200
 xclk  CLK 0 kerpa_clock level={vdd}
 iref  VDD IREF 0
+* power code 3, full power
+rpwr0 PWR0 VDD 200
+rpwr1 PWR1 VDD 200
 
 * macro with its network and idle RF source
 xrf   RFIN 0 kerpa_rf_source pin_dbm=-200
-xdut  RFIN RFOUT EN CLK IREF READY VDD VPA 0 kerpa
+xdut  RFIN RFOUT EN CLK PWR0 PWR1 IREF READY VDD VPA 0 kerpa
 xnet  VPA RFOUT LOAD 0 kerpa_network
 rload LOAD 0 50
 

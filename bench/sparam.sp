@@ -10,11 +10,14 @@ vpa   VPA 0 {vpa}
 iref  VDD IREF 10u
 xon   bias_on VDD 0 kerpa_level level={vdd}
 xfast fast    VDD 0 kerpa_level level=0
-xrel  release VDD 0 kerpa_level level={vdd}
+xseg0 seg0 VDD 0 kerpa_level level={vdd}
+xseg1 seg1 VDD 0 kerpa_level level={vdd}
+xseg2 seg2 VDD 0 kerpa_level level={vdd}
+xseg3 seg3 VDD 0 kerpa_level level={vdd}
 
 * amplifier between the two 50 ohm ports
 vport1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
-xdut   RFIN RFOUT IREF bias_on fast release VDD VPA 0 kerpa_analog
+xdut   RFIN RFOUT IREF bias_on fast seg0 seg1 seg2 seg3 VDD VPA 0 kerpa_analog
 xnet   VPA RFOUT LOAD 0 kerpa_network
 vport2 LOAD 0 dc 0 ac 0 portnum 2 z0 50
 

@@ -196,7 +196,7 @@ proc quiet_deck {} {
         "xfast fast    VDD 0 kerpa_level level=0"
         "xrel  release VDD 0 kerpa_level level={vdd}"
         "vin   RFIN 0 dc 0 ac 1"
-        "xdut  RFIN RFOUT IREF bias_on fast release VDD VPA 0 kerpa_analog"
+        "xdut  RFIN RFOUT IREF bias_on fast release release release release VDD VPA 0 kerpa_analog"
         "vout  RFOUT 0 dc {vpa} ac 0"
         ""
         ".control"
@@ -247,8 +247,10 @@ proc wake_deck {} {
         "xen   EN  0 kerpa_step at=100n level={vdd}"
         "xclk  CLK 0 kerpa_clock level={vdd}"
         "iref  VDD IREF pwl(0 0 100n 0 120n 10u)"
+        "rpwr0 PWR0 VDD 200"
+        "rpwr1 PWR1 VDD 200"
         "xrf   RFIN 0 kerpa_rf_source pin_dbm=-200"
-        "xdut  RFIN RFOUT EN CLK IREF READY VDD VPA 0 kerpa"
+        "xdut  RFIN RFOUT EN CLK PWR0 PWR1 IREF READY VDD VPA 0 kerpa"
         "vdrain RFOUT RFOUT_NET 0"
         "xnet  VPA RFOUT_NET LOAD 0 kerpa_network"
         "rload LOAD 0 50"
@@ -257,7 +259,7 @@ proc wake_deck {} {
         "set num_threads=1"
     } \n]\n
     append text [transient_output wake.txt 1n 2u 1n \
-        "v(vdd) v(xdut.bias_on) v(xdut.release) v(xdut.xanalog.vbf) i(vdrain)"]
+        "v(vdd) v(xdut.bias_on) v(xdut.seg0) v(xdut.xanalog.vbf) i(vdrain)"]
     return $text
 }
 
@@ -511,7 +513,7 @@ proc main {} {
     set t [kerpa::measure::column $waves time]
     set half [expr {0.5 * $vdd}]
     set bias_on_edge [kerpa::measure::crossing $t [kerpa::measure::column $waves v(xdut.bias_on)] $half rise]
-    set release_edge [kerpa::measure::crossing $t [kerpa::measure::column $waves v(xdut.release)] $half rise $bias_on_edge]
+    set release_edge [kerpa::measure::crossing $t [kerpa::measure::column $waves v(xdut.seg0)] $half rise $bias_on_edge]
     set wake_vbf [kerpa::measure::column $waves v(xdut.xanalog.vbf)]
     set wake_stage [lmap i [kerpa::measure::column $waves i(vdrain)] { expr {-$i} }]
     set wake_end [lindex $t end]

@@ -149,8 +149,8 @@ proc post_wakeup {} {
 
     # cascode gate from the release of its clamp
     set stop [lindex $t end]
-    set release_rise [crossing $t [column $waves v(xdut.release)] $half rise $en_rise]
-    set vcas [column $waves v(xdut.xanalog.vcas)]
+    set release_rise [crossing $t [column $waves v(xdut.seg0)] $half rise $en_rise]
+    set vcas [column $waves v(xdut.xanalog.vcas0)]
     set vcas_final [lindex $vcas end]
     set vcas_settled [settle_band $t $vcas $vcas_final 0.015 $release_rise $stop]
 
@@ -188,7 +188,7 @@ proc post_top {} {
     set settled_vbf [mean $t [column $waves v(xref.vbf)] $start [expr {$start + $periods / $::f0}]]
 
     lassign [wake_edges $waves] en_rise ready_rise half
-    set release_rise [crossing $t [column $waves v(xdut.release)] $half rise $en_rise]
+    set release_rise [crossing $t [column $waves v(xdut.seg0)] $half rise $en_rise]
     if {$release_rise >= $ready_rise} { error "top: the clamp is released at or after READY" }
 
     set load [column $waves v(load)]

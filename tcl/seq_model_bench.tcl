@@ -33,7 +33,8 @@ proc sequencer_deck {} {
         "ven    en_drive 0 $en_wave" \
         "ren    en_drive EN 200" \
         "xclk   CLK 0 kerpa_clock level={vdd}" \
-        "xseq   CLK EN bias_on fast release READY VDD 0 kerpa_seq" \
+        "vpwr   PWR 0 {vdd}" \
+        "xseq   CLK EN PWR PWR bias_on fast release seg1 seg2 seg3 READY VDD 0 kerpa_seq" \
         "xrf    RFIN 0 kerpa_rf_source pin_dbm=$drive_dbm freq=2.44e9" \
         "ndut   RFIN RFOUT bias_on release vbf VDD VPA 0 kerpa_pa_fit" \
         "xnet   VPA RFOUT LOAD 0 kerpa_network" \
@@ -81,7 +82,7 @@ proc seq_main {} {
     set t [kerpa::measure::column $waves time]
     set half [expr {0.5 * $vdd}]
     set bias_on_edge [kerpa::measure::crossing $t [kerpa::measure::column $waves v(xdut.bias_on)] $half rise]
-    set release_edge [kerpa::measure::crossing $t [kerpa::measure::column $waves v(xdut.release)] $half rise $bias_on_edge]
+    set release_edge [kerpa::measure::crossing $t [kerpa::measure::column $waves v(xdut.seg0)] $half rise $bias_on_edge]
     set wake_vbf [kerpa::measure::column $waves v(xdut.xanalog.vbf)]
     set wake_stage [lmap i [kerpa::measure::column $waves i(vdrain)] { expr {-$i} }]
     set wake_end [lindex $t end]

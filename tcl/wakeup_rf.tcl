@@ -54,14 +54,16 @@ proc transistor {run out} {
         ".include [file join $root bench inc network.inc]" \
         ".include seq_rtl.inc" \
         [stimulus] \
-        "xdut  RFIN RFOUT EN CLK IREF READY VDD VPA 0 kerpa" \
+        "rpwr0 PWR0 VDD 200" \
+        "rpwr1 PWR1 VDD 200" \
+        "xdut  RFIN RFOUT EN CLK PWR0 PWR1 IREF READY VDD VPA 0 kerpa" \
         "xnet  VPA RFOUT LOAD 0 kerpa_network" \
         "rload LOAD 0 50" \
         "" \
         ".control" \
         "set num_threads=1"] \n]
     append deck "\n[transient_output wave.txt 5p $transistor_stop 250p \
-        {v(EN) v(READY) v(LOAD) v(xdut.release) v(xdut.xanalog.vbf)}]"
+        {v(EN) v(READY) v(LOAD) v(xdut.seg0) v(xdut.xanalog.vbf)}]"
     write_file [file join $out transistor.sp] $deck
     run_all [list [list $out transistor.sp wave.txt]] 1
 }
@@ -92,7 +94,8 @@ proc model {run out stop} {
         ".include seq_rtl.inc" \
         ".include kerpa_pa_fit.mod" \
         [stimulus] \
-        "xseq  CLK EN bias_on fast release READY VDD 0 kerpa_seq" \
+        "vpwr  PWR 0 {vdd}" \
+        "xseq  CLK EN PWR PWR bias_on fast release seg1 seg2 seg3 READY VDD 0 kerpa_seq" \
         "ndut  RFIN RFOUT bias_on release vbf VDD VPA 0 kerpa_pa_fit" \
         "xnet  VPA RFOUT LOAD 0 kerpa_network" \
         "rload LOAD 0 50" \

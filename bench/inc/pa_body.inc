@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* pa_body.inc -- output-stage bench at 2.44 GHz, drive_dbm from the deck
+* pa_body.inc -- output-stage bench at 2.44 GHz, drive_dbm and code from the deck
 * ------------------------------------------------------------------------------
 .option method=gear reltol=1e-4 rshunt=1e12
 
@@ -9,7 +9,10 @@ vpa   VPA 0 {vpa}
 iref  VDD IREF 10u
 xon   bias_on VDD 0 kerpa_level level={vdd}
 xfast fast    VDD 0 kerpa_level level=0
-xrel  release VDD 0 kerpa_level level={vdd}
+xseg0 seg0    VDD 0 kerpa_level level={vdd}
+xseg1 seg1    VDD 0 kerpa_level level={code >= 1 ? vdd : 0}
+xseg2 seg2    VDD 0 kerpa_level level={code >= 2 ? vdd : 0}
+xseg3 seg3    VDD 0 kerpa_level level={code >= 3 ? vdd : 0}
 
 * Preset of the driven bias. Under drive M1's gate and Cc hold more charge
 * than at rest, and it is drawn from VBF, so a run started from the rest
@@ -27,7 +30,7 @@ vprobe_out xdut.xcore.xdriver.out xdut.xcore.xdriver_out 0
 
 * amplifier, current probe and off-core network
 xrf    RFIN 0 kerpa_rf_source pin_dbm={drive_dbm} freq=2.44e9
-xdut   RFIN RFOUT IREF bias_on fast release VDD VPA 0 kerpa_analog
+xdut   RFIN RFOUT IREF bias_on fast seg0 seg1 seg2 seg3 VDD VPA 0 kerpa_analog
 vdrain RFOUT RFOUT_NET 0
 xnet   VPA RFOUT_NET LOAD 0 kerpa_network
 rload  LOAD 0 50
