@@ -34,40 +34,52 @@ iprobe 0 VCASR dc 0 ac 0
 
 .control
 set num_threads=1
-
-* rest levels
-op
-let vcasr_v = v(vcasr)
-let vcas_v = v(vcas)
-let xr_v = v(xbias.xr)
-let headroom_mv = 1e3 * (v(vpa) - v(vcasr))
-echo "vcasr_v = $&vcasr_v"
-echo "vcas_v = $&vcas_v"
-echo "xr_v = $&xr_v"
-echo "pass_headroom_mv = $&headroom_mv"
-
-* voltage injection
-ac dec 40 1 10G
-let va = v(vcasr)
-let vb = v(vcasfb)
-set injected = $curplot
-
-* current injection
-alter vprobe acmag=0
-alter iprobe acmag=1
-ac dec 40 1 10G
-let ja = i(vprobe)
-
-* Middlebrook's double injection: loop = (tv ti - 1) / (tv + ti + 2), with
-* the probe current flowing from VCASFB to VCASR and the injection into VCASR
-let tv = -{$injected}.va / {$injected}.vb
-let ti = -(1 + ja) / ja
-let loop = (tv * ti - 1) / (tv + ti + 2)
-let gain_db = db(loop)
-let phase_deg = 180 / pi * cph(loop)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata biasloop.txt gain_db phase_deg
+
+* Code 3, then code 0: with segment 0 alone on VCASR the load is its Ccas
+* share and switch, the loop's worst case.
+foreach code 3 0
+  if $code = 0
+    alter v.xseg1.vlevel dc=0
+    alter v.xseg2.vlevel dc=0
+    alter v.xseg3.vlevel dc=0
+  end
+  alter vprobe acmag=1
+  alter iprobe acmag=0
+
+  * rest levels
+  op
+  let vcasr_v = v(vcasr)
+  let vcas_v = v(vcas0)
+  let xr_v = v(xbias.xr)
+  let headroom_mv = 1e3 * (v(vpa) - v(vcasr))
+  echo "vcasr_c{$code}_v = $&vcasr_v"
+  echo "vcas_c{$code}_v = $&vcas_v"
+  echo "xr_c{$code}_v = $&xr_v"
+  echo "pass_headroom_c{$code}_mv = $&headroom_mv"
+
+  * voltage injection
+  ac dec 40 1 10G
+  let va = v(vcasr)
+  let vb = v(vcasfb)
+  set injected = $curplot
+
+  * current injection
+  alter vprobe acmag=0
+  alter iprobe acmag=1
+  ac dec 40 1 10G
+  let ja = i(vprobe)
+
+  * Middlebrook's double injection: loop = (tv ti - 1) / (tv + ti + 2), with
+  * the probe current flowing from VCASFB to VCASR and the injection into VCASR
+  let tv = -{$injected}.va / {$injected}.vb
+  let ti = -(1 + ja) / ja
+  let loop = (tv * ti - 1) / (tv + ti + 2)
+  let gain_db = db(loop)
+  let phase_deg = 180 / pi * cph(loop)
+  wrdata biasloop_c{$code}.txt gain_db phase_deg
+end
 .endc
 .end

@@ -23,18 +23,27 @@ vport2 LOAD 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set num_threads=1
-sp dec 40 0.1G 10G
-let s11_re = real(S_1_1)
-let s11_im = imag(S_1_1)
-let s12_re = real(S_1_2)
-let s12_im = imag(S_1_2)
-let s21_re = real(S_2_1)
-let s21_im = imag(S_2_1)
-let s22_re = real(S_2_2)
-let s22_im = imag(S_2_2)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata sparam.txt s11_re s11_im s12_re s12_im s21_re s21_im s22_re s22_im
+
+* code 3, then code 0 with segment 0 alone
+foreach code 3 0
+  if $code = 0
+    alter v.xseg1.vlevel dc=0
+    alter v.xseg2.vlevel dc=0
+    alter v.xseg3.vlevel dc=0
+  end
+  sp dec 40 0.1G 10G
+  let s11_re = real(S_1_1)
+  let s11_im = imag(S_1_1)
+  let s12_re = real(S_1_2)
+  let s12_im = imag(S_1_2)
+  let s21_re = real(S_2_1)
+  let s21_im = imag(S_2_1)
+  let s22_re = real(S_2_2)
+  let s22_im = imag(S_2_2)
+  wrdata sparam_c{$code}.txt s11_re s11_im s12_re s12_im s21_re s21_im s22_re s22_im
+end
 .endc
 .end

@@ -167,7 +167,7 @@ proc transistor_head {title} {
 # estimate pass, which starts RF from the rest levels
 proc level_deck {dbm step} {
     global root
-    set text "[transistor_head "pa body at $dbm dBm drive"]\n.param drive_dbm=$dbm\n"
+    set text "[transistor_head "pa body at $dbm dBm drive"]\n.param drive_dbm=$dbm code=3\n"
     append text ".include [file join $root bench inc pa_body.inc]\n"
     if {$step} {
         append text [join {

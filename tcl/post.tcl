@@ -34,7 +34,13 @@ proc window_mean_product {times a b start stop} {
 # pa: 30 ns to settle, then 20 periods read
 # ------------------------------------------------------------------------------
 proc post_pa {} {
-    set waves [waves_of pa]
+    dict for {name value} [pa_figures [waves_of pa]] {
+        print_figure $name $value
+    }
+}
+
+# Figures of one pa-body run, in print order
+proc pa_figures {waves} {
     set t [column $waves time]
     set start 30e-9
     set periods 20
@@ -68,37 +74,51 @@ proc post_pa {} {
     set vcasr_mean [mean $t [column $waves v(xdut.vcasr)] $start $stop]
     set vpa_mean [mean $t [column $waves v(vpa)] $start $stop]
 
-    print_figure pout_dbm        [dbm $pout]
-    print_figure pae_pct         [pae_percent $pout $pin $pdc]
-    print_figure h2_dbc          [ratio_db $second $first]
-    print_figure pdc_mw          [expr {1e3 * $pdc}]
-    print_figure pdc_vdd_mw      [expr {1e3 * $pdc_vdd}]
-    print_figure pdc_vpa_mw      [expr {1e3 * $pdc_vpa}]
-    print_figure pin_dbm         [dbm $pin]
-    print_figure p_drain_dbm     [dbm $p_drain]
-    print_figure drain_eff_pct   [expr {100.0 * $p_drain / $pdc_vpa}]
-    print_figure network_eff_pct [expr {100.0 * $pout / $p_drain}]
-    print_figure vds_lv_max_v    [maximum $t $x $start $stop]
-    print_figure vds_hv_max_v    [maximum $t $vds_hv $start $stop]
-    print_figure vbf_error_mv    [expr {1e3 * ($vbf_mean - $vb_mean)}]
-    print_figure vcas_headroom_mv [expr {1e3 * ($vpa_mean - $vcasr_mean)}]
+    # drain-gate voltage of each cascode segment
+    set vdg_max {}
+    foreach segment {0 1 2 3} {
+        set gate [column $waves v(xdut.vcas$segment)]
+        lappend vdg_max [maximum $t [lmap drain $rfout g $gate { expr {$drain - $g} }] $start $stop]
+    }
+
+    return [dict create \
+        pout_dbm         [dbm $pout] \
+        pae_pct          [pae_percent $pout $pin $pdc] \
+        h2_dbc           [ratio_db $second $first] \
+        pdc_mw           [expr {1e3 * $pdc}] \
+        pdc_vdd_mw       [expr {1e3 * $pdc_vdd}] \
+        pdc_vpa_mw       [expr {1e3 * $pdc_vpa}] \
+        pin_dbm          [dbm $pin] \
+        p_drain_dbm      [dbm $p_drain] \
+        drain_eff_pct    [expr {100.0 * $p_drain / $pdc_vpa}] \
+        network_eff_pct  [expr {100.0 * $pout / $p_drain}] \
+        vds_lv_max_v     [maximum $t $x $start $stop] \
+        vds_hv_max_v     [maximum $t $vds_hv $start $stop] \
+        vbf_error_mv     [expr {1e3 * ($vbf_mean - $vb_mean)}] \
+        vcas_headroom_mv [expr {1e3 * ($vpa_mean - $vcasr_mean)}] \
+        vdg_seg0_max_v   [lindex $vdg_max 0] \
+        vdg_seg1_max_v   [lindex $vdg_max 1] \
+        vdg_seg2_max_v   [lindex $vdg_max 2] \
+        vdg_seg3_max_v   [lindex $vdg_max 3]]
 }
 
 # ------------------------------------------------------------------------------
 # sparam: Rollett K and |Delta|, 0.1 to 10 GHz
 # ------------------------------------------------------------------------------
 proc post_sparam {} {
-    set waves [waves_of sparam]
-    set frequencies [column $waves frequency]
-    foreach name {11 12 21 22} {
-        set list {}
-        foreach re [column $waves s${name}_re] im [column $waves s${name}_im] { lappend list [list $re $im] }
-        set s($name) $list
+    foreach {code suffix} {3 "" 0 _c0} {
+        set waves [waves_of sparam_c$code]
+        set frequencies [column $waves frequency]
+        foreach name {11 12 21 22} {
+            set list {}
+            foreach re [column $waves s${name}_re] im [column $waves s${name}_im] { lappend list [list $re $im] }
+            set s($name) $list
+        }
+        set result [stability $frequencies $s(11) $s(12) $s(21) $s(22)]
+        print_figure k_min${suffix}      [dict get $result k_min]
+        print_figure delta_max${suffix}  [dict get $result delta_max]
+        print_figure k_min${suffix}_ghz  [expr {[dict get $result k_at] / 1e9}]
     }
-    set result [stability $frequencies $s(11) $s(12) $s(21) $s(22)]
-    print_figure k_min      [dict get $result k_min]
-    print_figure delta_max  [dict get $result delta_max]
-    print_figure k_min_ghz  [expr {[dict get $result k_at] / 1e9}]
 }
 
 # ------------------------------------------------------------------------------
@@ -116,17 +136,19 @@ proc post_loop {} {
 # biasloop: cascode-gate replica loop, opened at VCASFB
 # ------------------------------------------------------------------------------
 proc post_biasloop {} {
-    set waves [waves_of biasloop]
-    set frequencies [column $waves frequency]
-    set gain [column $waves gain_db]
+    foreach {code suffix} {3 "" 0 _c0} {
+        set waves [waves_of biasloop_c$code]
+        set frequencies [column $waves frequency]
+        set gain [column $waves gain_db]
 
-    # gain first, so that a loop that never reaches 0 dB still shows it
-    print_figure dc_gain_db    [lindex $gain 0]
-    print_figure peak_gain_db  [maximum $frequencies $gain [lindex $frequencies 0] [lindex $frequencies end]]
+        # gain first, so that a loop that never reaches 0 dB still shows it
+        print_figure dc_gain${suffix}_db    [lindex $gain 0]
+        print_figure peak_gain${suffix}_db  [maximum $frequencies $gain [lindex $frequencies 0] [lindex $frequencies end]]
 
-    set result [phase_margin $frequencies $gain [column $waves phase_deg]]
-    print_figure phase_margin_deg  [dict get $result margin_deg]
-    print_figure crossover_mhz     [expr {[dict get $result crossover_hz] / 1e6}]
+        set result [phase_margin $frequencies $gain [column $waves phase_deg]]
+        print_figure phase_margin${suffix}_deg  [dict get $result margin_deg]
+        print_figure crossover${suffix}_mhz     [expr {[dict get $result crossover_hz] / 1e6}]
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -216,6 +238,92 @@ proc post_top {} {
     print_figure vbf_step_mv  [expr {1e3 * ($vbf_after - $settled_vbf)}]
     print_figure release_to_ready_ns [expr {1e9 * ($ready_rise - $release_rise)}]
     print_figure ready_us     [expr {1e6 * ($ready_rise - $en_rise)}]
+}
+
+# ------------------------------------------------------------------------------
+# steps: the pa body at codes 3, 2, 1 and 0
+# ------------------------------------------------------------------------------
+proc post_steps {} {
+    set result(3) [pa_figures [waves_of pa]]
+    foreach code {2 1 0} {
+        set result($code) [pa_figures [waves_of steps_c$code]]
+    }
+    set full [dict get $result(3) pout_dbm]
+    set pdc_full [dict get $result(3) pdc_mw]
+
+    set h2_worst -1e9
+    set lv_worst 0.0
+    set vdg_worst 0.0
+    foreach code {3 2 1 0} {
+        set figures $result($code)
+        foreach {name label} {
+            pout_dbm      pout_c%d_dbm
+            h2_dbc        h2_c%d_dbc
+            pae_pct       pae_c%d_pct
+            pdc_mw        pdc_c%d_mw
+            vds_lv_max_v  vds_lv_c%d_max_v
+            vbf_error_mv  vbf_error_c%d_mv
+        } {
+            print_figure [format $label $code] [dict get $figures $name]
+        }
+        set lv_worst [expr {max($lv_worst, [dict get $figures vds_lv_max_v])}]
+        if {$code == 3} continue
+
+        print_figure step_c${code}_db [expr {[dict get $figures pout_dbm] - $full}]
+        print_figure pdc_c${code}_pct [expr {100.0 * [dict get $figures pdc_mw] / $pdc_full}]
+        set h2_worst [expr {max($h2_worst, [dict get $figures h2_dbc])}]
+
+        # an off segment's gate is clamped while RFOUT swings
+        for {set segment [expr {$code + 1}]} {$segment <= 3} {incr segment} {
+            set vdg_worst [expr {max($vdg_worst, [dict get $figures vdg_seg${segment}_max_v])}]
+        }
+    }
+    print_figure h2_low_codes_dbc  $h2_worst
+    print_figure vds_lv_max_v      $lv_worst
+    print_figure vdg_off_max_v     $vdg_worst
+}
+
+# ------------------------------------------------------------------------------
+# stepchange: code 3 to 0, back to 3, then 3 to 2, RF on
+# ------------------------------------------------------------------------------
+proc post_stepchange {} {
+    set waves [waves_of stepchange]
+    set t [column $waves time]
+    set stop [lindex $t end]
+    set half [expr {0.5 * [lindex [column $waves v(vdd)] end]}]
+    set load [column $waves v(load)]
+    set periods 20
+
+    # each change from the buffered enable of segment 3
+    set seg3 [column $waves v(seg3)]
+    set down [crossing $t $seg3 $half fall]
+    set up   [crossing $t $seg3 $half rise $down]
+    set last [crossing $t $seg3 $half fall $up]
+
+    # Each new level is read over the last 20 periods before the next change,
+    # and the output must stay within 1 dB of it from the settling time on.
+    set worst 0.0
+    foreach {code from to} [list 0 $down $up 3 $up $last 2 $last $stop] {
+        set read_from [expr {$to - 1e-9 - $periods / $::f0}]
+        lassign [harmonic $t $load $::f0 $read_from $periods 1] amplitude
+        set level [dbm [sine_power $amplitude $::load_ohm]]
+        set levels [power_envelope $t $load $::f0 $from $read_from $::load_ohm]
+        set centres {}
+        for {set period 0} {$period < [llength $levels]} {incr period} {
+            lappend centres [expr {$from + ($period + 0.5) / $::f0}]
+        }
+        set settle [expr {[settle_band $centres $levels $level 1.0 $from $read_from] - $from}]
+        set worst [expr {max($worst, $settle)}]
+        print_figure level_c${code}_dbm $level
+        print_figure settle_c${code}_ns [expr {1e9 * $settle}]
+        if {$code == 3} { set full $level }
+    }
+
+    # loudest period of the whole run against the code 3 level
+    set envelope [power_envelope $t $load $::f0 0.0 $stop $::load_ohm]
+    print_figure settle_ns     [expr {1e9 * $worst}]
+    print_figure overshoot_db  [expr {[tcl::mathfunc::max {*}$envelope] - $full}]
+    print_figure vds_lv_max_v  [maximum $t [column $waves v(xdut.xcore.xpa.x)] 0.0 $stop]
 }
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,35 @@
+* ------------------------------------------------------------------------------
+* pa_preset.inc -- estimate passes of the driven bias before a read
+* ------------------------------------------------------------------------------
+.control
+set num_threads=1
+save v(xdut.xcore.xdriver.out) v(xdut.vb) v(xdut.vbf)
+
+* rest levels as the first estimate
+op
+let rest_out = v(xdut.xcore.xdriver.out)
+let rest_bias = v(xdut.vb)
+set start_out = "$&rest_out"
+set start_bias = "$&rest_bias"
+
+* estimate passes: the first finds the driven mean of the driver output,
+* the second, started from it, the shortfall of VBF
+set correct_bias = 0
+repeat 2
+  alterparam vout0 = $start_out
+  alterparam vbias0 = $start_bias
+  reset
+  tran 2p 30n 0 2p
+  meas tran vout_mean avg v(xdut.xcore.xdriver.out) from=25.9n to=30n
+  meas tran vb_mean avg v(xdut.vb) from=25.9n to=30n
+  meas tran vbf_mean avg v(xdut.vbf) from=25.9n to=30n
+  let next_bias = $start_bias + $correct_bias * (vb_mean - vbf_mean)
+  set start_out = "$&vout_mean"
+  set start_bias = "$&next_bias"
+  set correct_bias = 1
+end
+
+* the read pass starts from these
+alterparam vout0 = $start_out
+alterparam vbias0 = $start_bias
+.endc
