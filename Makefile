@@ -13,7 +13,7 @@ NETLISTS   := $(LEAVES:%=build/xschem/%.spice)
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists seq layout pex model records wakeup-check layout-png tables test logic flow calc-check calc-grid typ plots signoff clean
+.PHONY: all netlists seq layout pex model records wakeup-check stepchange-corners layout-png tables test logic flow calc-check calc-grid typ plots signoff clean
 
 all: netlists seq layout pex model
 
@@ -176,6 +176,16 @@ PA_TYP  := build/signoff/kerpa.sim.pa/spec/pa/typ/pa.txt
 plots:
 	@test -f $(TOP_TYP) -a -f $(PA_TYP) || { echo "run make typ and signoff sim signoff/kerpa.toml pa --corner typ first"; exit 1; }
 	gnuplot -e "top='$(TOP_TYP)'; pa='$(PA_TYP)'" doc/plots.gp
+
+# code changes at the corners that the sign-off leaves to fast_hot, side by
+# side; each prints its figures and keeps its run folder
+stepchange-corners: all
+	@for corner in typ slow_cold slow_hot; do \
+	    signoff sim signoff/kerpa.toml stepchange --corner $$corner --out build/stepchange/$$corner \
+	        > build/stepchange_$$corner.log 2>&1 & \
+	done; \
+	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	grep -h '^stepchange ' build/stepchange_*.log; exit $$status
 
 signoff: all
 	signoff run signoff/kerpa.toml

@@ -93,7 +93,9 @@ proc kerpa::deck::junctions {fingers widthUm} {
 }
 
 # The netlisted kerpa_pa with M1 and M2 set to n1 and n2 fingers. Everything
-# else (Rg, Ccas, wire loads) stays as drawn.
+# else (Rg, Ccas, wire loads) stays as drawn. The stage is sized at code 3, so
+# the cascode segments become one M2 on one gate net VCAS, with every Ccas
+# share on it.
 proc kerpa::deck::stack {n1 n2 {path ""}} {
     variable repoDir
     if {$path eq ""} { set path $repoDir/build/xschem/kerpa_pa.spice }
@@ -101,6 +103,14 @@ proc kerpa::deck::stack {n1 n2 {path ""}} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
+
+    if {![regsub {(?n)^(\.subckt kerpa_pa \S+ \S+) VCAS0 VCAS1 VCAS2 VCAS3 } $text {\1 VCAS } text]} {
+        error "kerpa::deck: no .subckt kerpa_pa with the ports VCAS0 to VCAS3 in $path"
+    }
+    if {[regsub -all {(?n)^XM2S[1-9] .*\n} $text {} text] != 3 || ![regsub {(?n)^XM2S0 } $text {XM2 } text]} {
+        error "kerpa::deck: no cascode segments XM2S0 to XM2S3 in $path"
+    }
+    regsub -all {\mVCAS[0-3]\M} $text VCAS text
 
     foreach {device fingers width} [list M1 $n1 2.0 M2 $n2 4.0] {
         set pattern "(?n)^(X$device \\S+ \\S+ \\S+ \\S+ \\S+) w=\\S+ (l=\\S+) ng=\\S+ m=1 as=\\S+ ad=\\S+ ps=\\S+ pd=\\S+\\s*$"

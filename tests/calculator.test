@@ -419,12 +419,18 @@ test deck-stack {the stage netlist takes the sample's finger counts} -body {
     set text [kerpa::deck::stack 240 144 $kerpa::calc::test::cases/stack_pa.spice]
     list [regexp {XM1 X VG VSS VSS sg13_lv_nmos w=480.0u l=0.13u ng=240 m=1 as=91.8p ad=91.2p ps=575.8u pd=571.2u} $text] \
          [regexp {XM2 RFOUT VCAS X VSS sg13_hv_nmos w=576.0u l=0.45u ng=144 m=1 as=110.6p ad=109.4p} $text] \
-         [regexp {XRg VBF VG VSS rhigh} $text]
-} -result {1 1 1}
+         [regexp {XRg VBF VG VSS rhigh} $text] \
+         [regexp {XCcas3 VCAS VSS cap_cmim} $text] \
+         [regexp {XM2S} $text]
+} -result {1 1 1 1 0}
 
 test deck-stack-unmatched {a device line of another form fails} -body {
     kerpa::deck::stack 240 144 $kerpa::calc::test::cases/stack_merged.spice
 } -returnCodes error -match glob -result {*no XM2 line of the expected form*}
+
+test deck-stack-unsplit {a cascode without its segments fails} -body {
+    kerpa::deck::stack 240 144 $kerpa::calc::test::cases/stack_unsplit.spice
+} -returnCodes error -match glob -result {*no .subckt kerpa_pa with the ports VCAS0 to VCAS3*}
 
 test deck-network {the network include takes new element values} -setup {
     set path [::tcltest::makeFile {} network_test.inc]
