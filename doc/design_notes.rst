@@ -427,3 +427,54 @@ named are ``signoff sim signoff/kerpa.toml model --corner CORNER`` of 2026-12-23
     The first ``make flow`` stopped before ORFS started, because Tcl's exec takes ``2>@1`` only as
     its last word and the script had put the input redirection after it. The script exited 1 and
     printed no figure. The input redirection now comes first.
+
+9. Power step
+=============
+
+9.1 Segment widths do not follow the current
+    The first guess of cumulative widths in proportion to the output current (35, 50, 71 and
+    100 % of M2's 160 fingers) hardly steps at all, because M2's conducting part carries the
+    stage's whole peak current long before it falls to a third of the fingers. The widths were
+    then found from trial runs of the pa deck on the extracted core of the unsegmented drawing,
+    with n fingers of M2 on VCAS and the rest with their gate at VSS (Ccas scaled to the on
+    fingers), at the four corners. The table gives the output at n fingers against all 160
+    (dB), and the output at 160 fingers (dBm).
+
+    ==========  =======  ======  ======  ======  ======  ======  ======  ======
+    Corner      160 on   20      24      28      32      40      48      56
+    ==========  =======  ======  ======  ======  ======  ======  ======  ======
+    typ         8.40     -9.24   -7.68   -6.46   -5.47   -3.98   -2.93   -2.16
+    slow_cold   7.83     -9.64   -8.03   -6.76   -5.74   -4.19   -3.08   -2.27
+    slow_hot    6.52     -11.51  -9.77   -8.41   -7.31   -5.62   -4.38   -3.43
+    fast_hot    8.42     -10.08  -8.52   -7.29   -6.29   -4.76   -3.65   -2.81
+    ==========  =======  ======  ======  ======  ======  ======  ======  ======
+
+    The steps do not track over corners. Code 3 is limited by VPA and the knee, a lower code by
+    M2's current, and slow_hot, where VCAS sits in dropout under a 1.62 V VPA, steps about 2.2 dB
+    deeper than typ at every width. The window of code 2 (-4 to -2 dB) is narrower than that
+    spread at 48 fingers. The widths were set where typ and slow_hot straddle each window's
+    centre: 23 fingers for code 0, 34 for code 1 and 54 for code 2, so the segments are 23, 11,
+    20 and 106 fingers.
+
+10. Cascode gate at slow process with VPA 1.98 V
+================================================
+
+10.1 sg13_lv drain at 1.171 V
+    At slow process VPA 1.62 V holds the regulator in dropout, about 60 mV under VPA. With VPA at
+    1.98 V it regulates, VCASR rises to 1.80 V at slow_hot and 1.70 V at slow_cold, and the pa
+    deck read an sg13_lv drain peak of 1.171 V at slow_hot (``signoff sim signoff/kerpa.toml pa
+    --corner slow_hot --at vpa=1.98``, extracted core). Over the corners the drain peak sits about
+    0.36 V above XREF, the gate-source voltage of MFB at 20 uA, which is 0.815 V at slow_hot against
+    0.716 V at typ and 0.708 V at fast_hot (biasloop at VPA 1.98 V). MFB runs at 33 uA/um with
+    L = 1 um, well above its zero-temperature-coefficient point, so XREF climbs 82 mV from
+    -40 C to 85 C at slow process.
+
+    A gate-source reference cannot be held flat over process: a DC sweep of lv nMOS diodes at
+    20 uA gave a process spread of 0.1 V between ss and ff at 85 C for every size tried, and a
+    series rppd, with its wcs corner at slow process, adds to it. MFB was widened from 0.6 um to
+    0.8 um, which lowers XREF by 57 to 75 mV at every corner (0.645 V at typ, 0.728 V at ss and
+    85 C, 0.615 V at ff and 85 C). On the schematic (``--schematic``, trial runs) the drain peak at
+    slow_hot with VPA 1.98 V fell from 1.126 V to 1.042 V, and at typ the output fell by 0.15 dB and
+    at fast_hot by 0.32 dB while the second harmonic moved from -33.3 to -37.4 dBc and from -43.4 to
+    -36.0 dBc. At slow_cold and slow_hot with VPA 1.62 V the regulator stays in dropout, so the
+    nominal slow corners do not move.
