@@ -18,7 +18,10 @@
 #        device  kit cell        fingers  width  length  dummies  contacts
 set mos {
          M1      sg13_lv_nmos    220      2.0    0.13    1        34
-         M2      sg13_hv_nmos    160      4.0    0.45    1        34
+         M2S0    sg13_hv_nmos    23       4.0    0.45    1        34
+         M2S1    sg13_hv_nmos    11       4.0    0.45    1        34
+         M2S2    sg13_hv_nmos    20       4.0    0.45    1        34
+         M2S3    sg13_hv_nmos    106      4.0    0.45    1        34
          MP      sg13_lv_pmos    140      2.0    0.13    1        34
          MD      sg13_lv_pmos    1        2.0    0.13    1        34
          MN      sg13_lv_nmos    46       2.0    0.13    1        34
@@ -31,7 +34,10 @@ set mos {
 #        device  drain   gate   source
 set connections {
          M1      X       VG     VSS
-         M2      RFOUT   VCAS   X
+         M2S0    RFOUT   VCAS0  X
+         M2S1    RFOUT   VCAS1  X
+         M2S2    RFOUT   VCAS2  X
+         M2S3    RFOUT   VCAS3  X
          MP      out     pg     VDD
          MD      IBD     IBD    VDD
          MN      out     in     VSS
@@ -39,6 +45,13 @@ set connections {
          MENP    enb     EN     VDD
          MENN    enb     EN     VSS
          MCLAMP  out     enb    VSS
+}
+
+# A segmented row draws its devices as contiguous groups of one unit finger,
+# left to right, in one tap ring with dummies at the ring's ends only. The
+# devices differ only in their fingers and gate nets.
+set segmented {
+         M2      {M2S0 M2S1 M2S2 M2S3}
 }
 
 #        resistor  kit cell  width  length
@@ -55,7 +68,18 @@ set caps {
          CP         40.0       1        1
          CC         23.33      3        3
          CDEC       29.0       2        2
-         Ccas       27.33      3        3
+         Ccas0      31.08      1        1
+         Ccas1      21.5       1        1
+         Ccas2      29.0       1        1
+         Ccas3      27.33      3        2
+}
+
+# Ccas shares over the output stack, left to right, with their gate nets
+set shares {
+         Ccas3      VCAS3
+         Ccas2      VCAS2
+         Ccas1      VCAS1
+         Ccas0      VCAS0
 }
 
 # A stack lists, bottom to top, the buses and the bands of rows between them.
@@ -67,9 +91,11 @@ set output_stack {RFOUT M2 X M1 VSS}
 # Bus heights (a default and exceptions by net), nets with a Metal3 overlay
 # along the bus, and side straps (Metal3) with their widths, inner first.
 # A gate is led to the strap of its net; a bus reaches the strap of its net.
+# The gate straps of a segmented row stand innermost, the strap of the
+# segment nearest them first.
 #        stack   bus  exceptions                 overlay      left              right
 set styles {
-         output  3.0  {RFOUT 4.5 VSS 4.5}        {RFOUT VSS}  {VG 1.0}          {VCAS 1.0}
+         output  3.0  {RFOUT 4.5 VSS 4.5}        {RFOUT VSS}  {VG 1.0}          {VCAS3 1.0 VCAS2 1.0 VCAS1 1.0 VCAS0 1.0}
          driver  1.5  {out 2.0 VDD 2.0 VSS 2.0}  {}           {in 1.0 pg 1.0}   {enb 1.0 EN 1.0 VSS 2.0 VDD 2.0}
 }
 
@@ -161,14 +187,15 @@ proc row_size {name} {
 # One row centred on x y: fingers, dummies, tap ring and the strips that
 # reach the buses at reach from the centre. Drains run up for drain_dir 1,
 # down for -1. The top gate bar is led out past the dummy on gate_side to a
-# via, which is returned.
+# via. Returns the gate nets with the points to lead them from.
 #
 # On a fully contacted row the vias from each column up to Metal2 cover only
 # the 40 % of the column towards its own bus, so drain and source Metal2 never
 # run side by side. A partly contacted row has its vias in the middle.
 proc row {name x y reach drain_dir gate_side} {
-    global fets
+    global fets pins segments
     lassign $fets($name) kind fingers width length dummies contacts
+    set gates [lindex [dict get $pins $name] 1]
     set p [pitch $length]
     lassign [row_size $name] half_x half_y
     set bar [expr {$y + $width / 2.0 + 0.22}]
@@ -180,7 +207,7 @@ proc row {name x y reach drain_dir gate_side} {
         set away   [expr {$drain_dir > 0 ? "-40" : "+40"}]
     }
 
-    device $kind $x $y w $width l $length nf $fingers guard 0 conn_gates 1 gate_ring 0 \
+    device $kind $x $y w $width l $length nf $fingers guard 0 conn_gates [expr {[llength $gates] == 1}] gate_ring 0 \
         topc 1 botc [expr {$fingers > 1}] viagate 0 viasrc $toward viadrn $away diffcov $contacts doports 0
 
     # dummies, tied to the ring by Metal1 over all terminals
@@ -211,11 +238,43 @@ proc row {name x y reach drain_dir gate_side} {
     }
 
     # gate
-    set bar_end [expr {$x + $gate_side * ($fingers - 1) * $p / 2.0}]
-    set via_x [expr {$x + $gate_side * ($fingers * $p / 2.0 + 2 * $p + 0.5)}]
-    rect m1 $bar_end [expr {$bar - 0.08}] $via_x [expr {$bar + 0.08}]
-    centred via1 $via_x $bar 0.15 0.15
-    return [list $via_x $bar]
+    if {[llength $gates] == 1} {
+        set bar_end [expr {$x + $gate_side * ($fingers - 1) * $p / 2.0}]
+        set via_x [expr {$x + $gate_side * ($fingers * $p / 2.0 + 2 * $p + 0.5)}]
+        rect m1 $bar_end [expr {$bar - 0.08}] $via_x [expr {$bar + 0.08}]
+        centred via1 $via_x $bar 0.15 0.15
+        return [dict create $gates [list $via_x $bar]]
+    }
+
+    # Segment gates: a Metal1 bar over the gate contacts at each end of the
+    # segment, and from the top bar a Metal3 lane over the row towards the
+    # straps. The via sits on the segment's last inner column on that side
+    # whose strip runs down, clear of the strips that cross the bar. The
+    # segment nearest the straps takes the lane nearest the bar, so no lane
+    # crosses another segment's drop. The via's Metal2 is lengthened to the
+    # minimum area of the layer.
+    set points [dict create]
+    set first 0
+    foreach count $segments($name) net $gates index [lsearch -all $gates *] {
+        set last [expr {$first + $count - 1}]
+        foreach side {-1 1} {
+            set bar_y [expr {$y + $side * ($width / 2.0 + 0.22)}]
+            rect m1 [expr {$x + ($first - ($fingers - 1) / 2.0) * $p}] [expr {$bar_y - 0.08}] \
+                [expr {$x + ($last - ($fingers - 1) / 2.0) * $p}] [expr {$bar_y + 0.08}]
+        }
+        set column [expr {$gate_side > 0 ? $last : $first + 1}]
+        if {($column % 2 == 0) != ($drain_dir < 0)} { incr column [expr {-$gate_side}] }
+        set via_x [expr {$x + ($column - $fingers / 2.0) * $p}]
+        centred via1 $via_x $bar 0.15 0.15
+        centred via2 $via_x $bar 0.15 0.15
+        centred m2 $via_x [expr {$bar - 0.15}] 0.15 0.3
+        set rank [expr {$gate_side > 0 ? [llength $gates] - 1 - $index : $index}]
+        set lane [expr {$bar - $rank * 1.0}]
+        wire m3 0.4 $via_x $bar $via_x $lane
+        dict set points $net [list $via_x $lane m3]
+        set first [expr {$last + 1}]
+    }
+    return $points
 }
 
 # ------------------------------------------------------------------------------
@@ -291,19 +350,28 @@ proc stack {style x0 y0 items} {
             set drain_dir [expr {$below eq $drain ? -1 : 1}]
 
             # a gate on a bus of its own band is tied to that bus
-            if {[info exists strap_side($gate)]} {
-                set side $strap_side($gate)
+            set net [lindex $gate 0]
+            if {[info exists strap_side($net)]} {
+                set side $strap_side($net)
             } elseif {$gate eq $below || $gate eq $above} {
                 set side [expr {$position == 0 ? -1 : 1}]
             } else {
-                error "$name: gate net $gate has no strap in the $style stack"
+                error "$name: gate net $net has no strap in the $style stack"
             }
-            lassign [row $name $x $row_y $reach $drain_dir $side] via_x via_y
-            if {[info exists strap_side($gate)]} {
-                dict lappend points $gate [list $via_x $via_y]
-            } else {
-                set tie [expr {$gate eq $above ? $row_y + $reach : $row_y - $reach}]
-                rect m2 [expr {$via_x - 0.2}] $via_y [expr {$via_x + 0.2}] $tie
+            if {[llength $gate] > 1} {
+                set inner [lmap {strap width} [expr {$side < 0 ? $left_straps : $right_straps}] { set strap }]
+                if {[lrange $inner 0 [llength $gate]-1] ne [expr {$side < 0 ? $gate : [lreverse $gate]}]} {
+                    error "$name: the gate straps of its segments are not innermost in segment order"
+                }
+            }
+            dict for {net point} [row $name $x $row_y $reach $drain_dir $side] {
+                if {[info exists strap_side($net)]} {
+                    dict lappend points $net $point
+                } else {
+                    lassign $point via_x via_y
+                    set tie [expr {$net eq $above ? $row_y + $reach : $row_y - $reach}]
+                    rect m2 [expr {$via_x - 0.2}] $via_y [expr {$via_x + 0.2}] $tie
+                }
             }
 
             set ring_net [expr {[lindex $fets($name) 0] eq "sg13_lv_pmos" ? "VDD" : "VSS"}]
@@ -377,8 +445,10 @@ proc stack {style x0 y0 items} {
         set low 1e9
         set high -1e9
         foreach point $list {
-            lassign $point px py
-            if {$px != $x} {
+            lassign $point px py layer
+            if {$layer eq "m3"} {
+                rect m3 $px [expr {$py - 0.2}] [expr {$x + $strap_side($net) * $hw}] [expr {$py + 0.2}]
+            } elseif {$px != $x} {
                 rect m2 $px [expr {$py - 0.2}] [expr {$x + $strap_side($net) * $hw}] [expr {$py + 0.2}]
                 rect via2 [expr {$x - $hw + 0.1}] [expr {$py - 0.2}] [expr {$x + $hw - 0.1}] [expr {$py + 0.2}]
             }
@@ -482,6 +552,22 @@ foreach {name kind fingers width length dummies contacts} $mos {
 }
 set pins [dict create]
 foreach {name drain gate source} $connections { dict set pins $name [list $drain $gate $source] }
+foreach {name members} $segmented {
+    set first [lindex $members 0]
+    lassign [dict get $pins $first] drain - source
+    set segments($name) {}
+    set gates {}
+    foreach member $members {
+        lassign [dict get $pins $member] member_drain gate member_source
+        if {[lreplace $fets($member) 1 1] ne [lreplace $fets($first) 1 1] || "$member_drain $member_source" ne "$drain $source"} {
+            error "segment $member of $name differs from $first in more than fingers and gate"
+        }
+        lappend segments($name) [lindex $fets($member) 1]
+        lappend gates $gate
+    }
+    set fets($name) [lreplace $fets($first) 1 1 [tcl::mathop::+ {*}$segments($name)]]
+    dict set pins $name [list $drain $gates $source]
+}
 foreach {name kind width length} $resistors { set resistor($name) [list $kind $width $length] }
 foreach {name unit columns rows} $caps { set capacitor($name) [list $unit $columns $rows] }
 set styles [dict create {*}[concat {*}[lmap {name bus heights overlays left right} $styles {
@@ -504,9 +590,9 @@ proc resistor {name x y} {
 # Floorplan
 # ------------------------------------------------------------------------------
 # Left to right: Cin over Cp, Rbp and Rfb beside the driver's gate straps,
-# the driver under Cdec, Cc, and the output stack under Ccas. The driver
-# output leaves its stack on its own bus at both ends, to Rfb and to Cc,
-# and the core's ground runs on Metal4 below Cc.
+# the driver under Cdec, Cc, and the output stack under the Ccas shares. The
+# driver output leaves its stack on its own bus at both ends, to Rfb and to
+# Cc, and the core's ground runs on Metal4 below Cc.
 random seed 1
 drc off
 cellname rename (UNNAMED) kerpa_core
@@ -592,7 +678,7 @@ wire m3 $vss_width $vss_x [expr {$ground_y - 1.5}] $vss_x $cdec_bar
 vias $vss_x $cdec_bar 3 5 $vss_width
 
 # ------------------------------------------------------------------------------
-# Ground: driver VSS strap to the output stack's VSS bus, Ccas bottom plate
+# Ground: driver VSS strap to the output stack's VSS bus
 # ------------------------------------------------------------------------------
 lassign [bus $output VSS] y1 y2
 set ground_right [expr {[spine_edge $output 1] - 1.0}]
@@ -602,13 +688,47 @@ rect via3 [expr {[dict get $output center] - [dict get $output half] + 0.5}] $y1
     [expr {[dict get $output center] + [dict get $output half] - 0.5}] $y2
 centred via3 $vss_x $ground_y [expr {$vss_width / 2.0}] 1.5
 
-lassign [strap $output VCAS] vcas_x vcas_low vcas_high
-set ccas [cap_array Ccas [expr {$vcas_x - [cap_width Ccas] + 1.45}] [expr {[dict get $output top] + 5.0}] right]
-lassign [dict get $ccas bar] x1 x2 ccas_bar
+# ------------------------------------------------------------------------------
+# Cascode gates: Ccas shares over the output stack
+# ------------------------------------------------------------------------------
+# The shares stand in one row from the left edge of the stack, and a Metal5
+# bar joins their bottom plates, fed from the VSS bus. Each top plate is led
+# from its foot on a Metal4 track of its own to the strap of its gate. A share
+# further from its strap gets a lower track, so no foot drops across the
+# track of another share.
+set stack_top [dict get $output top]
+set share_count [expr {[llength $shares] / 2}]
+set ccas_y [expr {$stack_top + 1.5 * $share_count + 4.5}]
+set x [dict get $output left]
+foreach {name net} $shares {
+    set share($name) [cap_array $name $x $ccas_y right]
+    set x [expr {[dict get $share($name) right] + 2.0}]
+}
+lassign [dict get $share([lindex $shares 0]) bar] ccas_left - ccas_bar
+lassign [dict get $share([lindex $shares end-1]) bar] - ccas_right
+wire m5 0.5 $ccas_left $ccas_bar $ccas_right $ccas_bar
+
+lassign [bus $output VSS] vss_bottom
+set x1 [expr {[dict get $output center] - [dict get $output half] + 2.0}]
+set x2 [expr {[dict get $output center] + [dict get $output half] - 2.0}]
 foreach fraction {0.15 0.5 0.85} {
     set x [expr {$x1 + $fraction * ($x2 - $x1)}]
-    wire m3 3.0 $x $y1 $x $ccas_bar
+    wire m3 3.0 $x $vss_bottom $x $ccas_bar
     vias $x $ccas_bar 3 5 3.0
+}
+
+set order [lsort -real -decreasing -index 2 [lmap {name net} $shares {
+    list $name $net [expr {abs([lindex [dict get $share($name) foot] 0] - [lindex [strap $output $net] 0])}]
+}]]
+foreach item $order index [lsearch -all $order *] {
+    lassign $item name net
+    lassign [dict get $share($name) foot] foot_x foot_y
+    lassign [strap $output $net] strap_x strap_low
+    set track($net) [expr {$stack_top + 1.0 + 1.5 * $index}]
+    vias $foot_x $foot_y 4 5 1.0
+    wire m4 1.0 $foot_x $foot_y $foot_x $track($net) $strap_x $track($net)
+    rect m3 [expr {$strap_x - 0.5}] $strap_low [expr {$strap_x + 0.5}] $track($net)
+    vias $strap_x $track($net) 3 4 1.0
 }
 
 # ------------------------------------------------------------------------------
@@ -629,13 +749,6 @@ set vbf_y [expr {$rg_y - [head Rg] - 3.0}]
 wire m2 0.5 $rg_x [expr {$rg_y - [head Rg]}] $rg_x $vbf_y
 
 # ------------------------------------------------------------------------------
-# Cascode gate: Ccas top plate
-# ------------------------------------------------------------------------------
-lassign [dict get $ccas foot] foot_x foot_y
-wire m3 1.0 $vcas_x $vcas_low $vcas_x $foot_y
-vias $vcas_x $foot_y 3 5
-
-# ------------------------------------------------------------------------------
 # Ports and inner nets
 # ------------------------------------------------------------------------------
 # Inner nets carry the names of the flat schematic (xpa_x for xpa/X), which the
@@ -645,7 +758,10 @@ text RFIN  m5 {*}[dict get $cin foot] 1
 text RFOUT m3 $output_center [middle {*}[bus $output RFOUT]] 1
 text VG    m3 $vg_x [expr {$cc_bar - 1.0}] 1
 text VBF   m2 $rg_x $vbf_y 1
-text VCAS  m3 $vcas_x [expr {$foot_y - 2.0}] 1
+foreach net {VCAS0 VCAS1 VCAS2 VCAS3} {
+    lassign [strap $output $net] strap_x strap_low
+    text $net m3 $strap_x [middle $strap_low $track($net)] 1
+}
 text IBD   m2 [dict get $driver center] $ibd_y 1
 text EN    m3 [lindex [strap $driver EN] 0] [middle {*}[lrange [strap $driver EN] 1 2]] 1
 text VDD   m3 $vdd_x [middle $vdd_low $vdd_high] 1

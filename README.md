@@ -70,8 +70,9 @@ at typ (+9 dBm, 30 % PAE) are not reached. Parts of the specification not built 
 The drawn core (`kerpa_core`, the driver and the output stage) is placed by one Magic Tcl script,
 `layout/kerpa_core.tcl`, from the kit's device generators. Every size is taken from the tables at
 the top of the script: fingers, finger width, length and contact coverage of each transistor,
-resistor sizes, and the unit side and array of each MIM capacitor. A resize is a change of those
-tables followed by `make layout`.
+the segments of a segmented row, resistor sizes, and the unit side and array of each MIM
+capacitor. A resize, including a change of the cascode's segment fingers or of a Ccas unit side,
+is a change of those tables followed by `make layout pex`.
 
 Each transistor is one row of unit fingers with a dummy finger at each end and its own tap ring.
 The rows lie in bands between horizontal Metal2 buses that collect their drains and sources, and
@@ -86,17 +87,37 @@ The output stack is one row of M2 over one row of M1, which share the X bus, so 
 crosses X vertically and needs no strap. RFOUT and the VSS source bus are 4.5 µm of Metal2 with
 Metal3 along their length (VSS also Metal4). At the DC current density of the kit's technology LEF
 (2 mA/µm on Metal2 to Metal5) they carry 18 mA. The ports sit at the middle of the buses, so each
-half carries at most 12.5 mA of the 25 mA peak. Ccas stands over the stack and Cc between the
-driver and the stack.
+half carries at most 12.5 mA of the 25 mA peak. Cc stands between the driver and the stack.
+
+M2 is drawn as its four segments, contiguous groups of the same 4 µm by 0.45 µm finger in the one
+row, with the dummies at the two ends of the row only. The segments are placed left to right as
+listed below. Each segment has Metal1 gate bars of its own at both ends of its fingers, and its top
+bar is led on a Metal3 lane over the row to its own Metal3 strap on the right of the stack. The
+straps stand in the order VCAS3, VCAS2, VCAS1, VCAS0 from the stack outwards, so no lane crosses
+another net.
+
+| Segment | Fingers | Width (µm) | Gate  | Ccas share          |
+|---------|---------|------------|-------|---------------------|
+| M2S0    | 23      | 92         | VCAS0 | 1 unit of 31.08 µm  |
+| M2S1    | 11      | 44         | VCAS1 | 1 unit of 21.5 µm   |
+| M2S2    | 20      | 80         | VCAS2 | 1 unit of 29 µm     |
+| M2S3    | 106     | 424        | VCAS3 | 6 units of 27.33 µm |
+
+The Ccas shares stand in one row over the stack, from its left edge in the order Ccas3 (three
+columns by two rows), Ccas2, Ccas1 and Ccas0, and the row reaches past the straps on the right.
+A Metal5 bar joins their bottom plates and is fed from the VSS bus at three points. Each top plate
+is led from the foot of its array on a Metal4 track of its own, between the stack and the shares,
+to the strap of its segment's gate.
 
 The large devices (M1, M2, MP, MN) and MD are contacted over a third of each finger's width. Metal1
 columns 0.21 µm apart couple about 0.19 fF/µm, and with full contacts the extraction gave 146 fF on
 `out` and 208 fF on X. The silicided diffusion carries the current along the rest of the finger.
 Extraction has no resistance, so the added source and drain resistance is not simulated.
 
-The capacitor arrays are those of the schematics: Cc 9 units of 23.33 µm, Ccas 9 of 27.33 µm, Cdec
-4 of 29 µm, Cin one of 18 µm and Cp one of 40 µm. Magic's generator stops at 30 µm a side, while
-the kit's rules allow up to 5625 µm² a MIM, so the script raises the generator's limit for Cp.
+The capacitor arrays are those of the schematics: Cc 9 units of 23.33 µm, the Ccas shares above,
+Cdec 4 of 29 µm, Cin one of 18 µm and Cp one of 40 µm. Magic's generator stops at 30 µm a side,
+while the kit's rules allow up to 5625 µm² a MIM, so the script raises the generator's limit,
+which Cp and Ccas0 need.
 
     make layout        # build/layout/kerpa_core.gds and .mag
     make pex           # build/pex/kerpa_core.spice, the netlist that the sign-off simulates
@@ -117,27 +138,34 @@ The extracted capacitance of the signal nets, each summed over all its coupling,
 (`make pex`). The first drawing of the core, for the earlier circuit, had 176 fF on `out`, 70 fF on
 `in`, 99 fF on VG and 67 fF from X to RFOUT.
 
-| Net                  | Total (fF) | Largest parts (fF)                        |
-|----------------------|------------|-------------------------------------------|
-| out (driver output)  | 99.7       | VDD 34.1, VSS 33.7, VG 22.3 (across Cc)   |
-| in (driver input)    | 40.8       | VSS 29.6, pg 5.7 (across Cp)              |
-| pg (MP gate)         | 64.9       | VDD 33.2, VSS 19.5                        |
-| VG                   | 135.1      | VSS 103.5, out 22.3                       |
-| X                    | 119.6      | VSS 70.2, RFOUT 26.9, VCAS 13.6           |
-| RFOUT                | 74.4       | VSS 32.8, X 26.9                          |
-| VCAS                 | 137.9      | VSS 109.5 (across Ccas)                   |
+| Net                  | Total (fF) | Largest parts (fF)                             |
+|----------------------|------------|------------------------------------------------|
+| out (driver output)  | 99.9       | VDD 34.1, VSS 32.4, VG 22.3 (across Cc)        |
+| in (driver input)    | 40.8       | VSS 29.6, pg 5.7 (across Cp)                   |
+| pg (MP gate)         | 64.9       | VDD 33.2, VSS 19.5                             |
+| VG                   | 135.0      | VSS 103.3, out 22.3                            |
+| X                    | 126.0      | VSS 70.2, RFOUT 26.6, VCAS3 9.2                |
+| RFOUT                | 79.8       | VSS 31.7, X 26.6, VCAS3 9.3, VCAS0 7.1         |
+| VCAS0                | 43.9       | VSS 22.2 (across Ccas0), VCAS1 10.2            |
+| VCAS1                | 37.4       | VSS 11.1 (across Ccas1), VCAS0 10.2, VCAS2 9.0 |
+| VCAS2                | 38.8       | VSS 18.5 (across Ccas2), VCAS1 9.0             |
+| VCAS3                | 107.3      | VSS 81.4 (across Ccas3), RFOUT 9.3, X 9.2      |
 
-The drawn core passed these checks in `signoff run signoff/kerpa_core.toml`, and again with
-`--only drc,lvs,pex,faults` after the VCAS regulator was merged.
+Most of the coupling between neighbouring VCAS nets lies between their lanes over the M2 row,
+which run side by side 0.6 µm apart.
 
-| Check or figure                        | Result        |
-|----------------------------------------|---------------|
-| DRC, the kit's KLayout deck            | 0 errors      |
-| LVS, Magic and netgen                  | match         |
-| Planted fault (unconnected column)     | caught by LVS |
-| Size (µm)                              | 377 by 115    |
-| Area (µm²)                             | 43469         |
-| Extracted wiring capacitance (fF)      | 656           |
+The drawn core with the segmented cascode passed these checks in `signoff run
+signoff/kerpa_core.toml --only drc,lvs`, `--only pex` and `--only faults`. Its pa bench (core_pout)
+has not been run on this drawing.
+
+| Check or figure                        | Result          |
+|----------------------------------------|-----------------|
+| DRC, the kit's KLayout deck            | 0 errors        |
+| LVS, Magic and netgen                  | match           |
+| Planted fault (unconnected column)     | caught by LVS   |
+| Size (µm)                              | 423.5 by 107.75 |
+| Area (µm²)                             | 45630           |
+| Extracted wiring capacitance (fF)      | 718             |
 
 Both configurations simulate the extracted core. `signoff/kerpa_core.toml` holds the drawn checks
 and core_pout on its own pa deck (`bench/pa_core.sp`); `signoff/kerpa.toml` simulates
@@ -145,7 +173,8 @@ and core_pout on its own pa deck (`bench/pa_core.sp`); `signoff/kerpa.toml` simu
 kerpa_pdn and the kit's logic cells. Its figures are in the Results table above. Merged as above,
 the benches of `signoff/kerpa.toml` take the CPU below on the extracted core at
 typ (`/usr/bin/time -v signoff sim signoff/kerpa.toml BENCH --corner typ`, 2026-12-23, user time
-of the whole command; one thread per ngspice run).
+of the whole command; one thread per ngspice run). They were taken on the drawing of the core
+before the cascode was segmented.
 
 | Bench    | ngspice runs                          | CPU (s) | CPU a run (s) | Budget a run |
 |----------|---------------------------------------|---------|---------------|--------------|
