@@ -18,10 +18,10 @@
 #        device  kit cell        fingers  width  length  dummies  contacts
 set mos {
          M1      sg13_lv_nmos    220      2.0    0.13    1        34
-         M2S0    sg13_hv_nmos    23       4.0    0.45    1        34
-         M2S1    sg13_hv_nmos    11       4.0    0.45    1        34
+         M2S0    sg13_hv_nmos    26       4.0    0.45    1        34
+         M2S1    sg13_hv_nmos    10       4.0    0.45    1        34
          M2S2    sg13_hv_nmos    20       4.0    0.45    1        34
-         M2S3    sg13_hv_nmos    106      4.0    0.45    1        34
+         M2S3    sg13_hv_nmos    104      4.0    0.45    1        34
          MP      sg13_lv_pmos    140      2.0    0.13    1        34
          MD      sg13_lv_pmos    1        2.0    0.13    1        34
          MN      sg13_lv_nmos    46       2.0    0.13    1        34
@@ -68,10 +68,10 @@ set caps {
          CP         40.0       1        1
          CC         23.33      3        3
          CDEC       29.0       2        2
-         Ccas0      31.08      1        1
-         Ccas1      21.5       1        1
+         Ccas0      33.05      1        1
+         Ccas1      20.5       1        1
          Ccas2      29.0       1        1
-         Ccas3      27.33      3        2
+         Ccas3      26.99      3        2
 }
 
 # Ccas shares over the output stack, left to right, with their gate nets

@@ -20,34 +20,34 @@ T {Output stack} 400 -820 0 0 0.45 0.45 {}
 L 4 400 -785 1340 -785 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 440 -700 0 0 {name=M2S0
 l=0.45u
-w=92u
-ng=23
+w=104u
+ng=26
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-as=18.68p ad=17.48p ps=109.3u pd=100.7u
+as=20.96p ad=19.76p ps=122.5u pd=113.9u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 460 -730 0 1 {name=l_M2S0_t lab=RFOUT}
 C {lab_pin.sym} 460 -670 0 1 {name=l_M2S0_b lab=X}
 C {lab_pin.sym} 420 -700 0 0 {name=l_M2S0_g lab=VCAS0}
 C {lab_pin.sym} 460 -700 2 0 {name=l_M2S0_k lab=VSS}
-T {23 x 4u: on at every code, step of code 0} 400 -640 0 0 0.2 0.2 {}
+T {26 x 4u: on at every code, step of code 0} 400 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 -700 0 0 {name=M2S1
 l=0.45u
-w=44u
-ng=11
+w=40u
+ng=10
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-as=9.56p ad=8.36p ps=56.78u pd=48.18u
+as=8.8p ad=7.6p ps=52.4u pd=43.8u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 720 -730 0 1 {name=l_M2S1_t lab=RFOUT}
 C {lab_pin.sym} 720 -670 0 1 {name=l_M2S1_b lab=X}
 C {lab_pin.sym} 680 -700 0 0 {name=l_M2S1_g lab=VCAS1}
 C {lab_pin.sym} 720 -700 2 0 {name=l_M2S1_k lab=VSS}
-T {11 x 4u: joins at code 1} 660 -640 0 0 0.2 0.2 {}
+T {10 x 4u: joins at code 1} 660 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 -700 0 0 {name=M2S2
 l=0.45u
 w=80u
@@ -65,19 +65,19 @@ C {lab_pin.sym} 980 -700 2 0 {name=l_M2S2_k lab=VSS}
 T {20 x 4u: joins at code 2} 920 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1220 -700 0 0 {name=M2S3
 l=0.45u
-w=424u
-ng=106
+w=416u
+ng=104
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
-as=81.76p ad=80.56p ps=472.9u pd=464.3u
+as=80.24p ad=79.04p ps=464.1u pd=455.5u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 }
 C {lab_pin.sym} 1240 -730 0 1 {name=l_M2S3_t lab=RFOUT}
 C {lab_pin.sym} 1240 -670 0 1 {name=l_M2S3_b lab=X}
 C {lab_pin.sym} 1200 -700 0 0 {name=l_M2S3_g lab=VCAS3}
 C {lab_pin.sym} 1240 -700 2 0 {name=l_M2S3_k lab=VSS}
-T {106 x 4u: joins at code 3, 160 in all} 1180 -640 0 0 0.2 0.2 {}
+T {104 x 4u: joins at code 3, 160 in all} 1180 -640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 440 -540 0 0 {name=M1
 l=0.13u
 w=440u
@@ -109,22 +109,22 @@ C {lab_pin.sym} 1540 -670 0 1 {name=l_Rg_b lab=VG}
 T {2.1 kohm: 15x gate reactance} 1610 -710 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1540 -540 0 0 {name=Ccas0
 model=cap_cmim
-w=31.08e-6
-l=31.08e-6
+w=33.05e-6
+l=33.05e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1540 -570 0 1 {name=l_Ccas0_t lab=VCAS0}
 C {lab_pin.sym} 1540 -510 0 1 {name=l_Ccas0_b lab=VSS}
-T {966 um2: 23/160 of the 10 pF} 1500 -480 0 0 0.2 0.2 {}
+T {1092 um2: 26/160 of the 10 pF} 1500 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1780 -540 0 0 {name=Ccas1
 model=cap_cmim
-w=21.5e-6
-l=21.5e-6
+w=20.5e-6
+l=20.5e-6
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 1780 -570 0 1 {name=l_Ccas1_t lab=VCAS1}
 C {lab_pin.sym} 1780 -510 0 1 {name=l_Ccas1_b lab=VSS}
-T {462 um2: 11/160} 1740 -480 0 0 0.2 0.2 {}
+T {420 um2: 10/160} 1740 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2020 -540 0 0 {name=Ccas2
 model=cap_cmim
 w=29e-6
@@ -136,11 +136,11 @@ C {lab_pin.sym} 2020 -510 0 1 {name=l_Ccas2_b lab=VSS}
 T {841 um2: 20/160} 1980 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2260 -540 0 0 {name=Ccas3
 model=cap_cmim
-w=27.33e-6
-l=27.33e-6
+w=26.99e-6
+l=26.99e-6
 m=6
 spiceprefix=X}
 C {lab_pin.sym} 2260 -570 0 1 {name=l_Ccas3_t lab=VCAS3}
 C {lab_pin.sym} 2260 -510 0 1 {name=l_Ccas3_b lab=VSS}
-T {4482 um2: 106/160} 2220 -480 0 0 0.2 0.2 {}
+T {4371 um2: 104/160} 2220 -480 0 0 0.2 0.2 {}
 T {Each segment's share of the 10 pF RF ground in proportion to its width, so every segment gate has the same release time constant} 1500 -440 0 0 0.25 0.25 {}
