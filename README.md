@@ -13,16 +13,41 @@ SystemVerilog sequencer on the 32 MHz clock releases the output and raises READY
 settled.
 
 ```
-          VDD 1.08-1.32 V                        VPA 1.62-1.98 V --------------+
-            |                                      |                           |
-RFIN --Cin-[driver: inverter, Rfb, pMOS mirror]-Cc-+-VG-[M1 lv]-X-[M2 hv]-RFOUT-LD (off-core)
- 50 ohm        ^ IBD        ^ bias_on              |          ^ VCAS   |
-               |                                   Rg         | Ccas   +-CM-LM-CB-50 ohm (off-core)
-IREF --[replica bias]--VB--Rf--VBF-----------------+   [VCAS regulator on VPA]
+          VDD 1.08-1.32 V                        VPA 1.62-1.98 V --------------------+
+            |                                      |                                 |
+RFIN --Cin-[driver: inverter, Rfb, pMOS mirror]-Cc-+-VG-[M1 lv]-X-[M2 hv, 4 segments]-RFOUT-LD (off-core)
+ 50 ohm        ^ IBD        ^ bias_on              |          ^ VCAS0..3 |
+               |                                   Rg         | Ccas     +-CM-LM-CB-50 ohm (off-core)
+IREF --[replica bias]--VB--Rf--VBF-----------------+   [VCAS regulator on VPA]-VCASR
             ^ bias_on        |Cf  ^ fast_charge               ^ bias_on
-[power-down network: VG and VCAS clamps, Rf bypass, VCAS release switch] <- bias_on, fast, release
-EN, CLK --[sequencer]--- bias_on, fast_charge, clamp_release ------------------------ READY
+[power-down network: VG clamp, Rf bypass, a release switch and clamp per segment] <- bias_on, fast, seg[3:0]
+EN, CLK, PWR[1:0] --[sequencer]--- bias_on, fast_charge, seg[3:0] ------------------------ READY
 ```
+
+The two-bit code on PWR[1:0] selects how much of the cascode conducts. M2 is split into four
+segments of one unit finger that share M1, X and RFOUT, and each segment's gate is either joined to
+the regulator's output VCASR through its own release switch or clamped to VSS. Code 3 is full
+power, and every row of the specification holds there. The macro has the pins below; every logic
+level is the core rail.
+
+| Pin      | Direction | Description                                                                 |
+|----------|-----------|-----------------------------------------------------------------------------|
+| RFIN     | input     | 2.40 to 2.48 GHz drive from a 50 Ω source, 0 dBm nominal, AC-coupled inside  |
+| RFOUT    | output    | cascode drain, fed from VPA through the off-core drain-feed inductor        |
+| EN       | input     | enable, active high, asynchronous; low is power-down                        |
+| CLK      | input     | 32 MHz clock; it may run in power-down                                      |
+| PWR[1:0] | input     | output-power code, 3 is full power; asynchronous, may change at any time    |
+| IREF     | input     | 10 µA into the pin, present within 0.1 µs of EN rising, 0 while EN is low    |
+| READY    | output    | high once the bias has settled and the output is released                   |
+| VDD      | supply    | core rail, 1.08 to 1.32 V: driver, bias, power-down network, logic          |
+| VPA      | supply    | output-stage rail, 1.62 to 1.98 V; may be up while VDD is 0 V               |
+| VSS      | ground    | common ground and substrate                                                 |
+
+EN, CLK and both PWR bits enter through kit buffers (sg13g2_buf_1), and each sequencer output
+drives its switch bank through an sg13g2_buf_2. In RELEASE and ON segment k is released when the
+synchronised code is at least k, and segment 0 at every code. A code change in ON reaches the
+segments by the fourth rising clock edge after it (125 ns at most), because each PWR bit passes two
+synchroniser flops and the segments load a code only when two successive synchronised codes agree.
 
 ## Results
 
@@ -210,7 +235,7 @@ The model has the ports below.
 | rfin  | input     | drive, loaded by rin in parallel with cin                                    |
 | rfout | output    | stage current to vss, with the stack's gout and cout at f0                   |
 | en    | input     | the sequencer's bias_on, a logic level on the VDD rail                       |
-| rel   | input     | the sequencer's clamp_release, a logic level on the VDD rail                 |
+| rel   | input     | the sequencer's seg0, a logic level on the VDD rail (code 3 only)            |
 | vbf   | output    | the modelled bias node VBF, a voltage from vss that carries no load current  |
 | vdd   | supply    | driver, bias and power-down network                                          |
 | vpa   | supply    | the cascode-gate regulator, while the stage current reaches VPA through LD   |
@@ -297,7 +322,11 @@ one transistor run of the same stimulus at typ to 2.6 µs, and compares them. Th
 The sequencer's own bench (`bench/kerpa_seq_tb.sv`, `make logic`) checks its states, their lengths
 and every EN edge on the RTL and on the Yosys netlist in Icarus. Its reset test checks every output
 at both clock edges of each of the 16 cycles from power-up to the first EN, and at each output
-change, and fails on any unknown value. The seqmodel bench (`tcl/seq_model_bench.tcl`) runs the RTL
+change, and fails on any unknown value. It checks the segment enables against the code in every
+state, every code change in ON with its latency and READY held high, and the two PWR bits changed
+2 ns either side of a clock edge in both orders, where no intermediate code may reach the segments
+(1379 checks, 0 failures on both netlists). A copy of the RTL without the agreement rule gave 24
+failures, all in those skewed changes. The seqmodel bench (`tcl/seq_model_bench.tcl`) runs the RTL
 through d_cosim around the model, whose settling terms it fits to its own 2 µs transistor
 wake-up at the corner. It checks READY against the model's settled VBF and output over two
 wake-ups and prints its failed checks (row sequencer_on_model, 0 at every corner, 35 s of CPU at
@@ -319,24 +348,25 @@ have no timing relation to CLK, so each is held to 5 ns by set_max_delay, and EN
 check. The flow's `make lvs` is not run, because the platform names no LVS deck, so it writes
 "LVS not supported on this platform" and exits 0 without a comparison.
 
-`make flow` of 2026-12-23 gave the figures below on this commit, and `signoff sim signoff/kerpa.toml
-flow` the same worst figures. The setup slack is set by the 5 ns bound on EN and the outputs.
+`signoff sim signoff/kerpa.toml flow --out build/flowsim` of 2026-12-23 gave the figures below on
+this commit. The setup slack is set by the 5 ns bound from EN to the segment flops' reset; the PWR
+pins, bounded like EN, have 4.71 ns at slow.
 
 | Figure                         | Limit | slow  | fast  |
 |--------------------------------|-------|-------|-------|
-| Worst setup slack (ns)         | ≥ 0   | 4.060 | 4.634 |
-| Worst hold slack (ns)          | ≥ 0   | 0.225 | 0.066 |
+| Worst setup slack (ns)         | ≥ 0   | 3.747 | 4.517 |
+| Worst hold slack (ns)          | ≥ 0   | 0.229 | 0.067 |
 
 The routed block is summarised below from the same run.
 
 | Figure                         | Result        |
 |--------------------------------|---------------|
 | Detailed routing violations    | 0 (limit 0)   |
-| Standard cells, fill aside     | 90            |
-| Flops and latch                | 13            |
-| Cell area (µm²)                | 1308          |
-| Die (µm)                       | 103 by 103    |
-| signoff sim wall, user CPU (s) | 71, 70        |
+| Standard cells, fill aside     | 139           |
+| Flops and latch                | 24            |
+| Cell area (µm²)                | 2268          |
+| Die (µm)                       | 124 by 124    |
+| signoff sim wall, user CPU (s) | 75, 73        |
 
 ## Use
 
