@@ -427,3 +427,88 @@ named are ``signoff sim signoff/kerpa.toml model --corner CORNER`` of 2026-12-23
     The first ``make flow`` stopped before ORFS started, because Tcl's exec takes ``2>@1`` only as
     its last word and the script had put the input redirection after it. The script exited 1 and
     printed no figure. The input redirection now comes first.
+
+8. Power-down network with segments
+===================================
+
+The power-down network switches each of the four cascode segments between VCASR and VSS and holds
+the regulator's nodes at VSS while it is off. An off signal on VPA, OFFH, is high while EN is low
+and while VDD is absent. A 1 um hv nMOS gated by EN pulls the node OFFR down against a 0.5/20 um hv
+pMOS whose gate is on VSS, and two inverters on VPA give ONH and OFFH. EN comes from a kit buffer on
+VDD, so it reads 0 V when VDD is off, and OFFR then has its pull-up alone. The pull-up draws 0.4 to
+0.6 uA, and only while EN is high. OFFH drives 1 um hv nMOS pull-downs on VCASR and VCASREF and a
+1 um force device on each segment latch, which pulls RELH low.
+
+Each segment has the former level shifter, its own gate logic, a release switch (hv pMOS with its
+own n-well on VCASR, beside an hv nMOS) and an hv nMOS clamp, all on VPA. The clamp gate is
+RELHB and SWP, so the clamp waits for the switch pMOS's gate to be high. The switch gate SWN is
+RELH and CLOPEN, where CLOPEN is an inverter on the clamp gate that trips at 0.66 to 0.70 V, and SWP
+follows SWN through one more inverter. The switch fingers are shared in proportion to the M2
+fingers, rounded to the nearest whole finger, so 63 of the former 64 pMOS fingers remain and each
+segment gate has nearly the same release time constant. The clamps are sized in proportion to the
+Ccas shares. The segments are listed below.
+
+=======  ===========  ==========  ===========  ===========  ==========
+Segment  M2 fingers   Ccas (pF)   pMOS, 4 um   nMOS, 4 um   Clamp (um)
+=======  ===========  ==========  ===========  ===========  ==========
+0        23           1.45        9            2            1.3
+1        11           0.70        4            1            0.6
+2        20           1.27        8            2            1.1
+3        106          6.7         42           11           6.0
+=======  ===========  ==========  ===========  ===========  ==========
+
+8.1 Replica drains lifted in power-down
+    With EN low nothing held VCASR and VCASREF down. The off current of MPASS lifted VCASR to VPA,
+    and MREPHV passed it on to XR. In a copy of the pdn deck's netlist with the gates of the two
+    pull-downs tied to VSS, XR reached 1.418 V at fast_hot. The pull-downs on OFFH now hold both
+    nodes at VSS, and the greatest sg13_lv node of the pdn bench is HVCAS at 0.844 V (fast_hot).
+    The off current of MPASS now flows to VSS, so the VPA current in power-down rose from 0.256 to
+    0.357 uA at fast_hot.
+
+8.2 Release latch floating without VDD
+    With VDD at 0 V the shifter's two nMOS inputs are unpowered, so the latch kept whatever state
+    it started in. A copy of the vpafirst deck's netlist with the force devices and the pull-downs
+    tied off, started from the released state, read X at 1.417 V after 10 ms and XR at 1.426 V,
+    with 1.31 uA from VPA (fast_hot). With OFFH on the force devices the same deck reads 0.190 V on
+    TAIL as its greatest sg13_lv node and 0.015 uA from VPA.
+
+8.3 Slow switch turn-on behind the clamp sense
+    With a 0.5/2 um pMOS in the CLOPEN inverter, CLOPEN rose 1.5 ns after the clamp gate fell
+    through 0.4 V, and SWP fell 3.4 ns after the segment enable at typ, against 1.4 ns for the
+    former single switch (trial release deck under build/, kerpa_analog with the enables stepped
+    through kit buffers). The pMOS is now 1/1 um, and SWP falls 2.6 ns after the enable. The
+    wakeup bench's vcas_settle_ns is 13.7, 18.0, 24.7 and 13.5 ns at typ, slow_cold, slow_hot and
+    fast_hot, 2 to 3 ns above the figures of 5.2.
+
+8.4 Clamp logic tripping with the switch still on
+    With a NAND of 1 um series nMOS and 2 um pMOS, the clamp gate logic tripped with SWP at 0.78 to
+    0.93 V (DC sweep of the gate at the four corners), where the switch pMOS still conducts from
+    VCASR at 1.53 to 1.61 V. In the trial release deck the clamp gate reached 0.4 V with SWP 0.12 V
+    under VCASR at slow_cold, so the break rested on the edge rate of SWP. The series nMOS are now
+    0.5/2 um and the pMOS 4 um (trip 0.86 to 1.30 V), and SWP stands at VPA when the clamp gate
+    reaches 0.4 V at every corner.
+
+8.5 Figures of the built design
+    The release figures come from the trial release deck of 8.3 (segment 3 switched off in ON and
+    on again, segments 1 and 2 switched off), timed from the segment enable. The gap between
+    clamp and switch runs from the clamp gate falling through 0.4 V to SWN rising through 0.4 V.
+    The others come from ``signoff sim signoff/kerpa.toml BENCH --corner C --schematic``.
+
+    ===========================================  =======  =========  ========  ========
+    Figure                                       typ      s.c.       s.h.      f.h.
+    ===========================================  =======  =========  ========  ========
+    Segment 3 clamped to 0.1 V (ns)              18.7     23.3       33.4      15.3
+    Segments 1 and 2 clamped to 0.1 V (ns)       19.8     24.9       35.5      16.1
+    Segment 3 released to 1.5 V (ns)             10.1     12.0       15.7      11.4
+    Clamp gate off to switch gate on (ns)        1.32     1.66       2.22      1.13
+    Other gates' dip at segment 3 release (V)    0.873    1.003      0.989     0.758
+    idd_ua, pdn                                  1.157    0.955      1.022     3.838
+    idd_vpa_ua, pdn                              0.009    0.001      0.027     0.357
+    lv_node_max_v, pdn                           0.729    0.603      0.603     0.844
+    ivpa_ua, vpafirst                            0.0010   0.0006     0.0015    0.0147
+    lv_node_max_v, vpafirst                      0.369    0.639      0.290     0.190
+    vcas_settle_ns, wakeup                       13.7     18.0       24.7      13.5
+    ===========================================  =======  =========  ========  ========
+
+    The greatest sg13_lv node is HVCAS in pdn, whose cascode has its gate on VDD, and TAIL in
+    vpafirst. The greatest VPA current of vpafirst comes from the run started clamped.

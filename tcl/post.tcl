@@ -219,12 +219,49 @@ proc post_top {} {
 }
 
 # ------------------------------------------------------------------------------
-# pdn: EN low, CLK running, reference off
+# Power-down states: sg13_lv nodes that an sg13_hv device or a VPA net can lift
+# ------------------------------------------------------------------------------
+set lv_nodes {
+    xdut.xanalog.xcore.xpa.x
+    xdut.xanalog.xbias.xr
+    xdut.xanalog.xbias.xref
+    xdut.xanalog.xbias.fbcas
+    xdut.xanalog.xbias.hvcas
+    xdut.xanalog.xbias.bleed
+    xdut.xanalog.xbias.sink
+    xdut.xanalog.xbias.pushsink
+    xdut.xanalog.xbias.caslow
+    xdut.xanalog.xbias.tail
+    xdut.xanalog.xbias.dx
+    xdut.xanalog.xbias.dref
+}
+
+# greatest voltage of each listed node over the whole run, keyed "node run"
+proc lv_node_peaks {waves run} {
+    set t [column $waves time]
+    set peaks [dict create]
+    foreach node $::lv_nodes {
+        set name [lindex [split $node .] end]
+        dict set peaks "$name $run" [maximum $t [column $waves v($node)] [lindex $t 0] [lindex $t end]]
+    }
+    return $peaks
+}
+
+proc print_lv_peak {peaks} {
+    lassign [worst $peaks max] where peak
+    print_figure lv_node_max_v $peak
+    lassign $where node run
+    puts "greatest sg13_lv node: $node, $run run"
+}
+
+# ------------------------------------------------------------------------------
+# pdn: EN low and CLK held, then CLK running for the current
 # ------------------------------------------------------------------------------
 proc post_pdn {} {
     set waves [waves_of pdn]
     set t [column $waves time]
     set stop [lindex $t end]
+    if {$stop < 5e-3} { error "pdn: the run ends at $stop s, before the quiet part is over" }
     # five whole clock periods at the end, after the state is set
     set start [expr {$stop - 5 * 31.25e-9}]
     set idd [expr {-[mean $t [column $waves i(vdd)] $start $stop]}]
@@ -232,6 +269,30 @@ proc post_pdn {} {
     print_figure idd_ua      [expr {1e6 * ($idd + $ipa)}]
     print_figure idd_vdd_ua  [expr {1e6 * $idd}]
     print_figure idd_vpa_ua  [expr {1e6 * $ipa}]
+    print_lv_peak [lv_node_peaks $waves pdn]
+}
+
+# ------------------------------------------------------------------------------
+# vpafirst: VDD at 0 V, VPA up, from each latch state to 20 ms
+# ------------------------------------------------------------------------------
+proc post_vpafirst {} {
+    set currents [dict create]
+    set peaks [dict create]
+    foreach run {clamped released} {
+        set waves [waves_of vpafirst_$run]
+        set t [column $waves time]
+        set stop [lindex $t end]
+        if {$stop < 19.9e-3} { error "vpafirst: the $run run ends at $stop s" }
+
+        # VPA current over the last millisecond
+        set ipa [expr {-[mean $t [column $waves i(vpa)] [expr {$stop - 1e-3}] $stop]}]
+        dict set currents $run [expr {1e6 * $ipa}]
+        set peaks [dict merge $peaks [lv_node_peaks $waves $run]]
+    }
+    lassign [worst $currents max] run current
+    print_figure ivpa_ua $current
+    puts "greatest VPA current: $run run"
+    print_lv_peak $peaks
 }
 
 set bench [lindex $argv 0]
