@@ -444,17 +444,18 @@ own n-well on VCASR, beside an hv nMOS) and an hv nMOS clamp, all on VPA. The cl
 RELHB and SWP, so the clamp waits for the switch pMOS's gate to be high. The switch gate SWN is
 RELH and CLOPEN, where CLOPEN is an inverter on the clamp gate that trips at 0.66 to 0.70 V, and SWP
 follows SWN through one more inverter. The switch fingers are shared in proportion to the M2
-fingers, rounded to the nearest whole finger, so 63 of the former 64 pMOS fingers remain and each
-segment gate has nearly the same release time constant. The clamps are sized in proportion to the
-Ccas shares. The segments are listed below.
+fingers, rounded to the nearest whole finger, so every segment gate has nearly the same release
+time constant. The clamps are sized in proportion to the Ccas shares. The segments are listed
+below, with the widths of 9.1 (the first figures of this section were run with segments of 23, 11,
+20 and 106 fingers and 9, 4, 8 and 42 pMOS switch fingers).
 
 =======  ===========  ==========  ===========  ===========  ==========
 Segment  M2 fingers   Ccas (pF)   pMOS, 4 um   nMOS, 4 um   Clamp (um)
 =======  ===========  ==========  ===========  ===========  ==========
-0        23           1.45        9            2            1.3
-1        11           0.70        4            1            0.6
+0        26           1.63        10           3            1.5
+1        10           0.63        4            1            0.6
 2        20           1.27        8            2            1.1
-3        106          6.7         42           11           6.0
+3        104          6.6         42           10           6.0
 =======  ===========  ==========  ===========  ===========  ==========
 
 8.1 Replica drains lifted in power-down

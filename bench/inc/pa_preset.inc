@@ -19,7 +19,7 @@ repeat 2
   alterparam vout0 = $start_out
   alterparam vbias0 = $start_bias
   reset
-  tran 2p 30n 0 2p
+  tran 2p 30n 0 4p
   meas tran vout_mean avg v(xdut.xcore.xdriver.out) from=25.9n to=30n
   meas tran vb_mean avg v(xdut.vb) from=25.9n to=30n
   meas tran vbf_mean avg v(xdut.vbf) from=25.9n to=30n
