@@ -171,7 +171,7 @@ typ: all
 	signoff sim signoff/kerpa.toml top --corner typ
 
 # datasheet plots from the last typ runs of top and pa
-TOP_TYP := build/signoff/kerpa.sim.top/spec/top/typ/top.txt
+TOP_TYP := build/signoff/kerpa.sim.top/spec/top/typ/wake/top.txt
 PA_TYP  := build/signoff/kerpa.sim.pa/spec/pa/typ/pa.txt
 plots:
 	@test -f $(TOP_TYP) -a -f $(PA_TYP) || { echo "run make typ and signoff sim signoff/kerpa.toml pa --corner typ first"; exit 1; }

@@ -40,11 +40,15 @@ RFOUT   output     0.25 to 3.0 V swing at typ              cascode drain, fed fr
 EN      input      CMOS on VDD                             asynchronous, high wakes the macro, low
                                                            powers it down at once
 CLK     input      CMOS on VDD, 32 MHz                     may run in power-down, gated by EN
+PWR1:0  input      CMOS on VDD                             output-power code, 3 is full power;
+                                                           asynchronous, reaches the segments within
+                                                           125 ns in ON
 IREF    input      10 uA into the pin                      within 0.1 us of EN rising, 0 while EN is
                                                            low
 READY   output     CMOS on VDD (sg13g2_buf_2)              rises 1.654 us after EN, falls with EN
 VDD     supply     1.08 to 1.32 V                          driver, bias, power-down network, logic
-VPA     supply     1.62 to 1.98 V                          stage current through LD, VCAS regulator
+VPA     supply     1.62 to 1.98 V                          stage current through LD, VCAS regulator;
+                                                           may be up while VDD is 0 V
 VSS     ground     0 V                                     common ground and substrate
 ======  =========  ======================================  ==========================================
 
@@ -76,7 +80,7 @@ EN low resets the sequencer at once and stops the clock at its input. The releas
 synchronised to CLK by two flops. The states are listed below.
 
 =======  ===================  =======  ===========  =======  =====  =============================================
-State    Length               bias_on  fast_charge  release  READY  Action
+State    Length               bias_on  fast_charge  seg0     READY  Action
 =======  ===================  =======  ===========  =======  =====  =============================================
 OFF      while EN is low      0        0            0        0      VG and VCAS clamped, driver and bias off
 CHARGE   40 cycles (1.25 us)  1        1            0        0      bias on, Rf bypassed, output still clamped
@@ -262,7 +266,7 @@ network as the transistors.
     .include kerpa_pa_fit.mod
     ndut RFIN RFOUT bias_on release vbf VDD VPA 0 kerpa_pa_fit
 
-Its ports are listed below. The sequencer's bias_on and clamp_release drive en and rel.
+Its ports are listed below. The sequencer's bias_on and seg0 drive en and rel; the model covers code 3 only.
 
 =====  =========  ============================================================================
 Port   Direction  Use
@@ -270,7 +274,7 @@ Port   Direction  Use
 rfin   input      drive, loaded by rin in parallel with cin
 rfout  output     stage current to vss, with the stack's output admittance at f0
 en     input      bias_on, a logic level on the VDD rail
-rel    input      clamp_release, a logic level on the VDD rail
+rel    input      seg0, a logic level on the VDD rail
 vbf    output     the modelled bias node VBF, a voltage that carries no load current
 vdd    supply     driver, bias and power-down network current
 vpa    supply     regulator current; the stage current reaches VPA through LD
@@ -402,13 +406,15 @@ kerpa_driver   lv inverter (pMOS MP 280/0.13 um in 140 fingers, nMOS MN 92/0.13 
                277 ohm (rppd 4/4 um), Cin 0.49 pF, Cc 7.4 pF (cap_cmim, 9 units), MP's gate biased by
                the diode MD (2/0.13 um at 20 uA from IBD) through Rbp 30 kohm and AC-coupled to the
                input by Cp 2.4 pF, 5.1 pF of VDD decoupling
-kerpa_pa       M1 220 fingers of 2/0.13 um (sg13_lv), M2 160 fingers of 4/0.45 um (sg13_hv), Rg
-               2.1 kohm (rhigh), 10 pF RF bypass on VCAS (Ccas)
+kerpa_pa       M1 220 fingers of 2/0.13 um (sg13_lv), M2 160 fingers of 4/0.45 um (sg13_hv) in four
+               segments of 26, 10, 20 and 104 fingers on gates VCAS0 to VCAS3, Rg 2.1 kohm (rhigh),
+               10 pF RF bypass shared among the segment gates in proportion (Ccas0 to Ccas3)
 kerpa_bias     IREF mirrors, replica of eight M1 unit fingers at 15 uA each, Rf 0.9 kohm (rhigh) and
                Cf 5.8 pF, VCAS regulator on VPA (reference loop, error amplifier and hv pass device)
                with its loop closed outside the cell (port VCASFB joined to VCASR in kerpa_analog)
-kerpa_pdn      sg13_hv clamps on VG and VCAS, transmission gate across Rf, VCAS release switch with a
-               level shifter to VPA
+kerpa_pdn      sg13_hv clamp on VG, transmission gate across Rf, a release switch, clamp and level
+               shifter to VPA for each segment, pull-downs on VCASR and VCASREF driven by an off
+               signal on VPA that is defined without VDD
 kerpa_core     kerpa_driver and kerpa_pa (netlist/kerpa_core.spice), drawn by layout/kerpa_core.tcl
 kerpa          core, bias, power-down network, sequencer and kit input and output cells
 =============  ===================================================================================

@@ -195,19 +195,20 @@ proc post_wakeup {} {
 }
 
 # ------------------------------------------------------------------------------
-# top: settled reference, then EN step with RF from SETTLE on
+# top: EN step with RF from SETTLE on, against the settled pa-body run
 # ------------------------------------------------------------------------------
 proc post_top {} {
-    set waves [waves_of top]
+    set waves [read_waves [file join $::env(SIGNOFF_DIR) wake top.txt]]
     set t [column $waves time]
 
-    # settled level of the reference, read over the 20 periods before EN
-    lassign [wake_edges $waves] en_rise
+    # settled level and VBF over the settled run's read window, as pa reads it
+    set settled [read_waves [file join $::env(SIGNOFF_DIR) settled pa.txt]]
+    set settled_t [column $settled time]
     set periods 20
-    set start [expr {$en_rise - 1e-9 - $periods / $::f0}]
-    lassign [harmonic $t [column $waves v(loadr)] $::f0 $start $periods 1] settled_amplitude
+    set start 30e-9
+    lassign [harmonic $settled_t [column $settled v(load)] $::f0 $start $periods 1] settled_amplitude
     set settled_dbm [dbm [sine_power $settled_amplitude $::load_ohm]]
-    set settled_vbf [mean $t [column $waves v(xref.vbf)] $start [expr {$start + $periods / $::f0}]]
+    set settled_vbf [mean $settled_t [column $settled v(xdut.vbf)] $start [expr {$start + $periods / $::f0}]]
 
     lassign [wake_edges $waves] en_rise ready_rise half
     set release_rise [crossing $t [column $waves v(xdut.seg0)] $half rise $en_rise]
