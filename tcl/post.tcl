@@ -201,14 +201,11 @@ proc post_top {} {
     set waves [read_waves [file join $::env(SIGNOFF_DIR) wake top.txt]]
     set t [column $waves time]
 
-    # settled level and VBF over the settled run's read window, as pa reads it
+    # settled level over the settled run's read window, as pa reads it
     set settled [read_waves [file join $::env(SIGNOFF_DIR) settled pa.txt]]
-    set settled_t [column $settled time]
     set periods 20
-    set start 30e-9
-    lassign [harmonic $settled_t [column $settled v(load)] $::f0 $start $periods 1] settled_amplitude
+    lassign [harmonic [column $settled time] [column $settled v(load)] $::f0 30e-9 $periods 1] settled_amplitude
     set settled_dbm [dbm [sine_power $settled_amplitude $::load_ohm]]
-    set settled_vbf [mean $settled_t [column $settled v(xdut.vbf)] $start [expr {$start + $periods / $::f0}]]
 
     lassign [wake_edges $waves] en_rise ready_rise half
     set release_rise [crossing $t [column $waves v(xdut.seg0)] $half rise $en_rise]
@@ -228,9 +225,11 @@ proc post_top {} {
     set clamped [power_envelope $t $load $::f0 [expr {$release_rise - 60e-9}] [expr {$release_rise - 1e-9}] $::load_ohm]
     set leak_dbm [tcl::mathfunc::max {*}$clamped]
 
-    # VBF over the first period from 20 ns after READY
+    # VBF over the first period from 20 ns after READY, against the replica's
+    # VB, to which it settles through Rf
     set vbf [column $waves v(xdut.xanalog.vbf)]
     set vbf_after [mean $t $vbf $from [expr {$from + 1.0 / $::f0}]]
+    set settled_vbf [mean $t [column $waves v(xdut.xanalog.vb)] $from [expr {$from + 1.0 / $::f0}]]
 
     print_figure pout_dbm     $final_dbm
     print_figure settled_dbm  $settled_dbm

@@ -4,9 +4,9 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here model_bench.tcl]
 
-# The sequencer's co-simulation cannot be restarted, so the settled level
-# comes from a run of its own: the pa body at 0 dBm and code 3, read as the
-# pa bench reads it. The two runs go side by side.
+# The sequencer's co-simulation cannot be restarted, so the settled output
+# level comes from a run of its own: the pa body at 0 dBm and code 3, read as
+# the pa bench reads it. The two runs go side by side.
 proc top_deck {} {
     set text "[transistor_head {whole macro from EN rising, RF from SETTLE on}]\n.include seq_rtl.inc\n"
     append text [join {
@@ -31,7 +31,7 @@ proc top_deck {} {
         "set num_threads=1"
     } \n]\n
     append text [transient_output top.txt 5p 1.95u 250p \
-        "v(EN) v(READY) v(VDD) v(LOAD) v(xdut.seg0) v(xdut.xanalog.vbf)"]
+        "v(EN) v(READY) v(VDD) v(LOAD) v(xdut.seg0) v(xdut.xanalog.vbf) v(xdut.xanalog.vb)"]
     return $text
 }
 
