@@ -20,9 +20,14 @@ xseg3  seg3 top_drive VDD 0 sg13g2_buf_2
 
 .control
 set num_threads=1
-save v(LOAD) v(xdut.xcore.xpa.x) v(seg1) v(seg3) v(VDD) v(xdut.vcasr)
+save v(LOAD) v(xdut.xcore.xpa.x) v(seg1) v(seg3) v(VDD) v(xdut.vcasr) v(xdut.vbf) v(xdut.xcore.xdriver.out)
 reset
 tran 5p 640n 0 5p
+let preset_error = abs(v(xdut.vbf)[0] - $start_bias) + abs(v(xdut.xcore.xdriver.out)[0] - $start_out)
+if preset_error > 1e-5
+  echo "Error: the read pass did not start from its preset"
+  quit 1
+end
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -6,7 +6,8 @@
 
 * Code 3 with its estimate passes, then the read pass at codes 2, 1 and 0.
 * The lower codes start from code 3's preset: the driver and M1's gate charge
-* do not depend on the code, and each code's VBF error is printed.
+* do not depend on the code, and each code's VBF error is printed. Each read
+* has the step of pa's read pass.
 .param drive_dbm=0 code=3
 .include bench/inc/pa_body.inc
 
@@ -14,7 +15,12 @@
 foreach code 2 1 0
   alterparam code = $code
   reset
-  tran 2p 38.2n 0 2p
+  tran 2p 38.2n 0 4p
+  let preset_error = abs(v(xdut.vbf)[0] - $start_bias) + abs(v(xdut.xcore.xdriver.out)[0] - $start_out)
+  if preset_error > 1e-5
+    echo "Error: the read pass did not start from its preset"
+    quit 1
+  end
   wrdata steps_c{$code}.txt $pa_vectors
 end
 .endc

@@ -26,6 +26,8 @@ vprobe_x xdut.xanalog.xcore.xpa.x xdut.xanalog.xcore.xpa_x 0
 
 * Start of the VPA-domain state: every segment latch released and the off
 * signal low (released=1), or every latch clamped and the off signal high.
+* Each run checks that it started from its state, since ngspice drops every
+* .ic when its operating point falls back to a transient one.
 .param released=0
 .ic v(xdut.xanalog.xpdn.relh0)={released * vpa} v(xdut.xanalog.xpdn.relhb0)={(1 - released) * vpa}
 .ic v(xdut.xanalog.xpdn.relh1)={released * vpa} v(xdut.xanalog.xpdn.relhb1)={(1 - released) * vpa}
@@ -37,17 +39,29 @@ vprobe_x xdut.xanalog.xcore.xpa.x xdut.xanalog.xcore.xpa_x 0
 .control
 set num_threads=1
 set probes = ( i(vpa) v(vpa) v(xdut.xanalog.xcore.xpa.x) v(xdut.xanalog.xbias.xr) v(xdut.xanalog.xbias.xref) v(xdut.xanalog.xbias.fbcas) v(xdut.xanalog.xbias.hvcas) v(xdut.xanalog.xbias.bleed) v(xdut.xanalog.xbias.sink) v(xdut.xanalog.xbias.pushsink) v(xdut.xanalog.xbias.caslow) v(xdut.xanalog.xbias.tail) v(xdut.xanalog.xbias.dx) v(xdut.xanalog.xbias.dref) v(xdut.xanalog.vcasr) v(xdut.xanalog.vcas3) )
-save $probes
+save $probes v(xdut.xanalog.xpdn.relh0) v(xdut.xanalog.xpdn.offh)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
 tran 1u 20m 0 10u
+let last = length(v(vpa)) - 1
+let start_error = abs(v(xdut.xanalog.xpdn.relh0)[0] - 0 * v(vpa)[last]) + abs(v(xdut.xanalog.xpdn.offh)[0] - (1 - 0) * v(vpa)[last])
+if start_error > 1e-3
+  echo "Error: the clamped run did not start from its latch state"
+  quit 1
+end
 wrdata vpafirst_clamped.txt $probes
 
 alterparam released=1
 reset
 tran 1u 20m 0 10u
+let last = length(v(vpa)) - 1
+let start_error = abs(v(xdut.xanalog.xpdn.relh0)[0] - 1 * v(vpa)[last]) + abs(v(xdut.xanalog.xpdn.offh)[0] - (1 - 1) * v(vpa)[last])
+if start_error > 1e-3
+  echo "Error: the released run did not start from its latch state"
+  quit 1
+end
 wrdata vpafirst_released.txt $probes
 .endc
 .end

@@ -542,6 +542,12 @@ Segment  M2 fingers   Ccas (pF)   pMOS, 4 um   nMOS, 4 um   Clamp (um)
     centre: 23 fingers for code 0, 34 for code 1 and 54 for code 2, so the segments are 23, 11,
     20 and 106 fingers.
 
+9.2 Widths moved on the drawn segments
+    Trial runs of the steps deck on the drawn segmented core moved the widths to 26, 10, 20 and
+    104 fingers (codes 0, 1 and 2 at 26, 36 and 56 fingers), with the Ccas shares and switch
+    fingers of section 8; the figures of those trial runs were not kept. The steps of the built
+    widths are in the README's step table.
+
 10. Cascode gate at slow process with VPA 1.98 V
 ================================================
 
@@ -564,3 +570,60 @@ Segment  M2 fingers   Ccas (pF)   pMOS, 4 um   nMOS, 4 um   Clamp (um)
     at fast_hot by 0.32 dB while the second harmonic moved from -33.3 to -37.4 dBc and from -43.4 to
     -36.0 dBc. At slow_cold and slow_hot with VPA 1.62 V the regulator stays in dropout, so the
     nominal slow corners do not move.
+
+11. Bench faults found at sign-off
+==================================
+
+11.1 Preset of the driven bias dropped at slow_cold
+    The CI run of ``signoff run`` read bias_step at -4.75 mV at slow_cold, against -0.20 to
+    -0.68 mV at the other corners. In the pa deck at slow_cold the driver output, VBF and VB of
+    both estimate passes agreed to seven digits, and the second pass started from the rest
+    levels, not from its preset (a copy of the deck that printed each pass's first point). The
+    operating point that holds an .ic on the low-impedance driver output failed direct Newton,
+    gmin stepping and source stepping at ss, VDD 1.08 V and -40 C, and ngspice fell back to a
+    transient operating point, which drops every .ic without an error. At VDD 1.32 V the same
+    corner converged and read -0.77 mV.
+
+    Attempt 1: ``.option itl1=500``. The first pass converged; the second, whose preset differs
+    more from the rest levels, failed source stepping again (pa at slow_cold, ``--samples 0``).
+    Attempt 2: an .ic on VG and VBF only converged through source stepping, so the driver output
+    was the node that broke it (single-pass copies of the deck).
+    Fix: the preset holds the driver output, VG and VBF through 1 kS conductances that open after
+    1 ps, from voltage sources that the operating point scales with the rails; the operating
+    point then converged by dynamic gmin stepping and held all three nodes (driver output within
+    0.9 uV). Each pass now checks its first point against its preset and stops ngspice with an
+    error where it differs, so a dropped preset voids the run. pa at slow_cold then read
+    bias_step -0.73 mV, and at VDD 1.08 V with VPA 1.98 V -0.73 mV.
+
+11.2 Latch states of vpafirst unchecked
+    vpafirst sets each VPA-domain latch state with an .ic, which the same fallback would drop
+    without an error. Each of its two runs now checks RELH0 and OFFH at its first point against
+    the state it was given; at the four corners both runs started from their states.
+
+11.3 CI time over its budget
+    The CI run of the segmented design took 2870 s on 8 cores against a budget of 1800 s: 1935 s
+    for the spec stage of ``signoff/kerpa.toml`` and about 690 s for its planted faults. The
+    extracted core with the schematics of kerpa_bias and kerpa_pdn has about 230 MOS instances
+    (119 of them in kerpa_pdn), and ngspice spends 85 % of a pa run loading the PSP devices
+    (``rusage`` after 5 ns of the pa deck at slow_cold: 4.0 s of 4.8 s). A pa run took 126 s of
+    CPU, the top run at typ 864 s and the model bench at typ 873 s.
+
+    Attempt 1: the read passes of the pa body and of steps at a 4 ps step in place of 2 ps. At
+    slow_cold the pa run fell from 126 to 94 s of CPU, and the output moved by -0.013 dB, PAE by
+    -0.07 %, H2 by +0.02 dB and VBF against VB by 0.01 mV (copies of the pa deck, 2 ps, 4 ps,
+    8 ps and the step left to ngspice; 8 ps moved the output by -0.035 dB). steps now takes 190 s
+    a corner (budget 240 s). ngspice's KLU solver gave no gain in the same copies.
+    Attempt 2: the benches are listed longest first in ``signoff/kerpa.toml``. The model bench was
+    tried with its nine transistor runs of a corner at once; with the other benches beside it the
+    machine ran 70 ngspice processes at once and benches with short limits timed out
+    (``signoff sim`` of every bench at once), so it keeps three.
+    Attempt 3: the top run. Its wake deck takes 2.8 ps steps after the release, where the pa
+    deck's read pass takes 5.8 ps with the step left to ngspice. In copies of the wake deck to
+    1.62 us (70 ns of RF) the same macro with its sequencer replaced by sources took 12,493 time
+    points of RF; with the sequencer's d_cosim instance beside it on unconnected nodes 24,765, with
+    the adc and dac bridges alone (no d_cosim) 24,779, and with d_cosim's irreversible=0 or
+    queue_size=1024 24,766. So any event-driven bridge halves ngspice's analog step here, and the
+    whole macro has to keep its sequencer; trtol=14 changed nothing. Not fixed.
+    stepchange took 489 s of CPU at fast_hot with a 5 ps step, 9 s over its budget of 480 s; a
+    6 ps step took 519 s (run beside the pa bench) and moved the settling by 0.002 ns, so the
+    deck keeps 5 ps.

@@ -179,8 +179,9 @@ extracted core and the schematics of kerpa_bias and kerpa_pdn, unless they name 
 2. Cover at sign-off
 ====================
 
-The table below gives, for every finding, the run of the built design that covers it and what that
-run showed. The runs are ``signoff sim signoff/kerpa.toml BENCH --corner CORNER`` of 2026-12-23 on
+The table below gives, for every finding, the run that covered it when the core was first drawn,
+before the cascode was segmented, and what that run showed. Section 3 gives the runs of the
+segmented design. The runs are ``signoff sim signoff/kerpa.toml BENCH --corner CORNER`` of 2026-12-23 on
 the extracted core with the schematics of kerpa_bias and kerpa_pdn, at the four corners unless a
 corner is named, and the CI run of ``signoff run`` on the same circuit. The last column of section
 1 gives the runs made when each finding was first covered, several of them on earlier circuits.
@@ -261,3 +262,58 @@ corner is named, and the CI run of ``signoff run`` on the same circuit. The last
    * - V9
      - every bench at typ, timed; CI wall time
      - pa 67 s a run, top 831 s, model 419 s a corner, seqmodel 35 s; the whole CI run on a clean clone is timed in its own log.
+
+3. Third round: the power step and the sleep states
+===================================================
+
+The signed-off circuit and the plan for the power step were read again as a design review, by hand
+calculation and short runs on copies of the sign-off's decks. The findings X1 to X7 below were accepted; no
+requirement was eased. The runs are ``signoff sim signoff/kerpa.toml BENCH --corner CORNER`` of
+2026-12-23 on the segmented design (the extracted core with the schematics of kerpa_bias,
+kerpa_pdn and the kit's logic cells), at typ, slow_cold, slow_hot and fast_hot in that order,
+unless another command is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 24 20 24
+
+   * - #
+     - Failing case
+     - Fix
+     - Run
+     - Result
+   * - X1
+     - With the regulator off nothing held VCASR down: in power-down with both rails up the pass device's off current lifted it to VPA, and the replica's sg13_hv devices passed it to the sg13_lv drain XR (1.42 V at fast_hot). With VDD at 0 V the release level shifter floated, and after 100 ms VCAS was at VPA and X at 1.42 V.
+     - sg13_hv pull-downs on VCASR and VCASREF and a force device on each segment latch, all driven by OFFH, an off signal on VPA that is high while EN is low and while VDD is absent (design notes 8).
+     - vpafirst (VDD at 0 V, VPA ramped in 1 us, 20 ms from each latch state, each run checked to start from its state); pdn; wakeup
+     - vpafirst: VPA current over the last millisecond 0.0010, 0.0006, 0.0015 and 0.0147 uA; greatest sg13_lv node 0.365, 0.634, 0.287 and 0.188 V. pdn: greatest sg13_lv node 0.729, 0.603, 0.603 and 0.844 V (HVCAS), 1.157, 0.957, 1.022 and 3.838 uA. wakeup: VCAS starts from 7 to 19 uV and settles 13.4, 17.0, 23.6 and 13.5 ns after the release; READY 1.654 us after EN.
+   * - X2
+     - The steps did not track over corners: code 3 is limited by VPA and the knee, the lower codes by M2's current, so code 0 with 20 fingers stepped -8.8 dB at typ and -11.1 dB at slow_hot.
+     - Segments of 26, 10, 20 and 104 fingers, set where typ and slow_hot straddle each window's centre (design notes 9).
+     - steps
+     - Code 2: -2.79, -2.43, -3.70 and -3.73 dB; code 1: -5.76, -5.35, -6.97 and -6.86 dB; code 0: -8.42, -8.04, -9.85 and -9.57 dB, each inside its window. H2 at the lower codes -32.3 dBc at worst (code 0, slow_hot), sg13_lv drain 0.958 V at worst, drain-gate of an off segment 2.78 V at worst (fast_hot), DC power at code 0 52.7 to 54.7 % of code 3.
+   * - X3
+     - At slow process with VPA 1.98 V the regulator left dropout and X peaked at 1.171 V at 85 C and 1.112 V at -40 C, 29 mV from the 1.2 V rating.
+     - MFB widened from 0.6 to 0.8 um, which lowers XREF and so the regulated VCAS by 57 to 75 mV (design notes 10); row lv_drain_slow_vpa_high.
+     - pa at slow_hot and slow_cold with ``--at vpa=1.98``
+     - sg13_lv drain peak 1.044 V at slow_hot and 0.980 V at slow_cold, under the 1.1 V target.
+   * - X4
+     - PAE falls with the code, because the driver and bias draw 3.5 to 5.9 mW at every code: about 12 % at code 2 at slow_hot.
+     - Target of 12 % at code 2; the driver's current is not stepped with the code.
+     - steps
+     - PAE at code 2: 17.3, 18.9, 11.7 and 13.2 %. The target is missed at slow_hot by 0.3 points.
+   * - X5
+     - Each PWR bit had its own synchroniser, so a change from 01 to 10 sampled across a clock edge passed 11 for one cycle and released segment 3 for 31 ns.
+     - The segment register loads a code only when two successive synchronised codes agree; latency at most four edges (125 ns).
+     - ``signoff sim signoff/kerpa.toml logic`` (the Icarus bench, with the PWR bits skewed across a clock edge in both orders and the reset test) and ``flow``
+     - 1379 checks, 0 failures. The flow routes the sequencer with 0 violations, setup slack 3.747 ns and hold slack 0.067 ns.
+   * - X6
+     - CI time: the spec stage already filled eight cores for 14 minutes, and the step's benches add about 4,000 CPU seconds.
+     - stepchange runs in CI at fast_hot, where the VCAS dip is deepest; ``make stepchange-corners`` runs the other three. The read passes of the pa body run at a 4 ps step (design notes 11.3).
+     - stepchange at fast_hot; ``make stepchange-corners``
+     - Output within 1 dB of the new level 10.2 ns after the segment change at fast_hot, 10.0, 12.3 and 18.0 ns at typ, slow_cold and slow_hot; sg13_lv drain peak 0.984, 0.992, 0.927 and 0.924 V (fast_hot, typ, slow_cold, slow_hot). The CPU of each bench is in the README; the CI run prints its wall time, which stays above its 30-minute aim (design notes 11.3).
+   * - X7
+     - The stage current enters at RFOUT from the off-core LD and leaves at VSS (12 mA DC, 25 mA peak); VPA carries under 1 mA. The macro's straps were planned for the supplies.
+     - RFOUT and VSS straps and pins of the drawn macro are to be sized for 12 mA DC and 25 mA peak at 2 mA/um (at least 12.5 um).
+     - Nothing built here: the drawn macro is listed in ``signoff/pending``
+     - Entered for the macro's assembly. The drawn core's RFOUT and VSS buses are 4.5 um of Metal2 with Metal3 along them, fed at their middle (README, Layout).

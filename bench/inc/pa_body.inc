@@ -14,10 +14,17 @@ xseg3 seg3    VDD 0 kerpa_level level={code >= 3 ? vdd : 0}
 .control
 set num_threads=1
 set pa_vectors = ( v(LOAD) v(RFOUT) v(RFIN) v(VDD) v(VPA) v(xdut.xcore.xpa.x) v(xdut.vg) v(xdut.vbf) v(xdut.vb) v(xdut.vcasr) i(vdd) i(vpa) i(v.xrf.vsig) i(vdrain) v(xdut.vcas0) v(xdut.vcas1) v(xdut.vcas2) v(xdut.vcas3) )
-save $pa_vectors
-* read pass from 30 ns
+save $pa_vectors v(xdut.xcore.xdriver.out)
+* Read pass from 30 ns, at most 4 ps a step (about 100 points a period). At
+* slow_cold it reads the output 0.013 dB, PAE 0.07 % and H2 0.02 dB from a
+* 2 ps read, in three quarters of its CPU time (design notes 11.3).
 reset
-tran 2p 38.2n 0 2p
+tran 2p 38.2n 0 4p
+let preset_error = abs(v(xdut.vbf)[0] - $start_bias) + abs(v(xdut.xcore.xdriver.out)[0] - $start_out)
+if preset_error > 1e-5
+  echo "Error: the read pass did not start from its preset"
+  quit 1
+end
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

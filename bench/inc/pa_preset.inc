@@ -15,11 +15,17 @@ set start_bias = "$&rest_bias"
 * estimate passes: the first finds the driven mean of the driver output,
 * the second, started from it, the shortfall of VBF
 set correct_bias = 0
+alterparam gpre = 1e3
 repeat 2
   alterparam vout0 = $start_out
   alterparam vbias0 = $start_bias
   reset
   tran 2p 30n 0 4p
+  let preset_error = abs(v(xdut.vbf)[0] - $start_bias) + abs(v(xdut.xcore.xdriver.out)[0] - $start_out)
+  if preset_error > 1e-5
+    echo "Error: the estimate pass did not start from its preset"
+    quit 1
+  end
   meas tran vout_mean avg v(xdut.xcore.xdriver.out) from=25.9n to=30n
   meas tran vb_mean avg v(xdut.vb) from=25.9n to=30n
   meas tran vbf_mean avg v(xdut.vbf) from=25.9n to=30n

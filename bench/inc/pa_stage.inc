@@ -14,9 +14,19 @@ xfast fast    VDD 0 kerpa_level level=0
 * than at rest, and it is drawn from VBF, so a run started from the rest
 * levels reads VBF low while it recovers through Rf. The estimate passes
 * charge Cc to the driver's driven mean and measure that shortfall, and the
-* read pass starts VBF and VG higher by it.
-.param vout0=0.5 vbias0=0.4
-.ic v(xdut.xcore.xdriver.out)={vout0} v(xdut.vg)={vbias0} v(xdut.vbf)={vbias0}
+* read pass starts VBF and VG higher by it. The preset holds the driver
+* output, VG and VBF through 1 kS conductances that open after 1 ps, from
+* sources that the operating point's source stepping scales with the rails:
+* an .ic on the driver output failed source stepping at slow_cold, and
+* ngspice's fallback, a transient operating point, drops every .ic
+* (design notes 11.1). The decks check each pass's start against the preset,
+* and gpre is 0 in the first operating point, which finds the rest levels.
+.param vout0=0.5 vbias0=0.4 gpre=0
+vpre_out  pre_out  0 {vout0}
+vpre_bias pre_bias 0 {vbias0}
+bpre_out  xdut.xcore.xdriver.out pre_out  i = (time < 1e-12 ? {gpre} : 0) * v(xdut.xcore.xdriver.out, pre_out)
+bpre_vg   xdut.vg                pre_bias i = (time < 1e-12 ? {gpre} : 0) * v(xdut.vg, pre_bias)
+bpre_vbf  xdut.vbf               pre_bias i = (time < 1e-12 ? {gpre} : 0) * v(xdut.vbf, pre_bias)
 
 * The extracted core is flat and names its inner nets xpa_x and xdriver_out
 * where the schematic has xpa.x and xdriver.out. Zero-volt probes join the

@@ -51,44 +51,108 @@ synchroniser flops and the segments load a code only when two successive synchro
 
 ## Results
 
-Each bench is one plain ngspice deck in `bench/`, run on 2026-12-23 with
-`signoff sim signoff/kerpa.toml BENCH --corner CORNER` on the circuit of this commit. Each cell
-gives two figures: the schematic (`--schematic`: every leaf netlisted from xschem, kerpa_bias and
-kerpa_pdn with their estimated wire loads, kerpa_core without) and then the extracted core (the
-drawn kerpa_driver and kerpa_pa from `make pex`, with the schematics of kerpa_bias and kerpa_pdn).
-The pa runs include ten mismatch samples at each corner on the extracted core and at typ on the
-schematic. The datasheet (`doc/datasheet.rst`) gives every row.
+Each bench is one plain ngspice deck in `bench/` or a Tcl command bench in `tcl/`, run on
+2026-12-23 with `signoff sim signoff/kerpa.toml BENCH --corner CORNER` on the circuit of this
+commit: the extracted core (the drawn kerpa_driver and kerpa_pa from `make pex`) with the
+schematics of kerpa_bias and kerpa_pdn and the kit's logic cells. The schematics of kerpa_bias and
+kerpa_pdn carry no estimated wire loads yet; their layouts, listed in `signoff/pending`, are to
+give them. The schematic runs (`--schematic`) were not repeated on this circuit. Every figure is
+at code 3 (full power). The pa bench's ten mismatch samples ran at typ.
 
-| Figure (schematic / extracted)         | Limit    | typ           | slow_cold     | slow_hot      | fast_hot      | Bench    |
-|----------------------------------------|----------|---------------|---------------|---------------|---------------|----------|
-| Output power, whole circuit (dBm)      | ≥ 6      | 8.72 / 8.42   | 8.18 / 7.84   | 6.92 / 6.54   | 8.73 / 8.43   | top      |
-| Deviation from the settled level (dB)  | ≤ 1      | 0.001 / 0.001 | 0.006 / 0.005 | 0.002 / 0.002 | 0.002 / 0.003 | top      |
-| Load power before release (dBc)        | ≤ -20    | -45.1 / -43.2 | -44.2 / -42.5 | -43.3 / -41.5 | -46.5 / -44.2 | top      |
-| VBF 20 ns after READY, vs settled (mV) | ±2       | 0.19 / 0.20   | 1.23 / 1.21   | 0.60 / 0.60   | -0.13 / -0.11 | top      |
-| Output power, bias held on (dBm)       | ≥ 6      | 8.71 / 8.40   | 8.16 / 7.83   | 6.90 / 6.53   | 8.73 / 8.42   | pa       |
-| Power-added efficiency (%)             | ≥ 18     | 26.4 / 24.6   | 26.9 / 25.2   | 22.3 / 20.6   | 24.6 / 22.9   | pa       |
-| Second harmonic (dBc)                  | ≤ -30    | -47.0 / -37.3 | -34.1 / -37.7 | -67.2 / -38.5 | -33.6 / -32.6 | pa       |
-| Second harmonic, worst of ten samples  | ≤ -30    | -40.3 / -36.4 | — / -35.9     | — / -38.1     | — / -32.0     | pa       |
-| Active power, both rails (mW)          | ≤ 30 typ | 26.7 / 26.6   | 22.8 / 22.6   | 20.1 / 19.9   | 28.8 / 28.8   | pa       |
-| sg13_lv drain peak (V)                 | ≤ 1.2    | 1.08 / 1.06   | 0.95 / 0.95   | 0.93 / 0.94   | 1.07 / 1.07   | pa       |
-| sg13_hv drain-source peak (V)          | ≤ 3.3    | 2.10 / 1.98   | 1.96 / 1.87   | 1.76 / 1.75   | 2.26 / 2.15   | pa       |
-| VBF against VB when read (mV)          | ±2       | -0.51 / -0.47 | -0.75 / -0.68 | -0.51 / -0.48 | -0.20 / -0.18 | pa       |
-| Least Rollett K, 0.1 to 10 GHz         | > 1      | 8.95 / 9.31   | 8.69 / 9.13   | 11.2 / 11.7   | 9.66 / 9.91   | sparam   |
-| Driver peaking (dB)                    | ≤ 2      | 0.13 / 0.52   | 0.42 / 1.06   | 0.50 / 1.19   | 0.01 / 0.19   | loop     |
-| VCAS regulator phase margin (°)        | ≥ 45     | 61.4 / 61.5   | 76.1 / 76.2   | 88.2 / 88.3   | 58.5 / 58.7   | biasloop |
-| Enable to READY (µs)                   | ≤ 2      | 1.654 / 1.654 | 1.654 / 1.654 | 1.654 / 1.654 | 1.654 / 1.654 | wakeup   |
-| Bias error at READY (%)                | ≤ 2      | 0.033 / 0.036 | 0.098 / 0.105 | 0.052 / 0.056 | 0.007 / 0.008 | wakeup   |
-| Driver start-up (µs)                   | ≤ 2      | 0.87 / 0.88   | 1.27 / 1.29   | 0.99 / 1.01   | 0.59 / 0.60   | wakeup   |
-| Power-down current (µA)                | ≤ 10     |               |               |               | 3.40 / 3.40   | pdn      |
+| Figure (extracted core)                | Limit    | typ     | slow_cold | slow_hot | fast_hot | Bench    |
+|----------------------------------------|----------|---------|-----------|----------|----------|----------|
+| Output power, whole circuit (dBm)      | ≥ 6      | 8.91    | 8.39      | 7.21     | 8.92     | top      |
+| Deviation from the settled level (dB)  | ≤ 1      | 0.022   | 0.031     | 0.025    | 0.016    | top      |
+| Load power before release (dBc)        | ≤ -20    | -46.6   | -46.1     | -45.3    | -47.6    | top      |
+| VBF 20 ns after READY, vs VB (mV)      | ±2       | 0.04    | 0.03      | -0.01    | 0.05     | top      |
+| Output power, bias held on (dBm)       | ≥ 6      | 8.89    | 8.37      | 7.19     | 8.90     | pa       |
+| Power-added efficiency (%)             | ≥ 18     | 26.8    | 27.0      | 22.9     | 25.1     | pa       |
+| Second harmonic (dBc)                  | ≤ -30    | -36.8   | -31.1     | -36.6    | -34.2    | pa       |
+| Second harmonic, worst of ten samples  | ≤ -30    | -33.0   |           |          |          | pa       |
+| Active power, both rails (mW)          | ≤ 30 typ | 27.5    | 24.0      | 21.2     | 29.6     | pa       |
+| sg13_lv drain peak (V)                 | ≤ 1.2    | 0.96    | 0.90      | 0.90     | 0.94     | pa       |
+| sg13_hv drain-source peak (V)          | ≤ 3.3    | 2.17    | 1.99      | 1.80     | 2.35     | pa       |
+| VBF against VB when read (mV)          | ±2       | -0.48   | -0.72     | -0.51    | -0.19    | pa       |
+| Least Rollett K, 0.1 to 10 GHz         | > 1      | 13.2    | 12.7      | 15.8     | 14.1     | sparam   |
+| Driver peaking (dB)                    | ≤ 2      | 0.41    | 0.91      | 1.03     | 0.13     | loop     |
+| VCAS regulator phase margin (°)        | ≥ 45     | 61.4    | 69.1      | 77.7     | 58.8     | biasloop |
+| Enable to READY (µs)                   | ≤ 2      | 1.654   | 1.654     | 1.654    | 1.654    | wakeup   |
+| Bias error at READY (%)                | ≤ 2      | 0.035   | 0.106     | 0.058    | 0.008    | wakeup   |
+| Driver start-up (µs)                   | ≤ 2      | 0.88    | 1.29      | 1.01     | 0.60     | wakeup   |
+| Power-down current (µA)                | ≤ 10     | 1.16    | 0.96      | 1.02     | 3.84     | pdn      |
+| sg13_lv node, power-down (V)           | ≤ 1.2    | 0.73    | 0.60      | 0.60     | 0.84     | pdn      |
+| VPA current with VDD at 0 V (µA)       | ≤ 1      | 0.0010  | 0.0006    | 0.0015   | 0.0147   | vpafirst |
+| sg13_lv node with VDD at 0 V (V)       | ≤ 1.2    | 0.36    | 0.63      | 0.29     | 0.19     | vpafirst |
+| Model against transistors (dB)         | ≤ 0.5    | 0.128   | 0.123     | 0.096    | 0.089    | model    |
 
-At the supply crossings (typ process, `--at vdd=1.32 --at vpa=1.62` and `--at vdd=1.08 --at
-vpa=1.98`) the pa bench gives -44.5 / -36.3 dBc at VDD 1.32 V with VPA 1.62 V, and -46.9 / -38.4
-dBc with 9.34 / 8.98 dBm at VDD 1.08 V with VPA 1.98 V. On the schematic the second harmonic at
-typ and slow_hot (-47.0 and -67.2 dBc) lies 10 and 29 dB below the extracted figure: there it sits
-near a cancellation and moves far with small changes, as the ten mismatch samples at typ show
-(-69.3 to -40.3 dBc on the schematic, -38.1 to -36.4 dBc extracted). The stretch goals
-at typ (+9 dBm, 30 % PAE) are not reached. Parts of the specification not built yet are listed in
-`signoff/pending`.
+The power-down current and the VPA current with VDD off are limits at fast_hot only. At the supply
+crossings (typ process, `--at vdd=1.32 --at vpa=1.62` and `--at vdd=1.08 --at vpa=1.98`) the pa
+bench gives -33.3 dBc at VDD 1.32 V with VPA 1.62 V, and -41.1 dBc with +9.41 dBm at VDD 1.08 V
+with VPA 1.98 V. With VPA at 1.98 V the sg13_lv drain peaks at 1.044 V at slow_hot and 0.980 V at
+slow_cold (row lv_drain_slow_vpa_high). The ten samples at typ give +8.77 to +9.06 dBm, 26.6 to
+26.9 % and -39.0 to -33.0 dBc. The stretch goals at typ (+9 dBm, 30 % PAE) are not reached. The
+datasheet (`doc/datasheet.rst`) has not yet been brought to this circuit and to the power step.
+Parts of the specification not built yet are listed in `signoff/pending`.
+
+### Power step
+
+The steps bench runs the pa body at codes 3, 2, 1 and 0 at the same corner and supply; each step is
+the output against code 3. The windows and targets are the project's own: code 2 within -4 to
+-2 dB, code 1 within -7.5 to -4.5 dB, code 0 within -10.5 to -7.5 dB, H2 at most -30 dBc at every
+code, and design targets of PAE at code 2 of at least 12 % and DC power at code 0 of at most 60 %
+of code 3. Extracted core, `signoff sim signoff/kerpa.toml steps --corner CORNER`, 2026-12-23.
+
+| Figure                               | typ    | slow_cold | slow_hot | fast_hot |
+|--------------------------------------|--------|-----------|----------|----------|
+| Output at code 3 (dBm)               | 8.89   | 8.37      | 7.19     | 8.90     |
+| Step of code 2 (dB)                  | -2.79  | -2.43     | -3.70    | -3.73    |
+| Step of code 1 (dB)                  | -5.76  | -5.35     | -6.97    | -6.86    |
+| Step of code 0 (dB)                  | -8.42  | -8.04     | -9.85    | -9.57    |
+| H2 at code 2, 1, 0 (dBc)             | -37.1, -38.1, -36.1 | -40.6, -37.1, -33.5 | -37.4, -35.2, -32.3 | -33.1, -35.8, -36.2 |
+| PAE at code 2, 1, 0 (%)              | 17.3, 9.6, 4.9 | 18.9, 10.6, 5.3 | 11.7, 5.2, 1.4 | 13.2, 6.8, 3.2 |
+| DC power at code 0, of code 3 (%)    | 54.7   | 54.2      | 52.7     | 54.6     |
+| sg13_lv drain, worst code (V)        | 0.96   | 0.90      | 0.90     | 0.94     |
+| Drain-gate of an off segment (V)     | 2.70   | 2.51      | 2.28     | 2.78     |
+
+PAE at code 2 misses its 12 % target at slow_hot (11.7 %): the driver and bias draw the same power
+at every code. The stepchange bench holds the analog part on with RF and switches the segment
+enables through kit buffers: code 3 to 0, back to 3, then 3 to 2. The sign-off runs it at
+fast_hot, where the VCAS dip is deepest; `make stepchange-corners` runs the other three corners
+(2026-12-23, figures below). The row's limit of 75 ns is what remains of 200 ns from the PWR pin
+after the sequencer's latency of at most 125 ns.
+
+| stepchange                                 | typ   | slow_cold | slow_hot | fast_hot |
+|--------------------------------------------|-------|-----------|----------|----------|
+| Output within 1 dB of the new level (ns)   | 10.0  | 12.3      | 18.0     | 10.2     |
+| sg13_lv drain peak through the changes (V) | 0.99  | 0.93      | 0.92     | 0.98     |
+
+Regulator and stability at code 0, where segment 0 alone loads VCASR: phase margin 56.8, 66.6, 75.2
+and 52.8 degrees (biasloop), least Rollett K 29.0, 26.8, 35.5 and 32.1 and abs(Δ) at most 0.9917
+(sparam), at typ, slow_cold, slow_hot and fast_hot.
+
+### CPU
+
+User time of each `signoff sim` command over its corners on this machine (2026-12-23, one thread
+per ngspice run; several commands shared the 8 cores). The budgets are the project's own.
+
+| Bench      | Runs                                         | CPU (s) | CPU a run (s) | Budget a run |
+|------------|----------------------------------------------|---------|---------------|--------------|
+| pa         | 14 at typ: nominal, 10 samples, 3 crossings  | 1239    | 88            | 180          |
+| steps      | 4 corners                                    | 761     | 190           | 240          |
+| stepchange | fast_hot                                     | 489     | 489           | 480          |
+| stepchange | typ, slow_cold, slow_hot (make target)       | 1565    | 522           | 480          |
+| vpafirst   | 4 corners, two 20 ms runs each               | 424     | 106           | 120          |
+| pdn        | 4 corners                                    | 289     | 72            |              |
+| wakeup     | 4 corners                                    | 670     | 167           |              |
+| top        | 4 corners, wake deck and settled run each    | 3030    | 757           | 900          |
+| model      | 4 corners, 9 transistor and 10 model runs each | 3022  | 755           | 600 a corner |
+| seqmodel   | 4 corners                                    | 278     | 69            |              |
+| sparam, loop, biasloop | 4 corners each                   | 57      | 1 to 7        |              |
+| logic, flow | once each                                   | 85      |               |              |
+
+stepchange is over its budget by 2 to 9 % and the model bench by a quarter (its nine transistor
+runs ran nine at a time beside the other benches), and the CI run stays over its 30-minute aim
+(design notes 11.3).
 
 ## Layout
 
@@ -123,10 +187,10 @@ another net.
 
 | Segment | Fingers | Width (µm) | Gate  | Ccas share          |
 |---------|---------|------------|-------|---------------------|
-| M2S0    | 23      | 92         | VCAS0 | 1 unit of 31.08 µm  |
-| M2S1    | 11      | 44         | VCAS1 | 1 unit of 21.5 µm   |
+| M2S0    | 26      | 104        | VCAS0 | 1 unit of 33.05 µm  |
+| M2S1    | 10      | 40         | VCAS1 | 1 unit of 20.5 µm   |
 | M2S2    | 20      | 80         | VCAS2 | 1 unit of 29 µm     |
-| M2S3    | 106     | 424        | VCAS3 | 6 units of 27.33 µm |
+| M2S3    | 104     | 416        | VCAS3 | 6 units of 26.99 µm |
 
 The Ccas shares stand in one row over the stack, from its left edge in the order Ccas3 (three
 columns by two rows), Ccas2, Ccas1 and Ccas0, and the row reaches past the straps on the right.
@@ -159,29 +223,31 @@ because Magic does not extract the fringe from gate to contacts that it estimate
 drain and 92 fF gate to source on M1 at typ with 0.6 V on gate and drain). In the typ deck of the
 whole run, pre_layout=0 gave 8.82 dBm instead of 8.37 dBm.
 
-The extracted capacitance of the signal nets, each summed over all its coupling, is given below
-(`make pex`). The first drawing of the core, for the earlier circuit, had 176 fF on `out`, 70 fF on
+The extracted capacitance of the signal nets, each summed over all its coupling, is given below,
+summed from the capacitors of `build/pex/kerpa_core.spice` (`make pex` on the drawing of this
+commit). The first drawing of the core, for the earlier circuit, had 176 fF on `out`, 70 fF on
 `in`, 99 fF on VG and 67 fF from X to RFOUT.
 
 | Net                  | Total (fF) | Largest parts (fF)                             |
 |----------------------|------------|------------------------------------------------|
-| out (driver output)  | 99.9       | VDD 34.1, VSS 32.4, VG 22.3 (across Cc)        |
+| out (driver output)  | 99.9       | VDD 34.1, VSS 32.5, VG 22.3 (across Cc)        |
 | in (driver input)    | 40.8       | VSS 29.6, pg 5.7 (across Cp)                   |
 | pg (MP gate)         | 64.9       | VDD 33.2, VSS 19.5                             |
-| VG                   | 135.0      | VSS 103.3, out 22.3                            |
-| X                    | 126.0      | VSS 70.2, RFOUT 26.6, VCAS3 9.2                |
-| RFOUT                | 79.8       | VSS 31.7, X 26.6, VCAS3 9.3, VCAS0 7.1         |
-| VCAS0                | 43.9       | VSS 22.2 (across Ccas0), VCAS1 10.2            |
-| VCAS1                | 37.4       | VSS 11.1 (across Ccas1), VCAS0 10.2, VCAS2 9.0 |
-| VCAS2                | 38.8       | VSS 18.5 (across Ccas2), VCAS1 9.0             |
-| VCAS3                | 107.3      | VSS 81.4 (across Ccas3), RFOUT 9.3, X 9.2      |
+| VG                   | 135.0      | VSS 103.3, out 22.3, X 8.9                     |
+| X                    | 125.9      | VSS 70.2, RFOUT 26.6, VCAS3 9.0, VG 8.9        |
+| RFOUT                | 79.7       | VSS 31.8, X 26.6, VCAS3 9.1, VCAS0 7.3         |
+| VCAS0                | 45.8       | VSS 24.0 (across Ccas0), VCAS1 10.0, RFOUT 7.3 |
+| VCAS1                | 36.1       | VSS 10.4 (across Ccas1), VCAS0 10.0, VCAS2 8.9 |
+| VCAS2                | 38.7       | VSS 18.6 (across Ccas2), VCAS1 8.9, X 4.7      |
+| VCAS3                | 106.0      | VSS 80.4 (across Ccas3), RFOUT 9.1, X 9.0      |
 
 Most of the coupling between neighbouring VCAS nets lies between their lanes over the M2 row,
 which run side by side 0.6 µm apart.
 
-The drawn core with the segmented cascode passed these checks in `signoff run
-signoff/kerpa_core.toml --only drc,lvs`, `--only pex` and `--only faults`. Its pa bench (core_pout)
-has not been run on this drawing.
+The drawn core with the segmented cascode passes these checks in `signoff run
+signoff/kerpa_core.toml`, whose pa bench (`bench/pa_core.sp`, row core_pout) gave +8.89, +8.36,
++7.19 and +8.90 dBm at typ, slow_cold, slow_hot and fast_hot (`signoff sim signoff/kerpa_core.toml
+pa`, 2026-12-23, 84 s of CPU a run).
 
 | Check or figure                        | Result          |
 |----------------------------------------|-----------------|
@@ -189,32 +255,13 @@ has not been run on this drawing.
 | LVS, Magic and netgen                  | match           |
 | Planted fault (unconnected column)     | caught by LVS   |
 | Size (µm)                              | 423.5 by 107.75 |
-| Area (µm²)                             | 45630           |
-| Extracted wiring capacitance (fF)      | 718             |
+| Area (µm²)                             | 45625           |
+| Extracted wiring capacitance (fF)      | 717             |
 
 Both configurations simulate the extracted core. `signoff/kerpa_core.toml` holds the drawn checks
-and core_pout on its own pa deck (`bench/pa_core.sp`); `signoff/kerpa.toml` simulates
-`build/pex/kerpa_core.spice` in every bench of the macro, with the schematics of kerpa_bias,
-kerpa_pdn and the kit's logic cells. Its figures are in the Results table above. Merged as above,
-the benches of `signoff/kerpa.toml` take the CPU below on the extracted core at
-typ (`/usr/bin/time -v signoff sim signoff/kerpa.toml BENCH --corner typ`, 2026-12-23, user time
-of the whole command; one thread per ngspice run). They were taken on the drawing of the core
-before the cascode was segmented.
-
-| Bench    | ngspice runs                          | CPU (s) | CPU a run (s) | Budget a run |
-|----------|---------------------------------------|---------|---------------|--------------|
-| pa       | 13: nominal, 10 samples, 2 crossings  | 875     | 67            | 180          |
-| sparam   | 1                                     | 2.7     | 2.7           |              |
-| loop     | 1                                     | 2.6     | 2.6           |              |
-| biasloop | 1                                     | 2.9     | 2.9           |              |
-| wakeup   | 1                                     | 75      | 75            |              |
-| pdn      | 1 (fast_hot only)                     | 71      | 71            |              |
-| top      | 1                                     | 831     | 831           | 900          |
-| model    | 9 transistor runs, 10 model runs      | 419     | 47            | 600 a corner |
-| seqmodel | 2 transistor runs, 1 model run        | 35      | 17            |              |
-
-The pa runs shared the machine with the top run, seven at a time. Four top runs at once with four
-schematic top runs beside them took 841 to 949 s each.
+and core_pout on its own pa deck; `signoff/kerpa.toml` simulates `build/pex/kerpa_core.spice` in
+every bench of the macro, with the schematics of kerpa_bias, kerpa_pdn and the kit's logic cells.
+Its figures and the CPU of its benches are in the Results section above.
 
 ![Drawn core](doc/kerpa_core_layout.png)
 
