@@ -627,3 +627,7 @@ Segment  M2 fingers   Ccas (pF)   pMOS, 4 um   nMOS, 4 um   Clamp (um)
     stepchange took 489 s of CPU at fast_hot with a 5 ps step, 9 s over its budget of 480 s; a
     6 ps step took 519 s (run beside the pa bench) and moved the settling by 0.002 ns, so the
     deck keeps 5 ps.
+    Result: ``.ci/run`` on a clean clone of the design with these three attempts took 2048 s on
+    8 cores (build 67 s, spec stage of ``signoff/kerpa.toml`` 1530 s, its planted faults 338 s,
+    ``signoff/kerpa_core.toml`` 105 s), SIGNOFF PASS on both configurations: 248 s over the
+    1800 s aim, which stays open.
