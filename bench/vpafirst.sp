@@ -46,7 +46,7 @@ option numdgt=9
 
 tran 1u 20m 0 10u
 let last = length(v(vpa)) - 1
-let start_error = abs(v(xdut.xanalog.xpdn.relh0)[0] - 0 * v(vpa)[last]) + abs(v(xdut.xanalog.xpdn.offh)[0] - (1 - 0) * v(vpa)[last])
+let start_error = abs(v(xdut.xanalog.xpdn.relh0)[0]) + abs(v(xdut.xanalog.xpdn.offh)[0] - v(vpa)[last])
 if start_error > 1e-3
   echo "Error: the clamped run did not start from its latch state"
   quit 1
@@ -57,7 +57,7 @@ alterparam released=1
 reset
 tran 1u 20m 0 10u
 let last = length(v(vpa)) - 1
-let start_error = abs(v(xdut.xanalog.xpdn.relh0)[0] - 1 * v(vpa)[last]) + abs(v(xdut.xanalog.xpdn.offh)[0] - (1 - 1) * v(vpa)[last])
+let start_error = abs(v(xdut.xanalog.xpdn.relh0)[0] - v(vpa)[last]) + abs(v(xdut.xanalog.xpdn.offh)[0])
 if start_error > 1e-3
   echo "Error: the released run did not start from its latch state"
   quit 1
