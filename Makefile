@@ -36,33 +36,45 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -qi '^\.subckt $* ' $@ || { echo "xschem gave no .subckt $* in $@"; exit 1; }
 
 # ------------------------------------------------------------------------------
-# Drawn core
+# Drawn leaves
 # ------------------------------------------------------------------------------
-layout: build/layout/kerpa_core.gds
+DRAWN     := $(basename $(notdir $(wildcard layout/kerpa_*.tcl)))
+RESISTIVE := kerpa_core kerpa_bias
 
-# Magic ends without an error status when the script fails, so the GDS is
-# removed first and its absence is the failure.
-build/layout/kerpa_core.gds: layout/kerpa_core.tcl layout/resistor_layers.py
-	@mkdir -p build/layout
-	rm -f build/layout/*.mag build/layout/*.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/kerpa_core.tcl \
+# the schematic that each extraction takes its port order from
+build/pex/kerpa_core.spice: build/netlist/kerpa_core.spice
+build/pex/kerpa_bias.spice: build/xschem/kerpa_bias.spice
+build/pex/kerpa_pdn.spice:  build/xschem/kerpa_pdn.spice
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# Each leaf is drawn in a folder of its own, because the kit's device cells
+# keep one name in every leaf. Magic ends without an error status when the
+# script fails, so the GDS is removed first and its absence is the failure.
+build/layout/%.gds: layout/%.tcl layout/resistor_layers.py
+	rm -rf build/layout/$* $@
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl \
 	    < /dev/null > magic.log 2>&1
-	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
-	klayout -zz -rd gds=$@ -r layout/resistor_layers.py
+	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; echo "magic wrote no $*.gds"; exit 1; }
+	mv build/layout/$*/$*.gds $@
+	$(if $(filter $*,$(RESISTIVE)),klayout -zz -rd gds=$@ -r layout/resistor_layers.py)
 
 # the extraction that the sign-off simulates: Magic's, with the fingers of
 # each device merged into one instance
-pex: build/pex/kerpa_core.spice
+pex: $(DRAWN:%=build/pex/%.spice)
 
-build/pex/kerpa_core.spice: build/layout/kerpa_core.gds build/netlist/kerpa_core.spice layout/extract.tcl
-	@mkdir -p build/pex
-	rm -f $@
-	cd build/pex && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl \
-	    < /dev/null > magic.log 2>&1
-	@test -s $@ || { tail -20 build/pex/magic.log; echo "magic wrote no $@"; exit 1; }
+build/pex/%.spice: build/layout/%.gds layout/extract.tcl
+	rm -rf build/pex/$* $@
+	@mkdir -p build/pex/$*
+	cd build/pex/$* && CELL=$* SCHEMATIC=../../../$(filter build/netlist/% build/xschem/%,$^) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../../layout/extract.tcl < /dev/null > magic.log 2>&1
+	@test -s $@ || { tail -20 build/pex/$*/magic.log; echo "magic wrote no $@"; exit 1; }
 
-layout-png: build/layout/kerpa_core.gds layout/layout_png.py
-	klayout -zz -rd gds=$< -rd png=doc/kerpa_core_layout.png -r layout/layout_png.py
+layout-png: $(DRAWN:%=build/layout/%.gds) layout/layout_png.py
+	for cell in $(DRAWN); do \
+	    klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/layout_png.py || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Sequencer

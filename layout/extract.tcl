@@ -1,20 +1,22 @@
 # ------------------------------------------------------------------------------
-# extract.tcl -- capacitance extraction of the core, parallel fingers merged
+# extract.tcl -- capacitance extraction of a leaf, parallel fingers merged
 # ------------------------------------------------------------------------------
-# Run by Magic in build/pex on the GDS that make layout writes, so the
-# resistor layers added after Magic are in.
+# Run by Magic in build/pex/CELL on the GDS that make layout writes, so the
+# resistor layers added after Magic are in. CELL and SCHEMATIC come from the
+# environment.
 
+set cell $env(CELL)
 drc off
 crashbackups stop
-gds read ../layout/kerpa_core.gds
-load kerpa_core
+gds read ../../layout/$cell.gds
+load $cell
 select top cell
 expand
 
 # Extracted from the hierarchy, the tap rings drawn in the top cell lend their
 # junction area to the wrong device terminals. The flat copy does not.
-flatten kerpa_core_flat
-load kerpa_core_flat
+flatten ${cell}_flat
+load ${cell}_flat
 
 # ------------------------------------------------------------------------------
 # Extract
@@ -28,7 +30,7 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge none
-ext2spice -o kerpa_core.raw.spice
+ext2spice -o $cell.raw.spice
 
 # ------------------------------------------------------------------------------
 # Netlist
@@ -41,11 +43,11 @@ ext2spice -o kerpa_core.raw.spice
 # drain. Magic does not extract that fringe, because contacts are no
 # conductors in its capacitance rules. What it does extract between the gate
 # and drain of M1 (VG to X) is 9 fF, which is counted twice.
-set schematic [open ../netlist/kerpa_core.spice r]
-regexp -line {^\.subckt kerpa_core (.*)$} [read $schematic] -> ports
+set schematic [open $env(SCHEMATIC) r]
+if {![regexp -line "^\\.subckt $cell (.*)\$" [read $schematic] -> ports]} { error "no .subckt $cell in $env(SCHEMATIC)" }
 close $schematic
 
-set input [open kerpa_core.raw.spice r]
+set input [open $cell.raw.spice r]
 set text [read $input]
 close $input
 foreach port $ports {
@@ -97,10 +99,10 @@ foreach line [split $text "\n"] {
     }
 }
 
-set output [open kerpa_core.spice w]
+set output [open ../$cell.spice w]
 foreach line $lines {
-    if {[string match ".subckt kerpa_core_flat*" $line]} {
-        set line ".subckt kerpa_core $ports"
+    if {[string match ".subckt ${cell}_flat*" $line]} {
+        set line ".subckt $cell $ports"
     } elseif {[string match ".ends*" $line]} {
         foreach key $order {
             lassign $key model gate bulk length
@@ -112,7 +114,7 @@ foreach line $lines {
                     [expr {[dict get $perimeter $source] * 1e6}] [expr {[dict get $perimeter $drain] * 1e6}]]
             }
         }
-        set line ".ends kerpa_core"
+        set line ".ends $cell"
     }
     puts $output $line
 }
