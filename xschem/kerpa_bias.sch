@@ -123,13 +123,13 @@ C {sg13g2_pr/cap_cmim.sym} 1980 1540 0 0 {name=CREF model=cap_cmim w=26u l=26u m
 C {lab_pin.sym} 1980 1510 0 0 {name=l_CREF_P sig_type=std_logic lab=VCASREF}
 C {lab_pin.sym} 1980 1570 0 0 {name=l_CREF_M sig_type=std_logic lab=VSS}
 T {1 pF: loop pole} 2040 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1760 0 0 {name=MREFLV model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1760 0 0 {name=MREFLV model=sg13_lv_nmos spiceprefix=X w=16u l=0.13u ng=8 m=1 as=3.64p ad=3.04p ps=23.64u pd=19.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 1730 0 0 {name=l_MREFLV_D sig_type=std_logic lab=XREF}
 C {lab_pin.sym} 280 1760 2 0 {name=l_MREFLV_G sig_type=std_logic lab=VB}
 C {lab_pin.sym} 320 1790 0 0 {name=l_MREFLV_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1760 0 0 {name=l_MREFLV_B sig_type=std_logic lab=VSS}
 T {same as MREPLV} 360 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1760 0 0 {name=MREFHV model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1760 0 0 {name=MREFHV model=sg13_hv_nmos spiceprefix=X w=32u l=0.45u ng=8 m=1 as=7.28p ad=6.08p ps=43.64u pd=35.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 1730 0 0 {name=l_MREFHV_D sig_type=std_logic lab=VPA}
 C {lab_pin.sym} 700 1760 2 0 {name=l_MREFHV_G sig_type=std_logic lab=VCASREF}
 C {lab_pin.sym} 740 1790 0 0 {name=l_MREFHV_S sig_type=std_logic lab=XREF}
@@ -149,18 +149,18 @@ C {lab_pin.sym} 1580 1760 0 0 {name=l_MFBCAS_B sig_type=std_logic lab=VSS}
 T {W: keeps MFB saturated at 1.08 V} 1620 1720 0 0 0.2 0.2 {}
 T {VCAS regulator} 260 2090 0 0 0.35 0.35 {}
 L 4 260 2120 2360 2120 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2200 0 0 {name=MREPLV model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 2200 0 0 {name=MREPLV model=sg13_lv_nmos spiceprefix=X w=16u l=0.13u ng=8 m=1 as=3.64p ad=3.04p ps=23.64u pd=19.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 320 2170 0 0 {name=l_MREPLV_D sig_type=std_logic lab=XR}
 C {lab_pin.sym} 280 2200 2 0 {name=l_MREPLV_G sig_type=std_logic lab=VB}
 C {lab_pin.sym} 320 2230 0 0 {name=l_MREPLV_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 2200 0 0 {name=l_MREPLV_B sig_type=std_logic lab=VSS}
-T {M1 unit finger at VB density} 360 2160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 2200 0 0 {name=MREPHV model=sg13_hv_nmos spiceprefix=X w=4u l=0.45u ng=1 m=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {8 M1 unit fingers at VB density: offset} 360 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2200 0 0 {name=MREPHV model=sg13_hv_nmos spiceprefix=X w=32u l=0.45u ng=8 m=1 as=7.28p ad=6.08p ps=43.64u pd=35.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 2170 0 0 {name=l_MREPHV_D sig_type=std_logic lab=VPA}
 C {lab_pin.sym} 700 2200 2 0 {name=l_MREPHV_G sig_type=std_logic lab=VCASFB}
 C {lab_pin.sym} 740 2230 0 0 {name=l_MREPHV_S sig_type=std_logic lab=XR}
 C {lab_pin.sym} 740 2200 0 0 {name=l_MREPHV_B sig_type=std_logic lab=VSS}
-T {M2 unit finger, VCASFB follower} 780 2160 0 0 0.2 0.2 {}
+T {8 M2 unit fingers, VCASFB follower} 780 2160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 2200 0 0 {name=MTAIL model=sg13_hv_pmos spiceprefix=X w=8u l=1u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1160 2170 0 0 {name=l_MTAIL_S sig_type=std_logic lab=VPA}
 C {lab_pin.sym} 1120 2200 2 0 {name=l_MTAIL_G sig_type=std_logic lab=HVGATE}
