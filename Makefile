@@ -51,7 +51,7 @@ layout: $(DRAWN:%=build/layout/%.gds)
 # Each leaf is drawn in a folder of its own, because the kit's device cells
 # keep one name in every leaf. Magic ends without an error status when the
 # script fails, so the GDS is removed first and its absence is the failure.
-build/layout/%.gds: layout/%.tcl layout/resistor_layers.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resistor_layers.py
 	rm -rf build/layout/$* $@
 	@mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl \
