@@ -113,17 +113,17 @@ MODEL_RUN = $(RECORDS)/model_$(1)/spec/model/$(1)
 records: all
 	@for corner in $(CORNERS); do \
 	    signoff sim signoff/kerpa.toml model --corner $$corner --out $(RECORDS)/model_$$corner || exit 1; \
-	    tclsh tcl/model_records.tcl sweep $(RECORDS)/model_$$corner/spec/model/$$corner $(RECORDS)/$$corner || exit 1; \
+	    tclsh model/model_records.tcl sweep $(RECORDS)/model_$$corner/spec/model/$$corner $(RECORDS)/$$corner || exit 1; \
 	done
-	tclsh tcl/model_records.tcl table $(RECORDS) $(CORNERS) > doc/records.rst
+	tclsh model/model_records.tcl table $(RECORDS) $(CORNERS) > doc/records.rst
 	gnuplot -e "records='$(RECORDS)'" doc/records.gp
 
 # one transistor run of the same wake-up at typ against the model, to 2.6 us
 wakeup-check: all
 	@test -d $(call MODEL_RUN,typ) || signoff sim signoff/kerpa.toml model --corner typ --out $(RECORDS)/model_typ
-	tclsh tcl/wakeup_rf.tcl transistor $(call MODEL_RUN,typ) $(RECORDS)/wakeup_rf/transistor
-	tclsh tcl/wakeup_rf.tcl model $(call MODEL_RUN,typ) $(RECORDS)/wakeup_rf/model 10.15e-6
-	tclsh tcl/wakeup_rf.tcl compare $(RECORDS)/wakeup_rf | tee $(RECORDS)/wakeup_rf/figures.txt
+	tclsh model/wakeup_rf.tcl transistor $(call MODEL_RUN,typ) $(RECORDS)/wakeup_rf/transistor
+	tclsh model/wakeup_rf.tcl model $(call MODEL_RUN,typ) $(RECORDS)/wakeup_rf/model 10.15e-6
+	tclsh model/wakeup_rf.tcl compare $(RECORDS)/wakeup_rf | tee $(RECORDS)/wakeup_rf/figures.txt
 	gnuplot -e "wake='$(RECORDS)/wakeup_rf'" doc/wakeup_rf.gp
 
 # ------------------------------------------------------------------------------
@@ -137,22 +137,22 @@ DRIVER_TABLES := $(POINTS:%=build/tables/.driver_%)
 # each corner and supply point is one job, so make -j runs them side by side
 tables: $(DRIVER_TABLES)
 
-$(DEVICE_TABLES): build/tables/.device_%: tcl/characterize.tcl tcl/stage_deck.tcl signoff/kerpa.limits.toml
-	tclsh tcl/characterize.tcl $*
+$(DEVICE_TABLES): build/tables/.device_%: sizing/characterize.tcl sizing/stage_deck.tcl signoff/kerpa.limits.toml
+	tclsh sizing/characterize.tcl $*
 	@touch $@
 
 # the driver tables load the real driver with M1 in its stack on the real
 # network, at the bias that the calculator sets
-$(DRIVER_TABLES): build/tables/.driver_%: $(DEVICE_TABLES) tcl/characterize_driver.tcl tcl/calculator.tcl \
+$(DRIVER_TABLES): build/tables/.driver_%: $(DEVICE_TABLES) sizing/characterize_driver.tcl sizing/calculator.tcl \
 		bench/inc/network.inc bench/inc/sources.inc build/xschem/kerpa_driver.spice build/xschem/kerpa_pa.spice
-	tclsh tcl/characterize_driver.tcl $*
+	tclsh sizing/characterize_driver.tcl $*
 	@touch $@
 
 calc-check: tables
-	tclsh tcl/calc_check.tcl
+	tclsh sizing/calc_check.tcl
 
 calc-grid: tables
-	tclsh tcl/calculator.tcl grid
+	tclsh sizing/calculator.tcl grid
 
 # ------------------------------------------------------------------------------
 # Tests

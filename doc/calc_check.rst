@@ -13,7 +13,7 @@ The output stage is sized with the normalized semiempirical large-signal MOS mod
 Nonlinear Semiempirical MOST Model Used in Monolithic RF Class A-to-C PAs" (Circuits, Systems, and
 Signal Processing, 2020). Device characteristics are stored per unit finger in look-up tables at
 each corner, and the stage figures are computed from them and checked against electrical simulation.
-``make tables`` writes the tables into ``build/tables``, and ``tclsh tcl/calculator.tcl design``
+``make tables`` writes the tables into ``build/tables``, and ``tclsh sizing/calculator.tcl design``
 predicts the built design at its six supply points.
 
 The tables below are made for every corner of ``signoff/kerpa.limits.toml``.
@@ -38,12 +38,12 @@ File                         Contents
 The charges come from the terminal admittances of one finger at 1 GHz. The finger's own gate
 resistance is taken out of the admittance matrix, and the outer fringe capacitance, which the kit
 gives once an instance, is taken off the gate rows, so that the tables hold one finger of a wide
-array. The driver tables come from ``tcl/characterize_driver.tcl``, which simulates the netlisted
+array. The driver tables come from ``sizing/characterize_driver.tcl``, which simulates the netlisted
 driver (``build/xschem/kerpa_driver.spice``) loading M1 in a stack of the design's M2 to M1 ratio on
 the off-core network, with the bias held by ideal sources.
 
 For a size (N1, N2, bias density and the replica's X level at rest) and a supply point,
-``tcl/calculator.tcl`` takes these steps:
+``sizing/calculator.tcl`` takes these steps:
 
 1. VGQ follows from the bias density at the X level at rest, and VCAS from the replica, one finger
    of each device at that X level with the hv bulk on VSS.
@@ -67,12 +67,12 @@ only its mean sits at VSS. The model carries both.
 
 With the network of ``bench/inc/network.inc`` and the stack's 0.33 pF on RFOUT, the calculator gives
 101 ohm in series with -31 ohm at RFOUT, 75.2 % network efficiency and 15.5 dB of 2f0 rejection.
-``tclsh tcl/calculator.tcl design`` takes 12 s of CPU for the six supply points.
+``tclsh sizing/calculator.tcl design`` takes 12 s of CPU for the six supply points.
 
 2. Check
 ========
 
-``make calc-check`` (``tclsh tcl/calc_check.tcl``) simulates each row of a sample in ngspice and
+``make calc-check`` (``tclsh sizing/calc_check.tcl``) simulates each row of a sample in ngspice and
 compares it with the calculator at the load. The deck of a row is written from the netlisted driver,
 the netlisted ``kerpa_pa`` with M1 and M2 set to the row's finger counts, the RF source of
 ``bench/inc/sources.inc`` (0 dBm at 2.44 GHz) and the network of ``bench/inc/network.inc``, or that
@@ -189,7 +189,7 @@ carries the charges, M2's gate resistance and body, and the driver's waveform.
 4. Sizing with the calculator
 =============================
 
-``make calc-grid`` (``tclsh tcl/calculator.tcl grid``, 513 s of CPU with the driver tables of the
+``make calc-grid`` (``tclsh sizing/calculator.tcl grid``, 513 s of CPU with the driver tables of the
 built driver) judges 675 sizes, which combine N1 of 160 to 320 in steps of 40, N2 of 96, 128, 160,
 192 and 240, bias densities of 5, 8 and 10 uA/um, X at rest of 0.55, 0.60 and 0.68 V, and load
 lines of 70, 85 and 100 ohm, each on a network retuned for it. A size must give at least +6.5 dBm
@@ -213,7 +213,7 @@ the one below, written to ``build/calc/grid.txt`` with the rest.
     xing_lo_hi  1.08  1.98 0.535 1.485 0.400   123  13.36   8.75  -31.0  -18.9  28.4  22.9  31.11  0.99  2.33
 
 The built design lies between the grid's points (7.5 uA/um, 110 ohm). It was chosen by pa-bench runs
-on edited netlists (doc/design_notes.rst, 3.6 to 3.8), and ``tclsh tcl/calculator.tcl design``
+on edited netlists (doc/design_notes.rst, 3.6 to 3.8), and ``tclsh sizing/calculator.tcl design``
 predicts it as follows.
 
 ::

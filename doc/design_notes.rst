@@ -339,7 +339,7 @@ TAIL and MRELP its own n-well on VCASR.
 ====================
 
 The Verilog-A model ``model/kerpa_pa.va`` is fitted to the extracted core at each corner by the
-model bench (``tcl/model_bench.tcl``). The entries below were met while it was built. The runs
+model bench (``model/model_bench.tcl``). The entries below were met while it was built. The runs
 named are ``signoff sim signoff/kerpa.toml model --corner CORNER`` of 2026-12-23 unless stated.
 
 6.1 Reserved node name
@@ -405,7 +405,7 @@ named are ``signoff sim signoff/kerpa.toml model --corner CORNER`` of 2026-12-23
     The first drive sweep of ``make records`` read every level 100 ns after the model started from
     rest, and at slow_cold gave 7.57 dBm at 0 dBm drive against 7.80 dBm in the model bench of the
     same fit, because tau_step is 106 ns there and the RF-start step had not decayed. The sweep now
-    takes the model bench's own settle rule (``model_settle`` in ``tcl/model_bench.tcl``) and gives
+    takes the model bench's own settle rule (``model_settle`` in ``model/model_bench.tcl``) and gives
     7.80 dBm.
 
 6.10 Envelope of a long run read period by period

@@ -29,7 +29,7 @@ eased. The last column gives what has been run so far for each finding, with its
      - serious
      - VPA is a pin. A replica stack on VPA sets VCAS one sg13_hv gate-source voltage above an sg13_lv drain held near 0.55 V (now 0.68 V). M2 is sized at slow_cold.
      - calculator at slow_cold; pa pout at slow_cold and slow_hot; pa vds_lv_max_v at fast_hot
-     - Calculator at slow_cold (tclsh tcl/calculator.tcl design, 4.5 s, 2026-12-23): VGQ 0.578 V, VCAS 1.62 V, +5.25 dBm and 23.1 % PAE predicted at the load. pa: +4.88 dBm at slow_cold and +3.61 dBm at slow_hot (limit +6, open). lv drain peak 0.94 V at fast_hot.
+     - Calculator at slow_cold (tclsh sizing/calculator.tcl design, 4.5 s, 2026-12-23): VGQ 0.578 V, VCAS 1.62 V, +5.25 dBm and 23.1 % PAE predicted at the load. pa: +4.88 dBm at slow_cold and +3.61 dBm at slow_hot (limit +6, open). lv drain peak 0.94 V at fast_hot.
    * - R2
      - The power and PAE budget does not close at the slow corners once the DC drop in LD and the corner loss are counted.
      - serious

@@ -34,9 +34,16 @@ proc window_mean_product {times a b start stop} {
 # pa: 30 ns to settle, then 20 periods read
 # ------------------------------------------------------------------------------
 proc post_pa {} {
-    dict for {name value} [pa_figures [waves_of pa]] {
+    set waves [waves_of pa]
+    dict for {name value} [pa_figures $waves] {
         print_figure $name $value
     }
+
+    # the stack's operating point, so that each sample's cause can be read
+    set t [column $waves time]
+    set stop [expr {30e-9 + 20 / $::f0}]
+    print_figure vb_mv    [expr {1e3 * [mean $t [column $waves v(xdut.vb)] 30e-9 $stop]}]
+    print_figure iq_m1_ma [expr {1e3 * [lindex [column $waves iq_m1] 0]}]
 }
 
 # Figures of one pa-body run, in print order

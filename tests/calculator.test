@@ -5,9 +5,9 @@
 package require tcltest
 namespace import -force ::tcltest::test
 
-source [file join [file dirname [file normalize [info script]]] .. tcl calculator.tcl]
-source [file join [file dirname [file normalize [info script]]] .. tcl characterize.tcl]
-source [file join [file dirname [file normalize [info script]]] .. tcl characterize_driver.tcl]
+source [file join [file dirname [file normalize [info script]]] .. sizing calculator.tcl]
+source [file join [file dirname [file normalize [info script]]] .. sizing characterize.tcl]
+source [file join [file dirname [file normalize [info script]]] .. sizing characterize_driver.tcl]
 
 namespace eval kerpa::calc::test {
     variable cases [file join [file dirname [file normalize [info script]]] cases]

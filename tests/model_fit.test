@@ -7,7 +7,7 @@ if {![info exists ::kerpa_root]} {
     set ::kerpa_root [file dirname [file dirname [file normalize [info script]]]]
     lappend ::auto_path [file join $::kerpa_root tcl]
 }
-source [file join $::kerpa_root tcl model_fit.tcl]
+source [file join $::kerpa_root model model_fit.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}

@@ -3,7 +3,7 @@
 # calc_check.tcl -- calculator predictions at the load against ngspice
 # ---------------------------------------------------------------
 #
-# Usage: tclsh tcl/calc_check.tcl ?-dir folder?
+# Usage: tclsh sizing/calc_check.tcl ?-dir folder?
 
 set scriptDir [file dirname [file normalize [info script]]]
 source [file join $scriptDir calculator.tcl]

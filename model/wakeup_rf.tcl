@@ -1,9 +1,9 @@
 # ------------------------------------------------------------------------------
 # wakeup_rf.tcl -- wake-up with RF, transistors against the model
 # ------------------------------------------------------------------------------
-# usage: tclsh tcl/wakeup_rf.tcl transistor RUN OUT
-#        tclsh tcl/wakeup_rf.tcl model RUN OUT STOP
-#        tclsh tcl/wakeup_rf.tcl compare OUT
+# usage: tclsh model/wakeup_rf.tcl transistor RUN OUT
+#        tclsh model/wakeup_rf.tcl model RUN OUT STOP
+#        tclsh model/wakeup_rf.tcl compare OUT
 # RUN is a run folder of the model bench (header.spice, cells.spice and
 # model/kerpa_pa_fit.mod of one corner). OUT is the folder of this record.
 set here [file dirname [file normalize [info script]]]

@@ -3,7 +3,7 @@
 # characterize.tcl -- unit-finger current and charge tables
 # ---------------------------------------------------------------
 #
-# Usage: tclsh tcl/characterize.tcl ?corner ...? ?-out folder?
+# Usage: tclsh sizing/characterize.tcl ?corner ...? ?-out folder?
 
 set scriptDir [file dirname [file normalize [info script]]]
 set repoDir   [file dirname $scriptDir]

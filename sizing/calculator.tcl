@@ -77,7 +77,7 @@ namespace eval kerpa::calc {
 
 proc kerpa::calc::readTable {path} {
     if {![file readable $path]} {
-        error "kerpa::calc: table $path is missing (run tcl/characterize.tcl)"
+        error "kerpa::calc: table $path is missing (run sizing/characterize.tcl)"
     }
     set channel [open $path r]
     set header [gets $channel]
@@ -194,7 +194,7 @@ proc kerpa::calc::readRows {path body count} {
 
 proc kerpa::calc::readChargeTable {path} {
     if {![file readable $path]} {
-        error "kerpa::calc: charge table $path is missing (run tcl/characterize.tcl)"
+        error "kerpa::calc: charge table $path is missing (run sizing/characterize.tcl)"
     }
     set channel [open $path r]
     set header [gets $channel]
@@ -215,7 +215,7 @@ proc kerpa::calc::readChargeTable {path} {
 
 proc kerpa::calc::readGateTable {path} {
     if {![file readable $path]} {
-        error "kerpa::calc: gate resistance table $path is missing (run tcl/characterize.tcl)"
+        error "kerpa::calc: gate resistance table $path is missing (run sizing/characterize.tcl)"
     }
     set channel [open $path r]
     set header [gets $channel]
@@ -253,7 +253,7 @@ proc kerpa::calc::seriesFiles {corner stem} {
         }
     }
     if {[llength $found] == 0} {
-        error "kerpa::calc: table $tablesDir/${corner}_${stem}*.tbl is missing (run tcl/characterize.tcl)"
+        error "kerpa::calc: table $tablesDir/${corner}_${stem}*.tbl is missing (run sizing/characterize.tcl)"
     }
     return [lsort -real -index 0 $found]
 }
@@ -448,7 +448,7 @@ proc kerpa::calc::hvCharges {corner vgs vds vsb} {
 # full grid.
 proc kerpa::calc::readDriverTable {path} {
     if {![file readable $path]} {
-        error "kerpa::calc: driver table $path is missing (run tcl/characterize_driver.tcl)"
+        error "kerpa::calc: driver table $path is missing (run sizing/characterize_driver.tcl)"
     }
     set channel [open $path r]
     set header [gets $channel]
@@ -1499,7 +1499,7 @@ proc kerpa::calc::main {argv} {
             file mkdir $outDir
             set path $outDir/grid.txt
             set channel [open $path w]
-            puts $channel "# kerpa sizing grid, written by tclsh tcl/calculator.tcl grid: N1 N2 VX0/V Ropt/ohm J/(uA/um) verdict"
+            puts $channel "# kerpa sizing grid, written by tclsh sizing/calculator.tcl grid: N1 N2 VX0/V Ropt/ohm J/(uA/um) verdict"
             set records [sizingGrid {160 200 240 280 320} {96 128 160 192 240} {5e-6 8e-6 10e-6} {0.55 0.60 0.68} \
                 {70 85 100} $channel]
             close $channel
@@ -1525,7 +1525,7 @@ proc kerpa::calc::main {argv} {
             }
         }
         default {
-            puts stderr "usage: tclsh tcl/calculator.tcl design|widths|grid|map ?-name value ...?"
+            puts stderr "usage: tclsh sizing/calculator.tcl design|widths|grid|map ?-name value ...?"
             exit 1
         }
     }

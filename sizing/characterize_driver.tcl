@@ -3,7 +3,7 @@
 # characterize_driver.tcl -- gate drive tables at every supply point
 # ---------------------------------------------------------------
 #
-# Usage: tclsh tcl/characterize_driver.tcl ?point ...? ?-out folder?
+# Usage: tclsh sizing/characterize_driver.tcl ?point ...? ?-out folder?
 
 set scriptDir [file dirname [file normalize [info script]]]
 source [file join $scriptDir calculator.tcl]
@@ -45,7 +45,7 @@ proc main {argv} {
         }
     }
     set kerpa::calc::tablesDir $outDir
-    if {![file exists $outDir/.spiceinit]} { error "characterize_driver: $outDir holds no device tables (run tcl/characterize.tcl)" }
+    if {![file exists $outDir/.spiceinit]} { error "characterize_driver: $outDir holds no device tables (run sizing/characterize.tcl)" }
 
     set design $kerpa::calc::design
     set ratio [expr {double([dict get $design n2]) / [dict get $design n1]}]

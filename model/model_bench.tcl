@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $here measure.tcl]
+source [file join $root tcl measure.tcl]
 source [file join $here model_fit.tcl]
 
 set f0          2.44e9

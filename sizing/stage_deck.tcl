@@ -5,7 +5,7 @@
 package require Tcl 8.6
 package provide kerpa::deck 1.0
 
-source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] tcl measure.tcl]
 
 namespace eval kerpa::deck {
     variable repoDir [file dirname [file dirname [file normalize [info script]]]]

@@ -51,7 +51,7 @@ synchroniser flops and the segments load a code only when two successive synchro
 
 ## Results
 
-Each bench is one plain ngspice deck in `bench/` or a Tcl command bench in `tcl/`, run on
+Each bench is one plain ngspice deck in `bench/` or a Tcl command bench in `model/` or `tcl/`, run on
 2026-12-23 with `signoff sim signoff/kerpa.toml BENCH --corner CORNER` on the circuit of this
 commit: the extracted core (the drawn kerpa_driver and kerpa_pa from `make pex`) with the
 schematics of kerpa_bias and kerpa_pdn and the kit's logic cells. The schematics of kerpa_bias and
@@ -308,7 +308,7 @@ Each part of the model is one equation.
   envelope lags the drive for a few tau_env when RF starts.
 - Rails: I(vdd) = b·(idd0 + idd1·a + idd2·a²) and I(vpa) = b·ipa0.
 
-The model bench (`tcl/model_bench.tcl`, with the procedures of `tcl/model_fit.tcl`) fits the
+The model bench (`model/model_bench.tcl`, with the procedures of `model/model_fit.tcl`) fits the
 model to the extracted core at each corner in its own run and then simulates both. It runs the pa
 body at seven drive levels, three at a time: −10, −6, −3 and 0 dBm are fitted, and −8, −4.5 and
 −1.5 dBm are held out. Operating points at IREF and 1.2·IREF give vbf_final, iq0, the rail
@@ -373,7 +373,7 @@ change, and fails on any unknown value. It checks the segment enables against th
 state, every code change in ON with its latency and READY held high, and the two PWR bits changed
 2 ns either side of a clock edge in both orders, where no intermediate code may reach the segments
 (1379 checks, 0 failures on both netlists). A copy of the RTL without the agreement rule gave 24
-failures, all in those skewed changes. The seqmodel bench (`tcl/seq_model_bench.tcl`) runs the RTL
+failures, all in those skewed changes. The seqmodel bench (`model/seq_model_bench.tcl`) runs the RTL
 through d_cosim around the model, whose settling terms it fits to its own 2 µs transistor
 wake-up at the corner. It checks READY against the model's settled VBF and output over two
 wake-ups and prints its failed checks (row sequencer_on_model, 0 at every corner, 35 s of CPU at
