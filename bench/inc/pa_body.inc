@@ -25,8 +25,10 @@ if preset_error > 1e-5
   echo "Error: the read pass did not start from its preset"
   quit 1
 end
+* M1's quiescent current from the first operating point, as a column
+let iq_m1 = 0 * time + $rest_stage
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata pa.txt $pa_vectors
+wrdata pa.txt $pa_vectors iq_m1
 .endc

@@ -3,14 +3,16 @@
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(xdut.xcore.xdriver.out) v(xdut.vb) v(xdut.vbf)
+save v(xdut.xcore.xdriver.out) v(xdut.vb) v(xdut.vbf) i(vdrain)
 
-* rest levels as the first estimate
+* rest levels as the first estimate, and the stage's quiescent current
 op
 let rest_out = v(xdut.xcore.xdriver.out)
 let rest_bias = v(xdut.vb)
+let rest_stage = -i(vdrain)
 set start_out = "$&rest_out"
 set start_bias = "$&rest_bias"
+set rest_stage = "$&rest_stage"
 
 * estimate passes: the first finds the driven mean of the driver output,
 * the second, started from it, the shortfall of VBF
