@@ -238,6 +238,8 @@ proc place {name x rail_y side} {
     set p [pitch $length]
     set y [expr {$rail_y + $side * $half_y}]
 
+    # The generator centres its cell on the bounding box, so the diffusion of
+    # a device with one gate bar lies 0.095 um off the origin, away from it.
     set top [expr {$side > 0}]
     device $kind $x [expr {$y + $side * 0.095}] w $finger l $length nf $fingers guard 0 \
         conn_gates [expr {$fingers > 1}] gate_ring 0 topc $top botc [expr {!$top}] \
@@ -251,8 +253,8 @@ proc place {name x rail_y side} {
     frame $contact $x $y [expr {$half_x - 0.07}] [expr {$half_y - 0.07}] 0.16
     rect via1 [expr {$x - $half_x + 0.3}] $rail_y [expr {$x + $half_x - 0.3}] [expr {$rail_y + $side * 0.3}]
 
-    # Sources and drains: more source columns on a multi-finger device, so the
-    # drain takes the inner ones.
+    # Sources take the even columns, so with an even number of fingers the
+    # drain has the inner ones.
     set inset [expr {max(0.0, $finger / 2.0 - 0.25)}]
     for {set column 0} {$column <= $fingers} {incr column} {
         set cx [expr {$x + ($column - $fingers / 2.0) * $p}]
