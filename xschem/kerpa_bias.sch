@@ -71,12 +71,12 @@ C {lab_pin.sym} 280 660 2 0 {name=l_MPOFF_G sig_type=std_logic lab=EN}
 C {lab_pin.sym} 320 630 0 0 {name=l_MPOFF_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 660 0 0 {name=l_MPOFF_B sig_type=std_logic lab=VDD}
 T {min size: holds pMOS gate high} 360 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 660 0 0 {name=MPREP model=sg13_lv_pmos spiceprefix=X w=48u l=1u ng=12 m=1 as=10.32p ad=9.12p ps=61.16u pd=52.56u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 660 0 0 {name=MPREP model=sg13_lv_pmos spiceprefix=X w=40u l=1u ng=10 m=1 as=8.8p ad=7.6p ps=52.4u pd=43.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 740 690 0 0 {name=l_MPREP_D sig_type=std_logic lab=VB}
 C {lab_pin.sym} 700 660 2 0 {name=l_MPREP_G sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 740 630 0 0 {name=l_MPREP_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 660 0 0 {name=l_MPREP_B sig_type=std_logic lab=VDD}
-T {12 x MPDIODE: 120 uA, stiff VB} 780 620 0 0 0.2 0.2 {}
+T {10 x MPDIODE: 100 uA, M1 at 12.5 uA a finger for H2} 780 620 0 0 0.2 0.2 {}
 T {M1 replica and filter} 260 990 0 0 0.35 0.35 {}
 L 4 260 1020 2360 1020 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1100 0 0 {name=MREP model=sg13_lv_nmos spiceprefix=X w=16u l=0.13u ng=8 m=1 as=3.64p ad=3.04p ps=23.64u pd=19.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 320 1070 0 0 {name=l_MREP_D sig_type=std_logic lab=VB}
 C {lab_pin.sym} 280 1100 2 0 {name=l_MREP_G sig_type=std_logic lab=VB}
 C {lab_pin.sym} 320 1130 0 0 {name=l_MREP_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1100 0 0 {name=l_MREP_B sig_type=std_logic lab=VSS}
-T {8 M1 unit fingers, 15 uA each} 360 1060 0 0 0.2 0.2 {}
+T {8 M1 unit fingers, 12.5 uA each} 360 1060 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 720 1100 0 0 {name=RF w=2u l=1u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 1070 0 0 {name=l_RF_P sig_type=std_logic lab=VB}
 C {lab_pin.sym} 720 1130 0 0 {name=l_RF_M sig_type=std_logic lab=VBF}
@@ -135,12 +135,12 @@ C {lab_pin.sym} 700 1760 2 0 {name=l_MREFHV_G sig_type=std_logic lab=VCASREF}
 C {lab_pin.sym} 740 1790 0 0 {name=l_MREFHV_S sig_type=std_logic lab=XREF}
 C {lab_pin.sym} 740 1760 0 0 {name=l_MREFHV_B sig_type=std_logic lab=VSS}
 T {same as MREPHV} 780 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1760 0 0 {name=MFB model=sg13_lv_nmos spiceprefix=X w=0.8u l=1u ng=1 m=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1760 0 0 {name=MFB model=sg13_lv_nmos spiceprefix=X w=1u l=1u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1160 1730 0 0 {name=l_MFB_D sig_type=std_logic lab=FBCAS}
 C {lab_pin.sym} 1120 1760 2 0 {name=l_MFB_G sig_type=std_logic lab=XREF}
 C {lab_pin.sym} 1160 1790 0 0 {name=l_MFB_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 1760 0 0 {name=l_MFB_B sig_type=std_logic lab=VSS}
-T {W/L 0.8 at 20 uA: XREF 0.65 V, X under 1.1 V at ss with VPA 1.98 V} 1200 1720 0 0 0.2 0.2 {}
+T {W/L 1.0 at 20 uA: VCAS held 80 mV under VPA at slow_cold} 1200 1720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1760 0 0 {name=MFBCAS model=sg13_hv_nmos spiceprefix=X w=12u l=0.45u ng=3 m=1 as=2.88p ad=2.88p ps=17.44u pd=17.44u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 1730 0 0 {name=l_MFBCAS_D sig_type=std_logic lab=VCASREF}
 C {lab_pin.sym} 1540 1760 2 0 {name=l_MFBCAS_G sig_type=std_logic lab=VDD}
