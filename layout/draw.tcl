@@ -200,9 +200,9 @@ proc row {name x y reach drain_dir gate_side {ends {}} {shared 0}} {
     # row's own nets at an even column of the run whose strip runs the other
     # way. The first gate net takes a Metal3 lane 0.6 um past that bar and the
     # second a Metal4 lane on it, so each lane passes over the other's vias.
-    # The source and drain contacts must keep clear of the bar (contacts of
-    # about half the width). A lone finger's far contact is lengthened to the
-    # minimum area of Metal1.
+    # The source and drain contacts must keep clear of the vias, so they may
+    # cover half the width at most. A lone finger's far contact is lengthened
+    # to the minimum area of Metal1.
     if {[info exists owners($name)]} {
         set side [expr {-$drain_dir}]
         set near [expr {$y + $side * ($width / 2.0 + 0.22)}]

@@ -7,8 +7,13 @@
 # ------------------------------------------------------------------------------
 # Each device is drawn in unit fingers of its row, so the fingers here are
 # the schematic's width divided by the unit width. Widths and lengths are in
-# um; contacts is the share of the finger width (%) that the source and drain
-# contacts cover.
+# um. Contacts gives the share of the finger width (%) that the source and
+# drain contacts cover.
+#
+# The replicas of M1 and M2 copy the core's fingers, contacted over a third
+# of their width. The pass row is contacted so too, which keeps its source
+# columns away from the DRIVE gate bars, and the input pair over half, so
+# that the gate vias on its bar clear the contacts.
 
 #        device    kit cell        fingers  width  length  dummies  contacts
 set mos {
@@ -24,11 +29,11 @@ set mos {
          MBLEED    sg13_lv_nmos    7        1.0    2.0     1        100
          MPDIODE   sg13_lv_pmos    2        2.0    1.0     1        100
          MPREP     sg13_lv_pmos    24       2.0    1.0     1        100
-         MREP      sg13_lv_nmos    8        2.0    0.13    1        100
-         MREPLV    sg13_lv_nmos    8        2.0    0.13    1        100
-         MREFLV    sg13_lv_nmos    8        2.0    0.13    1        100
-         MREPHV    sg13_hv_nmos    8        4.0    0.45    1        50
-         MREFHV    sg13_hv_nmos    8        4.0    0.45    1        50
+         MREP      sg13_lv_nmos    8        2.0    0.13    1        34
+         MREPLV    sg13_lv_nmos    8        2.0    0.13    1        34
+         MREFLV    sg13_lv_nmos    8        2.0    0.13    1        34
+         MREPHV    sg13_hv_nmos    8        4.0    0.45    1        34
+         MREFHV    sg13_hv_nmos    8        4.0    0.45    1        34
          MINX      sg13_lv_pmos    6        4.0    0.2     1        50
          MINREF    sg13_lv_pmos    6        4.0    0.2     1        50
          MVCAS     sg13_hv_nmos    1        2.0    0.45    1        100
