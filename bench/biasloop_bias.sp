@@ -1,6 +1,6 @@
-* biasloop_bias.sp -- regulator loop gain with the drawn bias block as its own cell
+* biasloop_bias.sp -- regulator loop gain with the drawn leaves extracted
 * ------------------------------------------------------------------------------
 .include build/pex/kerpa_core.spice
-.include build/xschem/kerpa_pdn.spice
+.include build/pex/kerpa_pdn.spice
 .include bench/biasloop.sp
 .end

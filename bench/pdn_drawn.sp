@@ -1,7 +1,7 @@
-* pdn_drawn.sp -- power-down current with the power-down network as its own cell
+* pdn_drawn.sp -- power-down current with the drawn leaves extracted
 * ------------------------------------------------------------------------------
 .include build/pex/kerpa_core.spice
-.include build/xschem/kerpa_bias.spice
+.include build/pex/kerpa_bias.spice
 .include netlist/kerpa.spice
 .include bench/inc/sources.inc
 .include bench/inc/network.inc

@@ -631,3 +631,83 @@ Segment  M2 fingers   Ccas (pF)   pMOS, 4 um   nMOS, 4 um   Clamp (um)
     8 cores (build 67 s, spec stage of ``signoff/kerpa.toml`` 1530 s, its planted faults 338 s,
     ``signoff/kerpa_core.toml`` 105 s), SIGNOFF PASS on both configurations: 248 s over the
     1800 s aim, which stays open.
+
+12. Second harmonic over mismatch at slow_cold
+==============================================
+
+12.1 Two of ten samples above -30 dBc
+    Ten mismatch samples of the pa bench at slow_cold (``signoff sim signoff/kerpa.toml pa
+    --corner slow_cold --samples 10``, extracted core) gave H2 from -32.7 to -28.9 dBc around a
+    nominal -31.06 dBc. The specification's mismatch rows run at typ, where the nominal is
+    -36.8 dBc, so the sign-off never saw it. The pa bench now prints VB, VPA less VCASR
+    (``vcas_headroom_mv``) and M1's quiescent current from the first operating point
+    (``iq_m1_ma``), and the rows h2_mismatch_slow_cold and h2_slow_cold_vdd_high_vpa_low hold the
+    corner. The runs below are that command on the extracted core with the schematics of
+    kerpa_bias and kerpa_pdn.
+
+    Attempt 1: MREPLV, MREFLV and their sg13_hv followers in eight unit fingers each (2 by 0.13 um
+    and 4 by 0.45 um). The sigma of VPA less VCASR fell from 17.9 to 10.1 mV, but H2 was -32.3 to
+    -29.3 dBc around -30.9 dBc, one sample above the limit. The samples show that H2 follows M1's
+    quiescent current first: the worst sample drew 3.71 mA (nominal 3.15 mA, VB 9.5 mV high) and
+    the best 2.73 mA. Near 1 dB of H2 follows each 10 % of quiescent current, and about 0.6 dB
+    each 15 mV of headroom.
+
+    Attempt 2: one lever at a time at the nominal corner. The replica at 110 uA (MPREP 11 of
+    MPDIODE's 12) gave -31.6 dBc, at 100 uA -32.4 dBc, and MFB widened from 0.8 to 1.0 um (VCAS
+    15 mV lower) -31.6 dBc. Each left the worst sample above -31 dBc. The IREF mirrors (MREF,
+    MFEED, MIBD, MVREF, MBLEED) and MPDIODE with MPREP at twice their area moved the worst
+    sample's VB by 0.1 mV (9.4 against 9.5 mV high), so VB's spread comes from the replica MREP
+    itself and its single length draw, not from the mirrors, and they keep their size.
+
+    Attempt 3: the replica at 100 uA (MPREP 10 fingers, 12.5 uA an M1 finger) with MFB at 1.0 um.
+    Nominal H2 -33.2 dBc, samples -35.1 to -31.1 dBc, headroom 82.4 mV nominal and 59.0 to
+    97.4 mV over the samples (sigma 11.9 mV), quiescent current 2.64 mA nominal (sigma 0.22 mA),
+    output 8.17 to 8.35 dBm. The crossing at VDD 1.32 V and VPA 1.62 V gives -32.0 dBc, which
+    holds the -30 dBc limit but misses the -33 dBc target by 1.0 dB.
+
+13. Drawn bias block and power-down network
+===========================================
+
+Both leaves are drawn by their own scripts on the rows, stacks and MIM arrays of
+``layout/draw.tcl``, which the core's script shares. The entries below were met while they were
+drawn; each was found by the kit's KLayout DRC, by LVS or by the biasloop bench on the extraction.
+
+13.1 Tap rings without contacts (LU.d1)
+    Rings of neighbouring rows that share frames but differ in height formed staircase contact
+    strips, and Magic cuts contacts tile by tile, so some tiles got no cuts. In a shared band the
+    top and bottom contact strips now stop 0.4 um short of the corners.
+
+13.2 Thick-oxide marker too narrow (TGO.f)
+    The sg13_hv rows had no dummies, and each ring's own 0.84 um oxide strip did not merge with the
+    device's oxide across cells. Every sg13_hv row now has dummies and its ring keeps its own
+    height.
+
+13.3 NWell around sg13_hv pMOS taps (NW.e1)
+    These taps need 0.62 um of NWell, and the margin drawn for sg13_lv was 0.4 um. The sg13_hv
+    pMOS rows and their well take a 0.92 um margin.
+
+13.4 Gate vias on interleaved rows
+    On rows of two interleaved gates the vias on fully contacted columns broke Metal1 spacing, so
+    those rows are contacted over half the width or less. The kit's generator moves a device by
+    0.095 um when it has gate contacts on one side only, so contacts stay on both sides, and lone
+    far contacts are enlarged to the Metal1 minimum area. MCASL (0.3 um wide) had the same
+    collision and takes centred vias.
+
+13.5 Regulator margin lost to the first floorplan
+    With the input pair over the replica, DX and DREF ran about 90 um side by side: DX carried
+    42 fF (14 fF of it to DREF), and the phase margin at code 0 and fast_hot fell to 46.6 degrees
+    (biasloop on the extraction). The pair now sits beside the regulator with short Metal4 jumpers,
+    and quiet nets separate the sensitive tracks: DX carries 19 fF and the margin is 49.3 degrees.
+
+13.6 NWell spacing between release pMOS and the VPA domain
+    In the power-down network each release pMOS has its well on VCASR, beside wells on VPA, where
+    NW.b1 asks for 1.8 um. The gap between neighbouring devices is now set by the net of their tap
+    rails, 3.6 um at every change of net, so wells of different nets stand 2.2 um apart. It was
+    found in the script before the first DRC run.
+
+13.7 Replica ground
+    The sources of MREP, MREPLV and MREFLV and Cf's bottom plate form a VSS piece of their own,
+    with its own label, apart from the rest of the block's VSS in Metal1 to TopMetal1 (a
+    metal-only connectivity check in KLayout). Magic's extraction joins the two through the
+    substrate taps, so LVS and the extraction see one VSS; ``signoff/kerpa_bias.toml`` lists VSS as
+    joined by the level above, where the macro's own strap will tie the piece to M1's source bus.

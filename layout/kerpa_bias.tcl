@@ -28,7 +28,7 @@ set mos {
          MVREF     sg13_lv_nmos    1        1.0    2.0     1        100
          MBLEED    sg13_lv_nmos    7        1.0    2.0     1        100
          MPDIODE   sg13_lv_pmos    2        2.0    1.0     1        100
-         MPREP     sg13_lv_pmos    24       2.0    1.0     1        100
+         MPREP     sg13_lv_pmos    20       2.0    1.0     1        100
          MREP      sg13_lv_nmos    8        2.0    0.13    1        34
          MREPLV    sg13_lv_nmos    8        2.0    0.13    1        34
          MREFLV    sg13_lv_nmos    8        2.0    0.13    1        34
@@ -39,7 +39,7 @@ set mos {
          MVCAS     sg13_hv_nmos    1        2.0    0.45    1        100
          MHDIODE   sg13_hv_pmos    2        2.0    1.0     1        100
          MHSRC     sg13_hv_pmos    8        2.0    1.0     1        100
-         MFB       sg13_lv_nmos    1        0.8    1.0     0        100
+         MFB       sg13_lv_nmos    1        1.0    1.0     0        100
          MFBCAS    sg13_hv_nmos    3        4.0    0.45    1        100
          MTAIL     sg13_hv_pmos    8        1.0    1.0     1        100
          MCASP     sg13_hv_pmos    2        1.0    1.0     1        100
@@ -114,7 +114,7 @@ set interleaved {
          REPLV     {A MREPLV B MREFLV}                              {A BB AA BB AA BB AA BB A}
          REPHV     {A MREPHV B MREFHV}                              {A BB AA BB AA BB AA BB A}
          INPAIR    {A MINX B MINREF}                                {A BB AA BB AA BB A}
-         PREP      {D MPDIODE P MPREP}                              {D PPPPPPPPPPPPPPPPPPPPPPPP D}
+         PREP      {D MPDIODE P MPREP}                              {D PPPPPPPPPPPPPPPPPPPP D}
          HDIODE    {D MHDIODE S MHSRC}                              {D SSSSSSSS D}
          TAILROW   {C MCASP T MTAIL}                                {C TTTTTTTT C}
          PASSROW   {S MSENSE P MPASS D MDRIVE}                      {S SS PP PP PP PP PP SS PP PP PP PP PP DD DD DD DD PP PP PP PP PP SS PP PP PP PP PP SS}
