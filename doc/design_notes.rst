@@ -642,8 +642,9 @@ Segment  M2 fingers   Ccas (pF)   pMOS, 4 um   nMOS, 4 um   Clamp (um)
     -36.8 dBc, so the sign-off never saw it. The pa bench now prints VB, VPA less VCASR
     (``vcas_headroom_mv``) and M1's quiescent current from the first operating point
     (``iq_m1_ma``), and the rows h2_mismatch_slow_cold and h2_slow_cold_vdd_high_vpa_low hold the
-    corner. The runs below are that command on the extracted core with the schematics of
-    kerpa_bias and kerpa_pdn.
+    corner. Attempts 1 to 3 ran that command on the extracted core with the schematics of
+    kerpa_bias and kerpa_pdn, attempts 4 and 5 on copies of the tree with the extracted
+    kerpa_pdn; the steps were read with ``signoff sim signoff/kerpa.toml steps``.
 
     Attempt 1: MREPLV, MREFLV and their sg13_hv followers in eight unit fingers each (2 by 0.13 um
     and 4 by 0.45 um). The sigma of VPA less VCASR fell from 17.9 to 10.1 mV, but H2 was -32.3 to
@@ -654,16 +655,28 @@ Segment  M2 fingers   Ccas (pF)   pMOS, 4 um   nMOS, 4 um   Clamp (um)
 
     Attempt 2: one lever at a time at the nominal corner. The replica at 110 uA (MPREP 11 of
     MPDIODE's 12) gave -31.6 dBc, at 100 uA -32.4 dBc, and MFB widened from 0.8 to 1.0 um (VCAS
-    15 mV lower) -31.6 dBc. Each left the worst sample above -31 dBc. The IREF mirrors (MREF,
-    MFEED, MIBD, MVREF, MBLEED) and MPDIODE with MPREP at twice their area moved the worst
-    sample's VB by 0.1 mV (9.4 against 9.5 mV high), so VB's spread comes from the replica MREP
-    itself and its single length draw, not from the mirrors, and they keep their size.
+    15 mV lower) -31.6 dBc. The IREF mirrors (MREF, MFEED, MIBD, MVREF, MBLEED) and MPDIODE with
+    MPREP at twice their area moved the worst sample's VB by 0.1 mV (9.4 against 9.5 mV high).
 
-    Attempt 3: the replica at 100 uA (MPREP 10 fingers, 12.5 uA an M1 finger) with MFB at 1.0 um.
-    Nominal H2 -33.2 dBc, samples -35.1 to -31.1 dBc, headroom 82.4 mV nominal and 59.0 to
-    97.4 mV over the samples (sigma 11.9 mV), quiescent current 2.64 mA nominal (sigma 0.22 mA),
-    output 8.17 to 8.35 dBm. The crossing at VDD 1.32 V and VPA 1.62 V gives -32.0 dBc, which
-    holds the -30 dBc limit but misses the -33 dBc target by 1.0 dB.
+    Attempt 3: the replica at 100 uA with MFB at 1.0 um. At slow_cold the nominal was -33.2 dBc and
+    the samples -35.1 to -31.1 dBc (headroom sigma 11.9 mV), which met every target there. At
+    fast_hot the nominal fell from -34.2 to -31.0 dBc and one of ten samples gave -29.6 dBc, and
+    the steps at fast_hot left their windows (code 2 -4.33 dB, code 1 -7.58 dB). At fast_hot H2
+    falls with the quiescent current instead of rising (about 1.1 dB each 10 %), because the stage
+    is held by its conduction angle there and not by the knee, and a lower VCAS lowers every
+    segment's current.
+
+    Attempt 4: the replica MREP at 16 and at 32 fingers, at M1's current density of 15 uA a finger
+    (MPREP 24 and 48 fingers), with MFB at 1.0 um. At fast_hot the worst sample's VB was 7.6 and
+    7.2 mV low in the two sizes, as with 8 fingers, so VB's spread comes from draws that do not
+    scale with area (MREP's single length draw at 0.13 um), and MREP keeps 8 fingers. MFB at
+    1.0 um alone cost 1.6 dB of H2 at fast_hot (-32.6 dBc nominal).
+
+    Attempt 5, built: the replica at 100 uA (MPREP 10 fingers, 12.5 uA an M1 finger) with MFB at
+    0.8 um. The figures of the built design are in the README's results and the design review's
+    fourth round. The targets of -33 dBc nominal at slow_cold and -31 dBc for every sample there
+    are missed by about half a decibel, because the same lever moves fast_hot's H2 and its code 2
+    step the other way, and the steps at fast_hot hold only 0.17 dB inside their window.
 
 13. Drawn bias block and power-down network
 ===========================================

@@ -39,7 +39,7 @@ set mos {
          MVCAS     sg13_hv_nmos    1        2.0    0.45    1        100
          MHDIODE   sg13_hv_pmos    2        2.0    1.0     1        100
          MHSRC     sg13_hv_pmos    8        2.0    1.0     1        100
-         MFB       sg13_lv_nmos    1        1.0    1.0     0        100
+         MFB       sg13_lv_nmos    1        0.8    1.0     0        100
          MFBCAS    sg13_hv_nmos    3        4.0    0.45    1        100
          MTAIL     sg13_hv_pmos    8        1.0    1.0     1        100
          MCASP     sg13_hv_pmos    2        1.0    1.0     1        100

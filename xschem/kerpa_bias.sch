@@ -135,12 +135,12 @@ C {lab_pin.sym} 700 1760 2 0 {name=l_MREFHV_G sig_type=std_logic lab=VCASREF}
 C {lab_pin.sym} 740 1790 0 0 {name=l_MREFHV_S sig_type=std_logic lab=XREF}
 C {lab_pin.sym} 740 1760 0 0 {name=l_MREFHV_B sig_type=std_logic lab=VSS}
 T {same as MREPHV} 780 1720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1760 0 0 {name=MFB model=sg13_lv_nmos spiceprefix=X w=1u l=1u ng=1 m=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 1760 0 0 {name=MFB model=sg13_lv_nmos spiceprefix=X w=0.8u l=1u ng=1 m=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1160 1730 0 0 {name=l_MFB_D sig_type=std_logic lab=FBCAS}
 C {lab_pin.sym} 1120 1760 2 0 {name=l_MFB_G sig_type=std_logic lab=XREF}
 C {lab_pin.sym} 1160 1790 0 0 {name=l_MFB_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1160 1760 0 0 {name=l_MFB_B sig_type=std_logic lab=VSS}
-T {W/L 1.0 at 20 uA: VCAS held 80 mV under VPA at slow_cold} 1200 1720 0 0 0.2 0.2 {}
+T {W/L 0.8 at 20 uA: XREF 0.65 V, X under 1.1 V at ss with VPA 1.98 V} 1200 1720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 1760 0 0 {name=MFBCAS model=sg13_hv_nmos spiceprefix=X w=12u l=0.45u ng=3 m=1 as=2.88p ad=2.88p ps=17.44u pd=17.44u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1580 1730 0 0 {name=l_MFBCAS_D sig_type=std_logic lab=VCASREF}
 C {lab_pin.sym} 1540 1760 2 0 {name=l_MFBCAS_G sig_type=std_logic lab=VDD}
