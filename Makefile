@@ -200,8 +200,9 @@ stepchange-corners: all
 	grep -h '^stepchange ' build/stepchange_*.log; exit $$status
 
 signoff: all
-	signoff run signoff/kerpa.toml
-	signoff run signoff/kerpa_core.toml
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 * pa_core.sp -- output stage with the core as its own cell
 * ------------------------------------------------------------------------------
-.include build/xschem/kerpa_bias.spice
-.include build/xschem/kerpa_pdn.spice
+.include build/pex/kerpa_bias.spice
+.include build/pex/kerpa_pdn.spice
 .include netlist/kerpa.spice
 .include bench/inc/sources.inc
 .include bench/inc/network.inc

@@ -409,12 +409,13 @@ kerpa_driver   lv inverter (pMOS MP 280/0.13 um in 140 fingers, nMOS MN 92/0.13 
 kerpa_pa       M1 220 fingers of 2/0.13 um (sg13_lv), M2 160 fingers of 4/0.45 um (sg13_hv) in four
                segments of 26, 10, 20 and 104 fingers on gates VCAS0 to VCAS3, Rg 2.1 kohm (rhigh),
                10 pF RF bypass shared among the segment gates in proportion (Ccas0 to Ccas3)
-kerpa_bias     IREF mirrors, replica of eight M1 unit fingers at 15 uA each, Rf 0.9 kohm (rhigh) and
-               Cf 5.8 pF, VCAS regulator on VPA (reference loop, error amplifier and hv pass device)
-               with its loop closed outside the cell (port VCASFB joined to VCASR in kerpa_analog)
+kerpa_bias     IREF mirrors, replica of eight M1 unit fingers at 12.5 uA each, Rf 0.9 kohm (rhigh)
+               and Cf 5.8 pF, VCAS regulator on VPA (reference loop, error amplifier and hv pass
+               device, replica pair of eight unit fingers) with its loop closed outside the cell
+               (port VCASFB joined to VCASR in kerpa_analog), drawn by layout/kerpa_bias.tcl
 kerpa_pdn      sg13_hv clamp on VG, transmission gate across Rf, a release switch, clamp and level
                shifter to VPA for each segment, pull-downs on VCASR and VCASREF driven by an off
-               signal on VPA that is defined without VDD
+               signal on VPA that is defined without VDD, drawn by layout/kerpa_pdn.tcl
 kerpa_core     kerpa_driver and kerpa_pa (netlist/kerpa_core.spice), drawn by layout/kerpa_core.tcl
 kerpa          core, bias, power-down network, sequencer and kit input and output cells
 =============  ===================================================================================

@@ -51,15 +51,15 @@ synchroniser flops and the segments load a code only when two successive synchro
 
 ## Results
 
-Each bench is one plain ngspice deck in `bench/` or a Tcl command bench in `model/` or `tcl/`, run on
-2026-12-23 with `signoff sim signoff/kerpa.toml BENCH --corner CORNER` on the circuit of this
-commit: the extracted core (the drawn kerpa_driver and kerpa_pa from `make pex`) with the
-schematics of kerpa_bias and kerpa_pdn and the kit's logic cells. The schematics of kerpa_bias and
-kerpa_pdn carry no estimated wire loads yet; their layouts, listed in `signoff/pending`, are to
-give them. The schematic runs (`--schematic`) were not repeated on this circuit. Every figure is
-at code 3 (full power). The pa bench's ten mismatch samples ran at typ.
+Each bench is one plain ngspice deck in `bench/` or a Tcl command bench in `model/` or `tcl/`. The
+figures below are those of the `.ci/run` of this circuit on a clean clone (2026-12-24), whose
+`signoff run signoff/kerpa.toml` simulates the three drawn leaves as their extractions
+(kerpa_core, kerpa_bias and kerpa_pdn from `make pex`) with the kit's logic cells, unless a line
+names another run. The schematic runs (`--schematic`) were not repeated on this circuit. Every
+figure is at code 3 (full power). The pa bench's ten mismatch samples run at typ and at
+slow_cold, where the second harmonic has the least margin.
 
-| Figure (extracted core)                | Limit    | typ     | slow_cold | slow_hot | fast_hot | Bench    |
+| Figure (extracted leaves)              | Limit    | typ     | slow_cold | slow_hot | fast_hot | Bench    |
 |----------------------------------------|----------|---------|-----------|----------|----------|----------|
 | Output power, whole circuit (dBm)      | ≥ 6      | 8.91    | 8.39      | 7.21     | 8.92     | top      |
 | Deviation from the settled level (dB)  | ≤ 1      | 0.022   | 0.031     | 0.025    | 0.016    | top      |
@@ -208,9 +208,9 @@ Cdec 4 of 29 µm, Cin one of 18 µm and Cp one of 40 µm. Magic's generator stop
 while the kit's rules allow up to 5625 µm² a MIM, so the script raises the generator's limit,
 which Cp and Ccas0 need.
 
-    make layout        # build/layout/kerpa_core.gds and .mag
-    make pex           # build/pex/kerpa_core.spice, the netlist that the sign-off simulates
-    make layout-png    # doc/kerpa_core_layout.png
+    make layout        # build/layout/CELL.gds of every drawn leaf
+    make pex           # build/pex/CELL.spice, the netlists that the sign-off simulates
+    make layout-png    # doc/CELL_layout.png
 
 Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so `make layout` adds those
 layers to the GDS with `layout/resistor_layers.py`. The sign-off simulates the project's own
@@ -258,12 +258,91 @@ pa`, 2026-12-23, 84 s of CPU a run).
 | Area (µm²)                             | 45625           |
 | Extracted wiring capacitance (fF)      | 717             |
 
-Both configurations simulate the extracted core. `signoff/kerpa_core.toml` holds the drawn checks
-and core_pout on its own pa deck; `signoff/kerpa.toml` simulates `build/pex/kerpa_core.spice` in
-every bench of the macro, with the schematics of kerpa_bias, kerpa_pdn and the kit's logic cells.
-Its figures and the CPU of its benches are in the Results section above.
+`signoff/kerpa_core.toml` holds the core's drawn checks and core_pout on its own pa deck.
 
 ![Drawn core](doc/kerpa_core_layout.png)
+
+### Bias block
+
+`layout/kerpa_bias.tcl` draws kerpa_bias on the same rows, stacks and MIM arrays as the core
+(`layout/draw.tcl`), from the tables at the top of the script. The matched groups each stand in one
+row of equal unit fingers with dummies at the ends, in the finger order that the script's table
+gives:
+
+| Row                 | Devices                                  | Unit finger (µm)  | Order                              |
+|---------------------|------------------------------------------|-------------------|------------------------------------|
+| Regulator input     | MINX, MINREF                             | 4 by 0.2 (pMOS)   | common centroid, A BB AA BB AA BB A |
+| Replica, sg13_lv    | MREPLV, MREFLV                           | 2 by 0.13         | interdigitated, 8 and 8            |
+| Replica, sg13_hv    | MREPHV, MREFHV                           | 4 by 0.45         | interdigitated, 8 and 8            |
+| IREF mirrors        | MREF, MIBD, MFEED, MVREF, MBLEED         | 1 by 2            | interdigitated, MREF and MIBD centred |
+| pMOS mirrors        | MPDIODE with MPREP, MHDIODE with MHSRC, MTAIL with MCASP, MDRIVE with MPASS and MSENSE | one unit a row | one row each, the diode in the middle or at both ends |
+| Replica of M1       | MREP                                     | 2 by 0.13 (M1's)  | 8 fingers, contacted over a third as M1 |
+
+The sources of MREP, MREPLV and MREFLV and the bottom plate of Cf form a VSS piece of their own,
+labelled VSS, which touches the rest of the block's VSS in no metal layer. The macro is to join it
+to M1's source bus with a strap of its own, so that the stage's return current drops no voltage
+between M1's source and the replica's. Magic's extraction joins the two pieces through the
+substrate taps, and `signoff/kerpa_bias.toml` lists VSS as joined by the level above. Cf (62 µm),
+Cc (58 µm) and Cref (26 µm) are single MIM units over the block, drawn with the generator's limit
+raised as for the core's large MIMs.
+
+### Power-down network
+
+`layout/kerpa_pdn.tcl` draws kerpa_pdn as one nMOS row on a VSS rail, a channel of Metal3 tracks
+and one pMOS row above it. nMOS terminals drop to their tracks on Metal2 and pMOS terminals on
+Metal4, so the two rows' drops never meet. Every device has its own tap ring on the rail of its
+bulk net, which gives separate rails and wells for VDD, VB (the fast-charge pMOS), VPA and VCASR
+(the release pMOS). From the left stand the VDD-domain logic, the off signal on VPA, and the four
+segment slices, which are placed from one template by a loop that substitutes the segment number.
+The release switches of every slice use the same 4 by 0.45 µm finger in the same place. The
+devices have no dummies.
+
+### Drawn leaves, checked
+
+Each drawn leaf has its own configuration of kind analog, run with `signoff run` on 2026-12-24. Its
+bench simulates the leaf's extraction with the other two leaves' extractions around it
+(`bench/biasloop_bias.sp`, `bench/pdn_drawn.sp`), and its planted layout fault must be caught by
+LVS.
+
+| Leaf        | Size (µm)        | Area (µm²) | Wiring (fF) | DRC | LVS   | Row (worst corner)                       | Planted fault, caught by LVS |
+|-------------|------------------|------------|-------------|-----|-------|------------------------------------------|------------------------------|
+| kerpa_core  | 423.5 by 107.75  | 45625      | 717         | 0   | match | core_pout +7.19 dBm (slow_hot)           | unstrapped_column            |
+| kerpa_bias  | 222.6 by 70.0    | 15580      | 700         | 0   | match | bias_loop_stability 55.7° (fast_hot)     | swapped_followers            |
+| kerpa_pdn   | 316.65 by 36.48  | 11551      | 820         | 0   | match | pdn_power_down 3.92 µA (fast_hot)        | level_shifter_swap           |
+
+The regulator's phase margin with the extracted bias block is 58.3, 67.0, 75.0 and 55.7 degrees at
+code 3 and 53.2, 64.2, 71.8 and 49.1 degrees at code 0, at typ, slow_cold, slow_hot and fast_hot.
+`signoff/kerpa.toml` simulates all three extractions (`build/pex/*.spice`, `make pex`) in every
+bench of the macro, with the kit's logic cells; its figures are in the Results section above.
+
+The extracted capacitance of the bias block's sensitive nets and of the release switches, each
+summed over all its coupling, is given below (`make pex` on the drawing of this commit). SWPk and
+SWNk are the gates of segment k's release switch.
+
+| Net                  | Total (fF) | Largest parts (fF)                             |
+|----------------------|------------|------------------------------------------------|
+| VCASR (bias block)   | 58.5       | VPA 16.3, VSS 12.2, TAIL 9.7                   |
+| VCASR (power-down)   | 121.9      | OFFH 19.4, VPA 19.3, SWP3 19.3                 |
+| VBF (bias block)     | 17.2       | VSS 16.0, VB 0.7                               |
+| VB (bias block)      | 70.1       | VSS 37.6, PGATE 9.4, XREF 9.2                  |
+| XR                   | 41.1       | VSS 17.3, XREF 8.9, VB 8.7                     |
+| XREF                 | 65.3       | VSS 23.8, VB 9.2, XR 8.9                       |
+| VCASREF              | 81.8       | VSS 31.7, VPA 18.5, ENB 7.2                    |
+| DRIVE                | 52.7       | VPA 31.1, CASCODE 5.9, VCASR 4.2               |
+| TAIL                 | 72.9       | VSS 20.6, VCASR 9.7, CASCODE 9.2               |
+| DX                   | 19.3       | VSS 10.1, TAIL 3.1, DREF 2.6                   |
+| DREF                 | 18.1       | VSS 9.0, DX 2.6, TAIL 2.5                      |
+| VCAS0 (power-down)   | 14.8       | VCASR 4.8, VSS 2.6, SWN0 2.3                   |
+| VCAS3 (power-down)   | 40.2       | VCASR 18.0, SWP3 7.1, VSS 5.8                  |
+| SWP0, SWN0           | 21.5, 16.6 | VCASR 5.3, SWN0 4.3 / SWP0 4.3, VSS 4.1        |
+| SWP3, SWN3           | 45.9, 25.3 | VCASR 19.3, VCAS3 7.1 / VSS 7.9, SWP3 6.2      |
+
+Most of the power-down network's VCASR load is its 1 µm track along the whole block, beside OFFH.
+DRIVE's coupling to VPA comes from the 57 gate fingers of the pass row.
+
+![Drawn bias block](doc/kerpa_bias_layout.png)
+
+![Drawn power-down network](doc/kerpa_pdn_layout.png)
 
 ## Behavioural model
 
@@ -445,5 +524,21 @@ Build the sizing tables and compare the output-stage calculator with ngspice at 
 
     make calc-check
 
-`make signoff` runs `signoff run` on both configurations in `signoff/`, and `.ci/run` does all of
+`make signoff` runs `signoff run` on every configuration in `signoff/`, and `.ci/run` does all of
 it on a clean clone.
+
+The sources are arranged by the step of the flow that uses them.
+
+| Folder     | Contents                                                                       |
+|------------|--------------------------------------------------------------------------------|
+| `xschem/`  | leaf schematics: driver, output stage, bias block, power-down network          |
+| `netlist/` | hand-written SPICE of the core and the macro above the leaves                  |
+| `rtl/`     | the wake-up sequencer in SystemVerilog                                         |
+| `bench/`   | ngspice decks of the benches, their shared parts in `bench/inc/`, the RTL bench |
+| `layout/`  | Magic scripts of the drawn leaves, the shared drawing, extraction, GDS fix-ups |
+| `sizing/`  | device characterization, the output-stage calculator and its check             |
+| `model/`   | the Verilog-A model, its fit, bench and records, and the sequencer on it       |
+| `tcl/`     | waveform measurements, bench post-processing, the top bench, gates to SPICE    |
+| `flow/`    | the sequencer through the stock OpenROAD flow                                  |
+| `signoff/` | configurations, the locked limits and the pending list                         |
+| `tests/`   | tests of the measurements, calculator and model fit; cases and planted faults  |
