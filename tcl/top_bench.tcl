@@ -2,7 +2,7 @@
 # top_bench.tcl -- whole macro from EN with RF, against a settled run
 # ------------------------------------------------------------------------------
 set here [file dirname [file normalize [info script]]]
-source [file join $here model_bench.tcl]
+source [file join [file dirname $here] model model_bench.tcl]
 
 # The sequencer's co-simulation cannot be restarted, so the settled output
 # level comes from a run of its own: the pa body at 0 dBm and code 3, read as
