@@ -678,6 +678,27 @@ Segment  M2 fingers   Ccas (pF)   pMOS, 4 um   nMOS, 4 um   Clamp (um)
     are missed by about half a decibel, because the same lever moves fast_hot's H2 and its code 2
     step the other way, and the steps at fast_hot hold only 0.17 dB inside their window.
 
+12.2 Steps runs lost to a loaded machine
+    Runs of the steps bench started beside about forty other ngspice runs on eight cores passed
+    their 15 minutes and gave no figure, twice. The steps of each attempt were then run with at
+    most four ngspice runs on four cores, where a corner takes about four minutes.
+
+12.3 Top bench after the model scripts moved
+    The model's bench, fit and records moved from ``tcl/`` to ``model/``, and the top bench still
+    sourced the model bench beside itself, so it stopped at once at every corner in the first
+    ``.ci/run`` of this circuit. It now sources ``model/model_bench.tcl``. The search for moved
+    names had covered the moved scripts, the Makefile, the tests and the configurations but not
+    the scripts that stayed in ``tcl/``.
+
+12.4 First operating point of the pa body by the transient fallback
+    In the ``.ci/run`` of this circuit the first operating point of the pa body (gpre 0, the rest
+    levels) fails gmin and source stepping at slow_cold, and ngspice finds it by its transient
+    fallback, which the sign-off notes for pa, steps, sparam and biasloop at that corner. The read
+    passes are still checked to start from their presets, and they did at every corner and
+    sample. Whether the circuit before the leaves were drawn met the same fallback was not
+    checked. M1's quiescent current (``iq_m1_ma``) at slow_cold comes from that
+    operating point. Not changed.
+
 13. Drawn bias block and power-down network
 ===========================================
 

@@ -343,12 +343,12 @@ design notes, section 12.
      - H2 over mismatch at slow_cold: ten samples of the pa bench gave -32.7 to -28.9 dBc, two above -30 dBc, around a nominal -31.06 dBc. The mismatch rows of the specification run at typ (-36.8 dBc nominal), so the sign-off did not see it.
      - MREPLV, MREFLV and their sg13_hv followers in eight unit fingers each; the replica at 100 uA (MPREP 10 fingers, 12.5 uA an M1 finger), which lowers M1's quiescent current at every corner. The samples showed that neither the IREF mirrors at twice their area nor MREP at two and four times its area moved the worst sample's VB, so they keep their size. Rows h2_mismatch_slow_cold and h2_slow_cold_vdd_high_vpa_low; pa prints VB, VPA less VCASR and M1's quiescent current.
      - ``pa --corner slow_cold --samples 10``; ``pa --corner fast_hot --samples 10``
-     - At slow_cold: nominal -32.2 dBc, samples -33.1 to -31.3 dBc, -31.0 dBc at VDD 1.32 V and VPA 1.62 V. VPA less VCASR 61.1 mV nominal, 57.9 to 71.2 mV over the samples (sigma 4.5 mV); the least headroom at which the regulator was seen to hold VCAS is 28 mV (the worst sample before the repair), 7.4 sigma below the nominal. M1's quiescent current 2.67 mA nominal, sigma 0.15 mA. The targets of -33 dBc nominal, at the crossing and of -31 dBc for every sample are met only for the samples. FAST_HOT_SAMPLES
+     - At slow_cold: nominal -32.2 dBc, samples -33.1 to -31.3 dBc, -31.0 dBc at VDD 1.32 V and VPA 1.62 V. VPA less VCASR 61.1 mV nominal, 57.9 to 71.2 mV over the samples (sigma 4.5 mV); the least headroom at which the regulator was seen to hold VCAS is 28 mV (the worst sample before the repair), 7.4 sigma below the nominal. M1's quiescent current 2.67 mA nominal, sigma 0.15 mA. The targets of -33 dBc nominal, at the crossing and of -31 dBc for every sample are met only for the samples. At fast_hot, where H2 falls with the quiescent current, the nominal is -32.3 dBc (was -34.2) and ten samples give -33.3 to -31.4 dBc.
    * - Y2
      - The H2 lever moves the steps: at slow_cold code 0 was 0.54 dB and code 2 0.43 dB inside their windows, and a step moves 0.57 dB (code 0) and 0.36 dB (code 2) a dB of M2 finger current.
      - The repair was chosen with the steps at all four corners beside H2. A lower VCAS (MFB at 1.0 um) took fast_hot's steps out of their windows and was dropped, so the segments keep 26, 10, 20 and 104 fingers and the core is not redrawn.
      - steps
-     - STEPS_RESULT
+     - Code 2: -2.79, -2.39, -3.66 and -3.81 dB; code 1: -5.75, -5.28, -6.91 and -6.96 dB; code 0: -8.40, -7.96, -9.77 and -9.66 dB at typ, slow_cold, slow_hot and fast_hot, each inside its window. Code 2 at fast_hot is 0.19 dB inside and code 0 at slow_cold 0.46 dB, so a further move of VCAS or of the bias must re-weight the segments.
    * - Y3
      - A fixed output scale a code is the wrong form for the model: at -10 dBm and typ code 0 gives -1.59 dBm against +4.10 dBm at code 3 (a step of -5.7 dB), where a fixed scale predicts -4.3 dBm, 2.7 dB off.
      - The segment enables set the model's saturation current and DC-current terms a code, judged at -10 and -5 dBm.
@@ -358,7 +358,7 @@ design notes, section 12.
      - The CI budget does not close: 11,900 CPU seconds ran in 2082 s on 8 cores, and the drawn leaves add their checks.
      - Measure each bench first; sign off the small configurations beside the macro's spec stage.
      - ``.ci/run`` on a clean clone
-     - Partly built: ``.ci/run`` now signs off the leaves' configurations beside ``signoff/kerpa.toml``. CI_RESULT The 30-minute aim stays open (``signoff/pending``).
+     - Partly built: ``.ci/run`` now signs off the leaves' configurations beside ``signoff/kerpa.toml``. The ``.ci/run`` of this circuit on a clean clone took 3000 s on 8 cores (2048 s before): the spec stage of ``signoff/kerpa.toml`` took 2416 s, because every run of the macro now simulates about 1,000 more extracted capacitors and takes about a quarter more CPU (top 915 to 1044 s a corner, model 814 to 1051 s). The 30-minute aim stays open (``signoff/pending``).
    * - Y5
      - The replica's ground is M1's ground only through metal: 0.1 ohm of shared strap under 12.5 mA moves M1's bias by 1.25 mV against the replica's.
      - The sources of MREP, MREPLV and MREFLV and Cf's bottom plate form a VSS piece of their own in the drawn bias block, to be joined to M1's source bus by a strap of its own in the macro.
@@ -368,4 +368,4 @@ design notes, section 12.
      - The plan's targets were already missed: active power at typ 27.5 mW against 27 mW, PAE at code 2 at slow_hot 11.7 % against 12 %.
      - Active-power target 28.5 mW at typ (limit 30 mW); PAE at code 2 of at least 12 % stays a target.
      - pa, steps
-     - ACTIVE_RESULT
+     - Active power at typ 27.4 mW, under the 28.5 mW target. PAE at code 2 at slow_hot 11.5 %, still under its 12 % target; stepping the driver with the code is later work.

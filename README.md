@@ -61,38 +61,47 @@ slow_cold, where the second harmonic has the least margin.
 
 | Figure (extracted leaves)              | Limit    | typ     | slow_cold | slow_hot | fast_hot | Bench    |
 |----------------------------------------|----------|---------|-----------|----------|----------|----------|
-| Output power, whole circuit (dBm)      | ≥ 6      | 8.91    | 8.39      | 7.21     | 8.92     | top      |
-| Deviation from the settled level (dB)  | ≤ 1      | 0.022   | 0.031     | 0.025    | 0.016    | top      |
-| Load power before release (dBc)        | ≤ -20    | -46.6   | -46.1     | -45.3    | -47.6    | top      |
-| VBF 20 ns after READY, vs VB (mV)      | ±2       | 0.04    | 0.03      | -0.01    | 0.05     | top      |
-| Output power, bias held on (dBm)       | ≥ 6      | 8.89    | 8.37      | 7.19     | 8.90     | pa       |
-| Power-added efficiency (%)             | ≥ 18     | 26.8    | 27.0      | 22.9     | 25.1     | pa       |
-| Second harmonic (dBc)                  | ≤ -30    | -36.8   | -31.1     | -36.6    | -34.2    | pa       |
-| Second harmonic, worst of ten samples  | ≤ -30    | -33.0   |           |          |          | pa       |
-| Active power, both rails (mW)          | ≤ 30 typ | 27.5    | 24.0      | 21.2     | 29.6     | pa       |
-| sg13_lv drain peak (V)                 | ≤ 1.2    | 0.96    | 0.90      | 0.90     | 0.94     | pa       |
-| sg13_hv drain-source peak (V)          | ≤ 3.3    | 2.17    | 1.99      | 1.80     | 2.35     | pa       |
-| VBF against VB when read (mV)          | ±2       | -0.48   | -0.72     | -0.51    | -0.19    | pa       |
-| Least Rollett K, 0.1 to 10 GHz         | > 1      | 13.2    | 12.7      | 15.8     | 14.1     | sparam   |
-| Driver peaking (dB)                    | ≤ 2      | 0.41    | 0.91      | 1.03     | 0.13     | loop     |
-| VCAS regulator phase margin (°)        | ≥ 45     | 61.4    | 69.1      | 77.7     | 58.8     | biasloop |
+| Output power, whole circuit (dBm)      | ≥ 6      | 8.83    | 8.32      | 7.11     | 8.77     | top      |
+| Deviation from the settled level (dB)  | ≤ 1      | 0.024   | 0.034     | 0.027    | 0.016    | top      |
+| Load power before release (dBc)        | ≤ -20    | -46.3   | -45.8     | -45.0    | -47.2    | top      |
+| VBF 20 ns after READY, vs VB (mV)      | ±2       | 0.05    | 0.06      | 0.02     | 0.05     | top      |
+| Output power, bias held on (dBm)       | ≥ 6      | 8.81    | 8.29      | 7.09     | 8.75     | pa       |
+| Power-added efficiency (%)             | ≥ 18     | 26.4    | 26.7      | 22.5     | 24.5     | pa       |
+| Second harmonic (dBc)                  | ≤ -30    | -37.4   | -32.2     | -36.6    | -32.3    | pa       |
+| Second harmonic, worst of ten samples  | ≤ -30    | -36.7   | -31.3     |          |          | pa       |
+| Active power, both rails (mW)          | ≤ 30 typ | 27.4    | 23.8      | 21.0     | 29.2     | pa       |
+| sg13_lv drain peak (V)                 | ≤ 1.2    | 0.96    | 0.90      | 0.90     | 0.93     | pa       |
+| sg13_hv drain-source peak (V)          | ≤ 3.3    | 2.16    | 1.98      | 1.79     | 2.34     | pa       |
+| VBF against VB when read (mV)          | ±2       | -0.50   | -0.73     | -0.51    | -0.19    | pa       |
+| VPA less VCASR under drive (mV)        |          | 267     | 61        | 66       | 550      | pa       |
+| M1's quiescent current (mA)            |          | 3.18    | 2.67      | 2.90     | 3.57     | pa       |
+| Least Rollett K, 0.1 to 10 GHz         | > 1      | 14.6    | 14.1      | 17.4     | 15.6     | sparam   |
+| Driver peaking (dB)                    | ≤ 2      | 0.38    | 0.87      | 0.99     | 0.11     | loop     |
+| VCAS regulator phase margin (°)        | ≥ 45     | 58.3    | 67.0      | 75.0     | 55.7     | biasloop |
 | Enable to READY (µs)                   | ≤ 2      | 1.654   | 1.654     | 1.654    | 1.654    | wakeup   |
-| Bias error at READY (%)                | ≤ 2      | 0.035   | 0.106     | 0.058    | 0.008    | wakeup   |
-| Driver start-up (µs)                   | ≤ 2      | 0.88    | 1.29      | 1.01     | 0.60     | wakeup   |
-| Power-down current (µA)                | ≤ 10     | 1.16    | 0.96      | 1.02     | 3.84     | pdn      |
+| Bias error at READY (%)                | ≤ 2      | 0.044   | 0.124     | 0.076    | 0.012    | wakeup   |
+| Driver start-up (µs)                   | ≤ 2      | 0.88    | 1.30      | 1.01     | 0.60     | wakeup   |
+| Power-down current (µA)                | ≤ 10     | 1.16    | 0.96      | 1.02     | 3.85     | pdn      |
 | sg13_lv node, power-down (V)           | ≤ 1.2    | 0.73    | 0.60      | 0.60     | 0.84     | pdn      |
-| VPA current with VDD at 0 V (µA)       | ≤ 1      | 0.0010  | 0.0006    | 0.0015   | 0.0147   | vpafirst |
-| sg13_lv node with VDD at 0 V (V)       | ≤ 1.2    | 0.36    | 0.63      | 0.29     | 0.19     | vpafirst |
-| Model against transistors (dB)         | ≤ 0.5    | 0.128   | 0.123     | 0.096    | 0.089    | model    |
+| VPA current with VDD at 0 V (µA)       | ≤ 1      | 0.0011  | 0.0009    | 0.0015   | 0.0155   | vpafirst |
+| sg13_lv node with VDD at 0 V (V)       | ≤ 1.2    | 0.29    | 0.34      | 0.24     | 0.21     | vpafirst |
+| Model against transistors (dB)         | ≤ 0.5    | 0.173   | 0.156     | 0.125    | 0.156    | model    |
 
 The power-down current and the VPA current with VDD off are limits at fast_hot only. At the supply
-crossings (typ process, `--at vdd=1.32 --at vpa=1.62` and `--at vdd=1.08 --at vpa=1.98`) the pa
-bench gives -33.3 dBc at VDD 1.32 V with VPA 1.62 V, and -41.1 dBc with +9.41 dBm at VDD 1.08 V
-with VPA 1.98 V. With VPA at 1.98 V the sg13_lv drain peaks at 1.044 V at slow_hot and 0.980 V at
-slow_cold (row lv_drain_slow_vpa_high). The ten samples at typ give +8.77 to +9.06 dBm, 26.6 to
-26.9 % and -39.0 to -33.0 dBc. The stretch goals at typ (+9 dBm, 30 % PAE) are not reached. The
-datasheet (`doc/datasheet.rst`) has not yet been brought to this circuit and to the power step.
-Parts of the specification not built yet are listed in `signoff/pending`.
+crossings (typ process) the pa bench gives -34.0 dBc at VDD 1.32 V with VPA 1.62 V, and -38.4 dBc
+with +9.30 dBm at VDD 1.08 V with VPA 1.98 V. At slow_cold with VDD 1.32 V and VPA 1.62 V (row
+h2_slow_cold_vdd_high_vpa_low) it gives -31.0 dBc. With VPA at 1.98 V the sg13_lv drain peaks at
+1.046 V at slow_hot and 0.989 V at slow_cold (row lv_drain_slow_vpa_high). The ten samples at typ
+give +8.76 to +8.88 dBm, 26.2 to 26.5 % and -38.6 to -36.7 dBc, and at slow_cold +8.26 to +8.35 dBm,
+26.7 to 26.9 % and -33.1 to -31.3 dBc, with VPA less VCASR from 57.9 to 71.2 mV. Ten samples at
+fast_hot and slow_hot, which the sign-off does not run, were taken with `signoff sim
+signoff/kerpa.toml pa --corner CORNER` on the same circuit: -33.3 to -31.4 dBc at fast_hot, and
++7.03 to +7.14 dBm, 22.3 to 22.6 % and -37.1 to -36.3 dBc at slow_hot, the corner of least
+output and PAE. The design targets of -33 dBc for the nominal second harmonic at slow_cold
+and at its crossing are missed by 0.8 and 2.0 dB (design notes 12.1). The stretch goals at typ
+(+9 dBm, 30 % PAE) are not reached. The datasheet (`doc/datasheet.rst`) has not yet been brought
+to this circuit and to the power step. Parts of the specification not built yet are listed in
+`signoff/pending`.
 
 ### Power step
 
@@ -100,59 +109,69 @@ The steps bench runs the pa body at codes 3, 2, 1 and 0 at the same corner and s
 the output against code 3. The windows and targets are the project's own: code 2 within -4 to
 -2 dB, code 1 within -7.5 to -4.5 dB, code 0 within -10.5 to -7.5 dB, H2 at most -30 dBc at every
 code, and design targets of PAE at code 2 of at least 12 % and DC power at code 0 of at most 60 %
-of code 3. Extracted core, `signoff sim signoff/kerpa.toml steps --corner CORNER`, 2026-12-23.
+of code 3. Extracted leaves, the `.ci/run` of 2026-12-24.
 
 | Figure                               | typ    | slow_cold | slow_hot | fast_hot |
 |--------------------------------------|--------|-----------|----------|----------|
-| Output at code 3 (dBm)               | 8.89   | 8.37      | 7.19     | 8.90     |
-| Step of code 2 (dB)                  | -2.79  | -2.43     | -3.70    | -3.73    |
-| Step of code 1 (dB)                  | -5.76  | -5.35     | -6.97    | -6.86    |
-| Step of code 0 (dB)                  | -8.42  | -8.04     | -9.85    | -9.57    |
-| H2 at code 2, 1, 0 (dBc)             | -37.1, -38.1, -36.1 | -40.6, -37.1, -33.5 | -37.4, -35.2, -32.3 | -33.1, -35.8, -36.2 |
-| PAE at code 2, 1, 0 (%)              | 17.3, 9.6, 4.9 | 18.9, 10.6, 5.3 | 11.7, 5.2, 1.4 | 13.2, 6.8, 3.2 |
-| DC power at code 0, of code 3 (%)    | 54.7   | 54.2      | 52.7     | 54.6     |
-| sg13_lv drain, worst code (V)        | 0.96   | 0.90      | 0.90     | 0.94     |
-| Drain-gate of an off segment (V)     | 2.70   | 2.51      | 2.28     | 2.78     |
+| Output at code 3 (dBm)               | 8.81   | 8.29      | 7.09     | 8.75     |
+| Step of code 2 (dB)                  | -2.79  | -2.39     | -3.66    | -3.81    |
+| Step of code 1 (dB)                  | -5.75  | -5.28     | -6.91    | -6.96    |
+| Step of code 0 (dB)                  | -8.40  | -7.96     | -9.77    | -9.66    |
+| H2 at code 2, 1, 0 (dBc)             | -35.4, -37.2, -36.4 | -40.5, -38.0, -34.3 | -36.4, -35.5, -32.9 | -32.0, -34.7, -35.9 |
+| PAE at code 2, 1, 0 (%)              | 17.0, 9.4, 4.8 | 18.7, 10.5, 5.3 | 11.5, 5.0, 1.4 | 12.6, 6.3, 2.9 |
+| DC power at code 0, of code 3 (%)    | 55.6   | 55.1      | 53.8     | 55.4     |
+| sg13_lv drain, worst code (V)        | 0.96   | 0.90      | 0.90     | 0.93     |
+| Drain-gate of an off segment (V)     | 2.69   | 2.51      | 2.27     | 2.76     |
 
-PAE at code 2 misses its 12 % target at slow_hot (11.7 %): the driver and bias draw the same power
-at every code. The stepchange bench holds the analog part on with RF and switches the segment
-enables through kit buffers: code 3 to 0, back to 3, then 3 to 2. The sign-off runs it at
-fast_hot, where the VCAS dip is deepest; `make stepchange-corners` runs the other three corners
-(2026-12-23, figures below). The row's limit of 75 ns is what remains of 200 ns from the PWR pin
-after the sequencer's latency of at most 125 ns.
+PAE at code 2 misses its 12 % target at slow_hot (11.5 %): the driver and bias draw the same power
+at every code. The code 2 step at fast_hot is 0.19 dB inside its window and the code 0 step at
+slow_cold 0.46 dB, so a further move of VCAS or of M1's bias must re-weight the segments.
+
+The stepchange bench holds the analog part on with RF and switches the segment enables through kit
+buffers: code 3 to 0, back to 3, then 3 to 2. The sign-off runs it at fast_hot, where the VCAS dip
+is deepest (the `.ci/run` of 2026-12-24 below); `make stepchange-corners` runs the other three
+corners, whose figures below are from the circuit before this one (2026-12-23, schematics of the
+bias block and power-down network, replica at 120 uA) and were not repeated. The row's limit of
+75 ns is what remains of 200 ns from the PWR pin after the sequencer's latency of at most 125 ns.
 
 | stepchange                                 | typ   | slow_cold | slow_hot | fast_hot |
 |--------------------------------------------|-------|-----------|----------|----------|
-| Output within 1 dB of the new level (ns)   | 10.0  | 12.3      | 18.0     | 10.2     |
-| sg13_lv drain peak through the changes (V) | 0.99  | 0.93      | 0.92     | 0.98     |
+| Output within 1 dB of the new level (ns)   | 10.0  | 12.3      | 18.0     | 14.5     |
+| sg13_lv drain peak through the changes (V) | 0.99  | 0.93      | 0.92     | 0.97     |
 
-Regulator and stability at code 0, where segment 0 alone loads VCASR: phase margin 56.8, 66.6, 75.2
-and 52.8 degrees (biasloop), least Rollett K 29.0, 26.8, 35.5 and 32.1 and abs(Δ) at most 0.9917
+Regulator and stability at code 0, where segment 0 alone loads VCASR: phase margin 53.2, 64.2, 71.8
+and 49.1 degrees (biasloop), least Rollett K 31.2, 28.9, 38.0 and 34.6 and abs(Δ) at most 0.9917
 (sparam), at typ, slow_cold, slow_hot and fast_hot.
 
 ### CPU
 
-User time of each `signoff sim` command over its corners on this machine (2026-12-23, one thread
-per ngspice run; several commands shared the 8 cores). The budgets are the project's own.
+CPU time of the simulator runs of each bench in the `.ci/run` of 2026-12-24 (ngspice, one thread a
+run, read from each process once a second while the run went on, so each figure may be short by up
+to a second a run; the post-processing in Tcl is not counted). The benches shared the 8 cores. The
+extracted bias block and power-down network add about 1,000 capacitors and their nodes to every
+deck of the macro, and each run took about a quarter more CPU than with their schematics
+(2026-12-23 figures in brackets). The budgets are the project's own.
 
-| Bench      | Runs                                         | CPU (s) | CPU a run (s) | Budget a run |
-|------------|----------------------------------------------|---------|---------------|--------------|
-| pa         | 14 at typ: nominal, 10 samples, 3 crossings  | 1239    | 88            | 180          |
-| steps      | 4 corners                                    | 761     | 190           | 240          |
-| stepchange | fast_hot                                     | 489     | 489           | 480          |
-| stepchange | typ, slow_cold, slow_hot (make target)       | 1565    | 522           | 480          |
-| vpafirst   | 4 corners, two 20 ms runs each               | 424     | 106           | 120          |
-| pdn        | 4 corners                                    | 289     | 72            |              |
-| wakeup     | 4 corners                                    | 670     | 167           |              |
-| top        | 4 corners, wake deck and settled run each    | 3030    | 757           | 900          |
-| model      | 4 corners, 9 transistor and 10 model runs each | 3022  | 755           | 600 a corner |
-| seqmodel   | 4 corners                                    | 278     | 69            |              |
-| sparam, loop, biasloop | 4 corners each                   | 57      | 1 to 7        |              |
-| logic, flow | once each                                   | 85      |               |              |
+| Bench      | Runs                                           | CPU (s) | CPU a run or corner (s) | Budget        |
+|------------|------------------------------------------------|---------|--------------------------|---------------|
+| top        | 4 corners, wake deck and settled run each      | 3976    | 915 to 1044 (757)        | 900 a corner  |
+| model      | 4 corners, transistor and model runs each      | 3604    | 814 to 1051 (755)        | 600 a corner  |
+| pa         | 29: typ and slow_cold with 10 samples, crossings | 3517  | 91 to 148 a run (88)     | 180 a run     |
+| steps      | 4 corners                                      | 947     | 221 to 275 (190)         | 240 a corner  |
+| wakeup     | 4 corners                                      | 865     | 191 to 230 (167)         |               |
+| stepchange | fast_hot                                       | 649     | 649 (489)                | 480           |
+| vpafirst   | 4 corners, two 20 ms runs each                 | 423     | 100 to 110 (106)         | 120 a corner  |
+| pdn        | 4 corners                                      | 283     | 59 to 96 (72)            |               |
+| seqmodel   | 4 corners                                      | 211     | 46 to 64 (69)            |               |
+| sparam, loop, biasloop | 4 corners each                     | 74      | 1 to 37                  |               |
+| planted faults | cc_small, segment_swap, rfb_long, charge_short | 1627 |                       |               |
+| leaves     | kerpa_core, kerpa_bias, kerpa_pdn configurations | 706   | DRC 22 to 27 each        |               |
 
-stepchange is over its budget by 2 to 9 % and the model bench by a quarter (its nine transistor
-runs ran nine at a time beside the other benches), and the CI run stays over its 30-minute aim
-(design notes 11.3).
+top, model, stepchange and steps at slow_cold are over their budgets, and the whole `.ci/run` took
+3000 s of wall time on 8 cores against its 30-minute aim (2048 s before the leaves were drawn):
+build 96 s, tests, the spec stage of `signoff/kerpa.toml` 2416 s and its planted faults 479 s, with
+the three leaves' configurations (85 to 249 s each) beside it. The aim stays open in
+`signoff/pending` (design review, finding Y4).
 
 ## Layout
 
@@ -244,21 +263,8 @@ commit). The first drawing of the core, for the earlier circuit, had 176 fF on `
 Most of the coupling between neighbouring VCAS nets lies between their lanes over the M2 row,
 which run side by side 0.6 µm apart.
 
-The drawn core with the segmented cascode passes these checks in `signoff run
-signoff/kerpa_core.toml`, whose pa bench (`bench/pa_core.sp`, row core_pout) gave +8.89, +8.36,
-+7.19 and +8.90 dBm at typ, slow_cold, slow_hot and fast_hot (`signoff sim signoff/kerpa_core.toml
-pa`, 2026-12-23, 84 s of CPU a run).
-
-| Check or figure                        | Result          |
-|----------------------------------------|-----------------|
-| DRC, the kit's KLayout deck            | 0 errors        |
-| LVS, Magic and netgen                  | match           |
-| Planted fault (unconnected column)     | caught by LVS   |
-| Size (µm)                              | 423.5 by 107.75 |
-| Area (µm²)                             | 45625           |
-| Extracted wiring capacitance (fF)      | 717             |
-
-`signoff/kerpa_core.toml` holds the core's drawn checks and core_pout on its own pa deck.
+`signoff/kerpa_core.toml` holds the core's drawn checks and core_pout on its own pa deck
+(`bench/pa_core.sp`), with the other two leaves extracted around it.
 
 ![Drawn core](doc/kerpa_core_layout.png)
 
@@ -299,14 +305,14 @@ devices have no dummies.
 
 ### Drawn leaves, checked
 
-Each drawn leaf has its own configuration of kind analog, run with `signoff run` on 2026-12-24. Its
+Each drawn leaf has its own configuration of kind analog, run by the `.ci/run` of 2026-12-24. Its
 bench simulates the leaf's extraction with the other two leaves' extractions around it
 (`bench/biasloop_bias.sp`, `bench/pdn_drawn.sp`), and its planted layout fault must be caught by
 LVS.
 
 | Leaf        | Size (µm)        | Area (µm²) | Wiring (fF) | DRC | LVS   | Row (worst corner)                       | Planted fault, caught by LVS |
 |-------------|------------------|------------|-------------|-----|-------|------------------------------------------|------------------------------|
-| kerpa_core  | 423.5 by 107.75  | 45625      | 717         | 0   | match | core_pout +7.19 dBm (slow_hot)           | unstrapped_column            |
+| kerpa_core  | 423.5 by 107.75  | 45625      | 717         | 0   | match | core_pout +7.09 dBm (slow_hot)           | unstrapped_column            |
 | kerpa_bias  | 222.6 by 70.0    | 15580      | 700         | 0   | match | bias_loop_stability 55.7° (fast_hot)     | swapped_followers            |
 | kerpa_pdn   | 316.65 by 36.48  | 11551      | 820         | 0   | match | pdn_power_down 3.92 µA (fast_hot)        | level_shifter_swap           |
 
@@ -402,8 +408,12 @@ pa bench measures, and `pout_error_db`, the largest error over all of them, is h
 drive to 0.8 dB at typ.
 
 The table gives the figures of `/usr/bin/time -v signoff sim signoff/kerpa.toml model --corner
-CORNER`, run on 2026-12-23 on the circuit of this commit. Where a cell holds two figures, the first
-comes from the transistors (extracted core) and the second from the fitted model in the same run.
+CORNER`, run on 2026-12-23 on the circuit before the power step, and was not repeated since. Where
+a cell holds two figures, the first comes from the transistors (extracted core) and the second from
+the fitted model in the same run. On the circuit of this commit (three extracted leaves, the
+`.ci/run` of 2026-12-24) the largest output-power error is 0.173, 0.156, 0.125 and 0.156 dB at typ,
+slow_cold, slow_hot and fast_hot, and the output drop for 3 dB less drive 0.35, 0.38, 0.49 and
+0.59 dB.
 
 | Figure                                              | Limit     | typ           | slow_cold     | slow_hot      | fast_hot    |
 |-----------------------------------------------------|-----------|---------------|---------------|---------------|-------------|
