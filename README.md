@@ -175,8 +175,11 @@ the three leaves' configurations (85 to 249 s each) beside it. The aim stays ope
 
 ## Layout
 
-The drawn core (`kerpa_core`, the driver and the output stage) is placed by one Magic Tcl script,
-`layout/kerpa_core.tcl`, from the kit's device generators. Every size is taken from the tables at
+Each drawn leaf is placed by one Magic Tcl script from the kit's device generators. The scripts
+share the drawing of rows of unit fingers, stacks of bands between buses, side straps and MIM
+arrays in `layout/draw.tcl`, and each draws its own floorplan and the wires between its groups.
+The drawn core (`kerpa_core`, the driver and the output stage) is placed by
+`layout/kerpa_core.tcl`. Every size is taken from the tables at
 the top of the script: fingers, finger width, length and contact coverage of each transistor,
 the segments of a segmented row, resistor sizes, and the unit side and array of each MIM
 capacitor. A resize, including a change of the cascode's segment fingers or of a Ccas unit side,
