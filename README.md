@@ -130,13 +130,14 @@ slow_cold 0.46 dB, so a further move of VCAS or of M1's bias must re-weight the 
 The stepchange bench holds the analog part on with RF and switches the segment enables through kit
 buffers: code 3 to 0, back to 3, then 3 to 2. The sign-off runs it at fast_hot, where the VCAS dip
 is deepest (the `.ci/run` of 2026-12-24 below); `make stepchange-corners` runs the other three
-corners, whose figures below are from the circuit before this one (2026-12-23, schematics of the
-bias block and power-down network, replica at 120 uA) and were not repeated. The row's limit of
-75 ns is what remains of 200 ns from the PWR pin after the sequencer's latency of at most 125 ns.
+corners (2026-12-24, on the same circuit). With the extracted leaves and the replica at 100 uA the
+output settles 4 to 12 ns later than on the circuit before (10.0, 12.3, 18.0 and 10.2 ns). The
+row's limit of 75 ns is what remains of 200 ns from the PWR pin after the sequencer's latency of at
+most 125 ns.
 
 | stepchange                                 | typ   | slow_cold | slow_hot | fast_hot |
 |--------------------------------------------|-------|-----------|----------|----------|
-| Output within 1 dB of the new level (ns)   | 10.0  | 12.3      | 18.0     | 14.5     |
+| Output within 1 dB of the new level (ns)   | 17.0  | 21.4      | 30.1     | 14.5     |
 | sg13_lv drain peak through the changes (V) | 0.99  | 0.93      | 0.92     | 0.97     |
 
 Regulator and stability at code 0, where segment 0 alone loads VCASR: phase margin 53.2, 64.2, 71.8
