@@ -130,8 +130,9 @@ slow_cold 0.46 dB, so a further move of VCAS or of M1's bias must re-weight the 
 The stepchange bench holds the analog part on with RF and switches the segment enables through kit
 buffers: code 3 to 0, back to 3, then 3 to 2. The sign-off runs it at fast_hot, where the VCAS dip
 is deepest (the `.ci/run` of 2026-12-24 below); `make stepchange-corners` runs the other three
-corners (2026-12-24, on the same circuit). With the extracted leaves and the replica at 100 uA the
-output settles 4 to 12 ns later than on the circuit before (10.0, 12.3, 18.0 and 10.2 ns). The
+corners (2026-12-24, on the same circuit). On this circuit, with the extracted leaves and the
+replica at 100 uA, the output settles 4 to 12 ns later than on the circuit before (10.0, 12.3,
+18.0 and 10.2 ns), and which of the two changes moved it was not run apart. The
 row's limit of 75 ns is what remains of 200 ns from the PWR pin after the sequencer's latency of at
 most 125 ns.
 
