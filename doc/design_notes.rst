@@ -667,8 +667,9 @@ Segment  M2 fingers   Ccas (pF)   pMOS, 4 um   nMOS, 4 um   Clamp (um)
     segment's current.
 
     Attempt 4: the replica MREP at 16 and at 32 fingers, at M1's current density of 15 uA a finger
-    (MPREP 24 and 48 fingers), with MFB at 1.0 um. At fast_hot the worst sample's VB was 7.6 and
-    7.2 mV low in the two sizes, as with 8 fingers, so VB's spread comes from draws that do not
+    (MPREP 24 and 48 fingers), with MFB at 1.0 um. At fast_hot (seven of ten samples read before
+    the runs were stopped) the worst sample's VB was 7.6 and 7.2 mV low in the two sizes, as with
+    8 fingers, so VB's spread comes from draws that do not
     scale with area (MREP's single length draw at 0.13 um), and MREP keeps 8 fingers. MFB at
     1.0 um alone cost 1.6 dB of H2 at fast_hot (-32.6 dBc nominal).
 
