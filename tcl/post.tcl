@@ -38,11 +38,6 @@ proc post_pa {} {
     dict for {name value} [pa_figures $waves] {
         print_figure $name $value
     }
-
-    # the stack's operating point, so that each sample's cause can be read
-    set t [column $waves time]
-    set stop [expr {30e-9 + 20 / $::f0}]
-    print_figure vb_mv    [expr {1e3 * [mean $t [column $waves v(xdut.vb)] 30e-9 $stop]}]
     print_figure iq_m1_ma [expr {1e3 * [lindex [column $waves iq_m1] 0]}]
 }
 
@@ -103,6 +98,7 @@ proc pa_figures {waves} {
         vds_hv_max_v     [maximum $t $vds_hv $start $stop] \
         vbf_error_mv     [expr {1e3 * ($vbf_mean - $vb_mean)}] \
         vcas_headroom_mv [expr {1e3 * ($vpa_mean - $vcasr_mean)}] \
+        vb_mv            [expr {1e3 * $vb_mean}] \
         vdg_seg0_max_v   [lindex $vdg_max 0] \
         vdg_seg1_max_v   [lindex $vdg_max 1] \
         vdg_seg2_max_v   [lindex $vdg_max 2] \
